@@ -1,0 +1,66 @@
+# ProbeCap flow
+
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+
+BUILD := build
+CMAKE_BUILD := $(BUILD)/cmake
+PROBECAP := $(CMAKE_BUILD)/probecap
+JOBS ?= 2
+
+# pairs written by the flow; a unit test holds these lists to config/probecap.toml
+LIBRARIES := sky130_fd_sc_hd sky130_fd_sc_hdll
+CORNERS := tt_025C_1v80
+SCENARIOS := fresh
+
+PAIRS := $(foreach library,$(LIBRARIES),$(foreach corner,$(CORNERS),$(library)__$(corner)))
+LIBS := $(foreach scenario,$(SCENARIOS),$(foreach pair,$(PAIRS),$(BUILD)/lib/$(scenario)/$(pair).lib))
+
+.PHONY: all test signoff check samples clean FORCE
+
+all: $(LIBS)
+
+# binary, rebuilt whenever a source changes
+$(PROBECAP): FORCE
+	@test -f $(CMAKE_BUILD)/CMakeCache.txt || cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	@cmake --build $(CMAKE_BUILD) -j $(JOBS)
+
+# kit reading and netlists
+$(BUILD)/prepare.stamp: $(PROBECAP) config/probecap.toml
+	$(PROBECAP) prepare
+	@touch $@
+
+# input-charge bench, every cell of a scenario in one job pool
+$(BUILD)/cells/%.stamp: $(BUILD)/prepare.stamp $(PROBECAP) decks/input_charge.sp.in
+	$(PROBECAP) characterise --scenario $*
+	@touch $@
+
+# merged library: header, cell groups, closing brace
+$(BUILD)/lib/%.lib: $(foreach scenario,$(SCENARIOS),$(BUILD)/cells/$(scenario).stamp)
+	@mkdir -p $(@D)
+	@scenario=$(firstword $(subst /, ,$*)); pair=$(notdir $*); \
+	$(PROBECAP) header --scenario $$scenario --library $${pair%%__*} --corner $${pair#*__} > $@.tmp && \
+	cat $(BUILD)/cells/$*/*.lib >> $@.tmp && echo "}" >> $@.tmp && mv $@.tmp $@
+	@echo "merged $@"
+
+# committed samples of the fresh libraries
+samples: $(LIBS)
+	@mkdir -p liberty
+	@for lib in $(filter $(BUILD)/lib/fresh/%,$(LIBS)); do cp $$lib liberty/; echo "sample liberty/$$(basename $$lib)"; done
+
+test: $(PROBECAP)
+	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
+
+signoff: $(LIBS)
+	signoff run signoff/probecap.toml
+
+# the README's test command
+check:
+	@scripts/timed.sh build $(MAKE) --no-print-directory $(PROBECAP)
+	@scripts/timed.sh unit-tests $(MAKE) --no-print-directory test
+	@scripts/timed.sh flow $(MAKE) --no-print-directory all
+	@scripts/timed.sh signoff $(MAKE) --no-print-directory signoff
+	@scripts/timed.sh pending scripts/check-pending.sh
+
+clean:
+	rm -rf $(BUILD)

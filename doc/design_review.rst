@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed by readers who had no part in it, and each finding below was worked through a concrete case. This table is the project's own record of every finding, with the fix and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that stands for it until the part arrives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The cache key hashed only the first line of ``ngspice -v``, which is ``******``, so a new ngspice kept every key.
+     - serious
+     - The key hashes the whole ``ngspice -v`` output and stops when no ``ngspice-NN`` token is found.
+     - ``Key.VersionTokenIsFoundOnItsLine`` and ``Key.BrokenNgspiceVersionThrows``. The stub-ngspice cache miss arrives with the cache (``own:cache``).
+   * - R2
+     - One aged netlist per cell served both corners, so the last corner written won.
+     - serious
+     - One self-contained aged netlist per scenario, library and corner.
+     - Not built: ``own:ageing``.
+   * - R3
+     - The inverter-class bound was measured on copies of inv_2's device pair.
+     - serious
+     - The bound is measured on clkinv_1, clkinv_2 and clkinvlp_2 and inv_2 is held to it.
+     - Not built: ``own:ageing``.
+   * - R4
+     - At ss_n40C_1v44 the inverter works outside the square-law range.
+     - serious
+     - The second corner is ff_100C_1v95, and a device with under 0.1 V of overdrive is a listed miss.
+     - ``KitCorner.KitFastCorners`` reads ff_100C_1v95 of both libraries. The overdrive limit is not built: ``own:ageing``.
+   * - R5
+     - ``process`` is 1.0 in every sky130 corner file, so a section taken from it runs every corner on tt models.
+     - serious
+     - The model section comes from the corner name's process code through a fixed table.
+     - ``KitCorner.ModelSectionFromCornerName`` (tt_025C_1v80 gives tt, ff_100C_1v95 gives ff) and ``KitCorner.ModelSectionRejectsOtherNames`` (garbled names and nokit fail).
+   * - R6
+     - The driver-on fault escapes on ebufn_4 A, whose two states differ by 3.6 % and 1.6 %.
+     - serious
+     - The fault is planted on Z, and a deck test holds A at TE_B = 1.
+     - Not built: ``own:fault/ebufn_4-z-driver-on`` and the ebufn_4 rows.
+   * - R7
+     - Two processes shared ``build/run/w0``, so one could parse and cache the other's output.
+     - serious
+     - A fresh run root per process, and the deck title carries the key, which the runner checks in ngspice's ``Circuit:`` line.
+     - ``JobPoolTest.PoolsUnderOneParentGetTheirOwnRoots``, ``Runner.OtherKeyInCircuitLineIsRefused``, ``Runner.FakeNgspiceWithAnotherKeyIsRefused`` and ``Runner.StaleOutputOfAnotherDeckIsCleared``. That nothing is cached arrives with the cache (``own:cache``).
+   * - R8
+     - Fault copies would build the unpatched sources from the copied CMake tree.
+     - serious
+     - Each fault configures a fresh tree inside the copy with ccache.
+     - Not built: the ``own:fault/*`` rows.
+   * - R9
+     - ebufn_4 Z has only ``capacitance`` in the kit, so per-edge findings would fail or drop it.
+     - serious
+     - Both edges are compared with ``capacitance``, labelled so, and a pin with no kit value fails by name.
+     - Not built: ``own:findings``.
+   * - R10
+     - hdll ``sa``, ``sb`` and ``sd`` are not scaled by ``.option scale`` and would switch on the stress terms.
+     - serious
+     - The converter drops them, as the hd netlists never pass them, and lists the rewrite.
+     - ``Netlist.ConvertsFixtureInverter`` and ``Netlist.KeepsParameterOrderAndListsOnlyPresentDrops`` on copied CDL lines.
+   * - R11
+     - The swapped TE_B fault is caught with a thin margin (5.8 % and 6.2 % against 5 %).
+     - minor
+     - The fault's check prints its margin.
+     - Not built: ``own:fault/rise-fall-swapped-ebufn_4-te_b``.
+   * - R12
+     - The Miller part of ebufn_4 A would be negative, because TE_B = 1 floats the output.
+     - minor
+     - ebufn_4 A reports "none".
+     - Not built: ``own:miller``.
+   * - R13
+     - dfrtp_1 RESET_B with Q = 1 can't occur on the release edge.
+     - minor
+     - The rise is measured with Q = 0, the fall with Q = 0 and with Q = 1.
+     - Not built: the dfrtp_1 rows.
+   * - R14
+     - hd and hdll are measured at different ramps (122.5 ps and 91.9 ps between thresholds).
+     - minor
+     - The findings table shows each library's ramp.
+     - ``BenchTiming.RampFromReferenceSlewAndDerate`` checks both ramps. The table is not built: ``own:findings``.
+   * - R15
+     - The CI budget was low.
+     - minor
+     - The budget was corrected, and each closing note gives CI's step times.
+     - ``make check`` prints the time of each step.
+   * - R16
+     - The polarity fault planted in the scenario reader flips prediction and simulation alike.
+     - minor
+     - The fault is planted in the device transform.
+     - Not built: ``own:fault/nmos-shift-on-pmos``.

@@ -1,0 +1,36 @@
+// probecap subcommands
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+namespace probecap::app {
+
+struct CommonOptions {
+    std::filesystem::path config = "config/probecap.toml";
+    std::filesystem::path build = "build";
+    std::string ngspice = "ngspice";
+};
+
+struct Selection {
+    std::string library;   // empty for all
+    std::string corner;
+    std::string cell;
+};
+
+int run_prepare(const CommonOptions& options);
+int run_characterise(const CommonOptions& options, const std::string& scenario, const Selection& selection);
+int run_header(const CommonOptions& options, const std::string& scenario, const std::string& library,
+               const std::string& corner, const std::filesystem::path& output);
+
+// build/corners/LIB__CORNER.json
+std::filesystem::path corner_file(const CommonOptions& options, const std::string& library,
+                                  const std::string& corner);
+// build/netlists/LIB/CELL.sp, fresh netlists
+std::filesystem::path netlist_file(const CommonOptions& options, const std::string& library,
+                                   const std::string& cell_name);
+
+std::string read_file(const std::filesystem::path& path);
+void write_file_atomic(const std::filesystem::path& path, const std::string& text);
+
+}  // namespace probecap::app

@@ -1,0 +1,117 @@
+// Flow configuration
+#include "app/config.h"
+
+#include <cstdlib>
+#include <regex>
+#include <stdexcept>
+
+#include <toml++/toml.hpp>
+
+namespace probecap::app {
+
+namespace {
+
+std::string required_string(const toml::table& table, const std::string& key, const std::string& where) {
+    auto value = table[key].value<std::string>();
+    if (!value) throw std::runtime_error(where + ": missing string '" + key + "'");
+    return *value;
+}
+
+std::vector<std::string> required_strings(const toml::table& table, const std::string& key) {
+    const toml::array* array = table[key].as_array();
+    if (!array || array->empty()) throw std::runtime_error("config: missing list '" + key + "'");
+    std::vector<std::string> out;
+    for (const auto& item : *array) {
+        auto text = item.value<std::string>();
+        if (!text) throw std::runtime_error("config: '" + key + "' holds a non-string");
+        out.push_back(*text);
+    }
+    return out;
+}
+
+double required_number(const toml::table& table, const std::string& key, const std::string& where) {
+    auto value = table[key].value<double>();
+    if (!value) throw std::runtime_error(where + ": missing number '" + key + "'");
+    return *value;
+}
+
+}  // namespace
+
+std::string expand_environment(const std::string& text) {
+    static const std::regex variable(R"(\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?)");
+    std::string out;
+    auto begin = std::sregex_iterator(text.begin(), text.end(), variable);
+    std::size_t last = 0;
+    for (auto match = begin; match != std::sregex_iterator(); ++match) {
+        const std::string name = (*match)[1];
+        const char* value = std::getenv(name.c_str());
+        if (!value || !*value) throw std::runtime_error("environment variable " + name + " is not set");
+        out += text.substr(last, match->position() - last) + value;
+        last = match->position() + match->length();
+    }
+    return out + text.substr(last);
+}
+
+std::string LibraryConfig::liberty_for(const std::string& corner) const {
+    const std::string marker = "{corner}";
+    std::string path = liberty;
+    auto at = path.find(marker);
+    if (at == std::string::npos) throw std::runtime_error("library " + name + ": liberty path has no {corner}");
+    path.replace(at, marker.size(), corner);
+    return path;
+}
+
+const LibraryConfig& ProjectConfig::library(const std::string& name) const {
+    for (const auto& entry : libraries)
+        if (entry.name == name || entry.short_name == name) return entry;
+    throw std::runtime_error("no library '" + name + "' in the configuration");
+}
+
+ProjectConfig load_config(const std::filesystem::path& path) {
+    toml::table root;
+    try {
+        root = toml::parse_file(path.string());
+    } catch (const toml::parse_error& error) {
+        throw std::runtime_error(path.string() + ": " + std::string(error.description()));
+    }
+
+    ProjectConfig config;
+    config.scenarios = required_strings(root, "scenarios");
+    config.corners = required_strings(root, "corners");
+    config.cells = required_strings(root, "cells");
+    config.models = expand_environment(required_string(root, "models", "config"));
+
+    // libraries
+    const toml::array* libraries = root["library"].as_array();
+    if (!libraries || libraries->empty()) throw std::runtime_error("config: no [[library]]");
+    for (const auto& node : *libraries) {
+        const toml::table* table = node.as_table();
+        if (!table) throw std::runtime_error("config: [[library]] is not a table");
+        LibraryConfig library;
+        library.name = required_string(*table, "name", "library");
+        const std::string where = "library " + library.name;
+        library.short_name = required_string(*table, "short", where);
+        library.liberty = expand_environment(required_string(*table, "liberty", where));
+        library.lef = expand_environment(required_string(*table, "lef", where));
+        library.netlist = expand_environment(required_string(*table, "netlist", where));
+        library.netlist_format = required_string(*table, "netlist_format", where);
+        if (library.netlist_format != "spice" && library.netlist_format != "cdl")
+            throw std::runtime_error(where + ": netlist_format must be spice or cdl");
+        const std::string index = required_string(*table, "slew_index", where);
+        if (index == "driver_waveform") library.slew_index = kit::SlewIndexSource::driver_waveform;
+        else if (index == "delay_table") library.slew_index = kit::SlewIndexSource::delay_table;
+        else throw std::runtime_error(where + ": slew_index must be driver_waveform or delay_table");
+        config.libraries.push_back(library);
+    }
+
+    // bench timing
+    const toml::table* bench = root["bench"].as_table();
+    if (!bench) throw std::runtime_error("config: no [bench] table");
+    config.bench.lead_ns = required_number(*bench, "lead_ns", "bench");
+    config.bench.settle_ns = required_number(*bench, "settle_ns", "bench");
+    config.bench.tail_ns = required_number(*bench, "tail_ns", "bench");
+    config.bench.max_step_per_ramp = required_number(*bench, "max_step_per_ramp", "bench");
+    return config;
+}
+
+}  // namespace probecap::app

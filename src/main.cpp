@@ -1,0 +1,50 @@
+// probecap command line
+#include <exception>
+#include <iostream>
+
+#include <CLI/CLI.hpp>
+
+#include "app/commands.h"
+
+int main(int argc, char** argv) {
+    CLI::App app{"ProbeCap: pin capacitance of sky130 cells in ngspice"};
+    app.require_subcommand(1);
+
+    probecap::app::CommonOptions options;
+    app.add_option("--config", options.config, "flow configuration")->capture_default_str();
+    app.add_option("--build", options.build, "build folder")->capture_default_str();
+    app.add_option("--ngspice", options.ngspice, "ngspice executable")->capture_default_str();
+
+    // prepare
+    auto* prepare = app.add_subcommand("prepare", "read the kit, write netlists and corner records");
+
+    // characterise
+    std::string scenario = "fresh";
+    probecap::app::Selection selection;
+    auto* characterise = app.add_subcommand("characterise", "run the input-charge bench, write cell groups");
+    characterise->add_option("--scenario", scenario, "fresh or a scenario name")->capture_default_str();
+    characterise->add_option("--library", selection.library, "one library (name or short name)");
+    characterise->add_option("--corner", selection.corner, "one corner");
+    characterise->add_option("--cell", selection.cell, "one cell");
+
+    // header
+    std::string library, corner;
+    std::filesystem::path output;
+    auto* header = app.add_subcommand("header", "write a library header from the corner record");
+    header->add_option("--scenario", scenario, "fresh or a scenario name")->capture_default_str();
+    header->add_option("--library", library, "library name")->required();
+    header->add_option("--corner", corner, "corner name")->required();
+    header->add_option("--output", output, "output file (default: standard output)");
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        if (*prepare) return probecap::app::run_prepare(options);
+        if (*characterise) return probecap::app::run_characterise(options, scenario, selection);
+        if (*header) return probecap::app::run_header(options, scenario, library, corner, output);
+    } catch (const std::exception& error) {
+        std::cerr << "probecap: " << error.what() << "\n";
+        return 1;
+    }
+    return 1;
+}

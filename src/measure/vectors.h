@@ -1,0 +1,26 @@
+// Side-input vectors of combinational cells
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "kit/cell_info.h"
+
+namespace probecap::measure {
+
+enum class CaseMode { switching, held };
+
+struct BenchCase {
+    std::string pin;                    // driven pin
+    std::map<std::string, bool> side;   // other inputs, tied
+    CaseMode mode = CaseMode::switching;
+    std::string label;                  // "A B=1 C=1 switching"
+};
+
+// Every side vector of every input: switching where some output function differs
+// between the pin at 0 and at 1, held otherwise. Side vectors count up in binary
+// with the first side pin in Liberty order as the most significant bit.
+std::vector<BenchCase> combinational_cases(const kit::KitCell& cell);
+
+}  // namespace probecap::measure

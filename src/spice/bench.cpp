@@ -1,0 +1,134 @@
+// Input-charge bench deck
+#include "spice/bench.h"
+
+#include <algorithm>
+#include <cstdio>
+#include <cctype>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/deck.h"
+#include "spice/models.h"
+
+namespace probecap::spice {
+
+namespace {
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
+}
+
+const std::map<std::string, std::string>& supply_nodes() {
+    static const std::map<std::string, std::string> nodes = {
+        {"VPWR", "vpwr"}, {"VGND", "vgnd"}, {"VPB", "vpb"}, {"VNB", "vnb"}};
+    return nodes;
+}
+
+// Write times and voltages with twelve digits, so that sums such as 0.1 ns + ramp do not
+// carry binary rounding into the deck text and its cache key.
+std::string deck_number(double value) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.12g", value);
+    return buffer;
+}
+
+}  // namespace
+
+BenchTiming bench_timing(const kit::CornerRecord& record, const BenchSettings& settings) {
+    BenchTiming timing;
+    timing.lead = settings.lead_ns * 1e-9;
+    timing.rise_ramp = record.rise_ramp_seconds();
+    timing.settle = settings.settle_ns * 1e-9;
+    timing.fall_ramp = record.fall_ramp_seconds();
+    timing.tail = settings.tail_ns * 1e-9;
+    timing.max_step = settings.max_step_per_ramp * std::min(timing.rise_ramp, timing.fall_ramp);
+    if (!(timing.lead > 0 && timing.settle > 0 && timing.tail > 0 && timing.max_step > 0))
+        throw std::invalid_argument("bench timing: lead, settle, tail and step must be positive");
+    return timing;
+}
+
+BenchDeck build_input_charge_deck(const std::string& template_text, const kit::Subcircuit& netlist,
+                                  const kit::KitCell& cell, const kit::CornerRecord& record,
+                                  const std::vector<measure::BenchCase>& cases,
+                                  const BenchTiming& timing, const std::string& models) {
+    if (cases.empty()) throw std::invalid_argument("bench: no case for " + cell.name);
+
+    BenchDeck deck;
+    deck.timing = timing;
+    deck.supply = record.supply("VPWR");
+
+    // map supply pins to the bench's nets
+    std::map<std::string, std::string> pg_node;
+    for (const auto& pg : cell.pg_pins) {
+        auto found = supply_nodes().find(pg.voltage_name);
+        if (found == supply_nodes().end())
+            throw std::runtime_error("bench: " + cell.name + " pin " + pg.name + " has supply " +
+                                     pg.voltage_name + ", which the bench does not drive");
+        pg_node[pg.name] = found->second;
+    }
+
+    // source waveform, the same for every case
+    const double vdd = deck.supply;
+    std::ostringstream pwl;
+    pwl << "pwl(0 0 " << deck_number(timing.rise_start()) << " 0 "
+        << deck_number(timing.rise_start() + timing.rise_ramp) << " " << deck_number(vdd) << " "
+        << deck_number(timing.fall_start()) << " " << deck_number(vdd) << " "
+        << deck_number(timing.fall_start() + timing.fall_ramp) << " 0 "
+        << deck_number(timing.stop()) << " 0)";
+
+    // one instance per case
+    std::ostringstream instances;
+    std::ostringstream vectors;
+    for (std::size_t index = 0; index < cases.size(); ++index) {
+        const auto& bench_case = cases[index];
+        const std::string prefix = "c" + std::to_string(index);
+        const std::string driven = prefix + "_" + lower(bench_case.pin);
+        const std::string source = "v" + prefix;
+
+        instances << "* " << bench_case.label << "\n";
+        instances << source << " " << driven << " 0 " << pwl.str() << "\n";
+        instances << "x" << prefix;
+        for (const auto& port : netlist.ports) {
+            if (auto pg = pg_node.find(port); pg != pg_node.end()) {
+                instances << " " << pg->second;
+            } else if (port == bench_case.pin) {
+                instances << " " << driven;
+            } else if (auto side = bench_case.side.find(port); side != bench_case.side.end()) {
+                instances << " " << (side->second ? "vpwr" : "vgnd");
+            } else {
+                const auto& pin = cell.pin(port);
+                if (pin.direction == "input")
+                    throw std::runtime_error("bench: input " + port + " of " + cell.name +
+                                             " has no value in case " + bench_case.label);
+                instances << " " << prefix << "_" << lower(port);
+            }
+        }
+        instances << " " << netlist.name << "\n";
+
+        deck.probes.push_back({"v(" + driven + ")", "i(" + source + ")"});
+        vectors << (index ? " " : "") << deck.probes.back().voltage << " " << deck.probes.back().current;
+    }
+
+    deck.body = expand_template(template_text, {
+        {"MODELS", models},
+        {"SECTION", record.model_section},
+        {"MODEL_LINES", model_section_lines(models, record.model_section)},
+        {"TEMPERATURE", deck_number(record.temperature)},
+        {"NETLIST", netlist.text},
+        {"VPWR", deck_number(record.supply("VPWR"))},
+        {"VGND", deck_number(record.supply("VGND"))},
+        {"VPB", deck_number(record.supply("VPB"))},
+        {"VNB", deck_number(record.supply("VNB"))},
+        {"INSTANCES", instances.str()},
+        {"STEP", deck_number(timing.max_step)},
+        {"STOP", deck_number(timing.stop())},
+        {"MAX_STEP", deck_number(timing.max_step)},
+        {"VECTORS", vectors.str()},
+    });
+    return deck;
+}
+
+}  // namespace probecap::spice

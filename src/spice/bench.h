@@ -1,0 +1,56 @@
+// Input-charge bench deck
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "kit/cell_info.h"
+#include "kit/corner.h"
+#include "kit/netlist.h"
+#include "measure/vectors.h"
+
+namespace probecap::spice {
+
+struct BenchTiming {
+    double lead = 0;        // s, before the rising edge
+    double rise_ramp = 0;   // s, full swing
+    double settle = 0;      // s, high between the edges
+    double fall_ramp = 0;
+    double tail = 0;        // s, low after the falling edge
+    double max_step = 0;
+
+    double rise_start() const { return lead; }
+    double fall_start() const { return lead + rise_ramp + settle; }
+    double stop() const { return fall_start() + fall_ramp + tail; }
+};
+
+struct BenchSettings {
+    double lead_ns = 0.1;
+    double settle_ns = 1.5;
+    double tail_ns = 1.0;
+    double max_step_per_ramp = 0.01;
+};
+
+BenchTiming bench_timing(const kit::CornerRecord& record, const BenchSettings& settings);
+
+struct BenchProbe {
+    std::string voltage;    // v(c0_a)
+    std::string current;    // i(vc0)
+};
+
+struct BenchDeck {
+    std::string body;                 // deck without its title line
+    std::vector<BenchProbe> probes;   // one per case, in case order
+    BenchTiming timing;
+    double supply = 0;                // V, swing of every driven pin
+};
+
+// One instance of the cell per case, each driven pin by its own PWL source that rises,
+// holds, falls and holds again. Side inputs are tied to the supply nets and outputs are
+// left open.
+BenchDeck build_input_charge_deck(const std::string& template_text, const kit::Subcircuit& netlist,
+                                  const kit::KitCell& cell, const kit::CornerRecord& record,
+                                  const std::vector<measure::BenchCase>& cases,
+                                  const BenchTiming& timing, const std::string& models);
+
+}  // namespace probecap::spice

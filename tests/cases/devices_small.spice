@@ -1,0 +1,1 @@
+* empty device file reached by models_small.lib

@@ -1,0 +1,2 @@
+* Test devices
+.include ../shared/resistor.spice

@@ -1,0 +1,2 @@
+* Slow sheet resistance
+.param rsheet=120

@@ -1,0 +1,2 @@
+* Typical sheet resistance
+.param rsheet=100

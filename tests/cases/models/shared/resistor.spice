@@ -1,0 +1,2 @@
+* Test resistor model
+.model rtest r(rsh={rsheet*corner_scale})

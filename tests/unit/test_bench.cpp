@@ -1,0 +1,199 @@
+// Input-charge bench
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include <unistd.h>
+
+#include "kit/cell_info.h"
+#include "kit/corner.h"
+#include "kit/netlist.h"
+#include "measure/charge.h"
+#include "measure/vectors.h"
+#include "measure/waveform.h"
+#include "spice/bench.h"
+#include "spice/runner.h"
+
+namespace fs = std::filesystem;
+using namespace probecap;
+
+namespace {
+
+std::string read(const fs::path& path) {
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// header values of the hd tt file, written out by hand
+kit::CornerRecord hd_tt_record() {
+    kit::CornerRecord record;
+    record.library = "sky130_fd_sc_hd";
+    record.corner = "tt_025C_1v80";
+    record.kit_library_name = "sky130_fd_sc_hd__tt_025C_1v80";
+    record.model_section = "tt";
+    record.operating_conditions = "tt_025C_1v80";
+    record.voltage = 1.8;
+    record.temperature = 25;
+    record.nom_voltage = 1.8;
+    record.nom_temperature = 25;
+    record.nom_process = 1;
+    record.time_unit = "1ns";
+    record.voltage_unit = "1V";
+    record.capacitive_load_scale = 1.0;
+    record.capacitive_load_name = "pf";
+    record.slew = {20, 80, 20, 80};
+    record.slew_derate = 1.0;
+    record.slew_index = {0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1.5};
+    record.reference_slew = 0.1224745;
+    record.voltage_map = {{"VPWR", 1.8}, {"VGND", 0.0}, {"VPB", 1.8}, {"VNB", 0.0}};
+    return record;
+}
+
+kit::KitCell shaped_cell(const std::string& name, const std::vector<std::string>& inputs,
+                         const std::string& function) {
+    kit::KitCell cell;
+    cell.name = name;
+    cell.area = 1.0;
+    cell.pg_pins = {{"VGND", "primary_ground", "VGND"}, {"VNB", "pwell", "VNB"},
+                    {"VPB", "nwell", "VPB"}, {"VPWR", "primary_power", "VPWR"}};
+    for (const auto& input : inputs) {
+        kit::KitPin pin;
+        pin.name = input;
+        pin.direction = "input";
+        pin.related_power_pin = "VPWR";
+        pin.related_ground_pin = "VGND";
+        cell.pins.push_back(pin);
+    }
+    kit::KitPin output;
+    output.name = "Y";
+    output.direction = "output";
+    output.function = function;
+    cell.pins.push_back(output);
+    return cell;
+}
+
+spice::BenchSettings settings() { return spice::BenchSettings{0.1, 1.5, 1.0, 0.01}; }
+
+std::size_t count(const std::string& text, const std::string& what) {
+    std::size_t found = 0;
+    for (auto at = text.find(what); at != std::string::npos; at = text.find(what, at + 1)) ++found;
+    return found;
+}
+
+}  // namespace
+
+TEST(BenchTiming, RampFromReferenceSlewAndDerate) {
+    auto record = hd_tt_record();
+    auto timing = spice::bench_timing(record, settings());
+    // 0.1224745 ns x 1.0 / 0.6
+    EXPECT_NEAR(timing.rise_ramp, 0.2041242e-9, 1e-15);
+    EXPECT_NEAR(timing.fall_ramp, 0.2041242e-9, 1e-15);
+
+    // hdll: derate 0.75 at 0.122474 ns
+    record.slew_derate = 0.75;
+    record.reference_slew = 0.122474;
+    timing = spice::bench_timing(record, settings());
+    EXPECT_NEAR(timing.rise_ramp, 0.1530925e-9, 1e-15);
+    EXPECT_NEAR(timing.fall_start(), 0.1e-9 + 0.1530925e-9 + 1.5e-9, 1e-15);
+}
+
+TEST(BenchTiming, NonPositiveSettleFails) {
+    auto bad = settings();
+    bad.settle_ns = 0;
+    EXPECT_THROW(spice::bench_timing(hd_tt_record(), bad), std::invalid_argument);
+}
+
+TEST(BenchDeck, Nand3TiesSideInputsPerCase) {
+    const auto cell = shaped_cell("sky130_fd_sc_hd__nand3_2", {"A", "B", "C"}, "!((A&B)&C)");
+    kit::Subcircuit netlist;
+    netlist.name = cell.name;
+    netlist.ports = {"A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    netlist.text = ".subckt sky130_fd_sc_hd__nand3_2 A B C VGND VNB VPB VPWR Y\n.ends\n";
+    const auto cases = measure::combinational_cases(cell);
+    ASSERT_EQ(cases.size(), 12u);
+
+    const std::string templ = read(fs::path(PROBECAP_SOURCE_DIR) / "decks/input_charge.sp.in");
+    const auto timing = spice::bench_timing(hd_tt_record(), settings());
+    const std::string models = (fs::path(PROBECAP_SOURCE_DIR) / "tests/cases/models_small.lib").string();
+    const auto deck = spice::build_input_charge_deck(templ, netlist, cell, hd_tt_record(), cases, timing, models);
+
+    EXPECT_EQ(deck.probes.size(), 12u);
+    EXPECT_EQ(count(deck.body, " sky130_fd_sc_hd__nand3_2\n"), 12u);
+    EXPECT_NE(deck.body.find(".param probecap_section = 1"), std::string::npos);
+    EXPECT_EQ(deck.body.find("probecap_other"), std::string::npos);
+    EXPECT_NE(deck.body.find("/tests/cases/devices_small.spice\""), std::string::npos);
+    EXPECT_NE(deck.body.find(".temp 25"), std::string::npos);
+
+    // A switching with B = C = 1 is the last A case: both side pins on vpwr
+    std::size_t switching = 0;
+    for (std::size_t k = 0; k < cases.size(); ++k)
+        if (cases[k].pin == "A" && cases[k].mode == measure::CaseMode::switching) switching = k;
+    const std::string line = "xc" + std::to_string(switching) + " c" + std::to_string(switching) +
+                             "_a vpwr vpwr vgnd vnb vpb vpwr c" + std::to_string(switching) + "_y";
+    EXPECT_NE(deck.body.find(line), std::string::npos) << line;
+
+    // one rise and one fall of the full ramp
+    EXPECT_NE(deck.body.find("pwl(0 0 1e-10 0 3.0412416"), std::string::npos);
+}
+
+TEST(BenchDeck, UntiedInputFails) {
+    const auto cell = shaped_cell("cell_x", {"A", "B"}, "A&B");
+    kit::Subcircuit netlist{"cell_x", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"}, ".subckt cell_x\n.ends\n"};
+    measure::BenchCase lonely;
+    lonely.pin = "A";
+    lonely.label = "A alone";
+    const std::string templ = read(fs::path(PROBECAP_SOURCE_DIR) / "decks/input_charge.sp.in");
+    const auto timing = spice::bench_timing(hd_tt_record(), settings());
+    EXPECT_THROW(spice::build_input_charge_deck(templ, netlist, cell, hd_tt_record(), {lonely}, timing, "m"),
+                 std::runtime_error);
+}
+
+// A linear 5 fF capacitor on the bench's own source, through ngspice and the
+// measurement code: Q = C x 0.6 x VDD on each edge, so C must come back as 5 fF.
+TEST(BenchDeck, LinearCapacitorGivesFiveFemtofarad) {
+    const char* pdk = std::getenv("PDK_ROOT");
+    ASSERT_NE(pdk, nullptr) << "PDK_ROOT is not set";
+    const auto cell = shaped_cell("probecap_cap5f", {"A"}, "A");
+    const std::string netlist_text = read(fs::path(PROBECAP_SOURCE_DIR) / "tests/cases/cap_5f.sp");
+    const auto netlist = kit::extract_spice_subckt(netlist_text, "probecap_cap5f");
+    const auto record = hd_tt_record();
+    const auto cases = measure::combinational_cases(cell);
+    ASSERT_EQ(cases.size(), 1u);
+
+    const std::string templ = read(fs::path(PROBECAP_SOURCE_DIR) / "decks/input_charge.sp.in");
+    const auto timing = spice::bench_timing(record, settings());
+    const std::string models = std::string(pdk) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+    const auto deck = spice::build_input_charge_deck(templ, netlist, cell, record, cases, timing, models);
+
+    spice::Job job;
+    job.label = "linear 5 fF";
+    job.key = "cap5f";
+    job.body = deck.body;
+    job.outputs = {"bench.txt"};
+    const fs::path folder = fs::temp_directory_path() / ("probecap-cap5f-" + std::to_string(::getpid()));
+    const auto result = spice::run_job(job, folder, spice::RunSettings{});
+    fs::remove_all(folder);
+    ASSERT_TRUE(result.ok) << (result.errors.empty() ? result.log : result.errors.front());
+
+    const auto waveform = measure::parse_wrdata(result.outputs.at("bench.txt"));
+    const auto& voltage = waveform.column(deck.probes[0].voltage);
+    const auto& current = waveform.column(deck.probes[0].current);
+    const auto rise = measure::measure_edge(waveform.time, voltage, current, 0.36, 1.44, true, 0.0);
+    const auto fall = measure::measure_edge(waveform.time, voltage, current, 0.36, 1.44, false, timing.fall_start());
+    std::cout << "5 fF load: rise " << rise.capacitance * 1e15 << " fF, fall " << fall.capacitance * 1e15 << " fF\n";
+
+    EXPECT_NEAR(rise.capacitance, 5e-15, 0.005 * 5e-15);
+    EXPECT_NEAR(fall.capacitance, 5e-15, 0.005 * 5e-15);
+    // the charge of each edge is C x 0.6 x VDD = 5.4 fC, delivered in on the rise and out on the fall
+    EXPECT_NEAR(rise.charge, 5.4e-15, 0.005 * 5.4e-15);
+    EXPECT_NEAR(fall.charge, -5.4e-15, 0.005 * 5.4e-15);
+    // the windows lie on the ramps
+    EXPECT_NEAR(rise.t_start, timing.rise_start() + 0.2 * timing.rise_ramp, 1e-13);
+    EXPECT_NEAR(fall.t_start, timing.fall_start() + 0.2 * timing.fall_ramp, 1e-13);
+}

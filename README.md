@@ -1,0 +1,34 @@
+# ProbeCap
+
+ProbeCap measures the input and three-state pin capacitance of sky130 standard cells in ngspice and writes it as Liberty pin groups that OpenSTA and Yosys read. The cells are those that exist in both sky130_fd_sc_hd and sky130_fd_sc_hdll. Every capacitance in a ProbeCap library comes from the project's own ngspice runs. The kit's Liberty is read only for its header, pin directions, functions and states, and the kit's shipped values are used only for comparison.
+
+Each input pin is driven by an ideal ramp at the library's reference slew, with its side inputs tied to the rails. The rise capacitance is the charge delivered between the rising slew thresholds divided by the voltage between them, and the fall capacitance is found the same way on the falling edge. The written value of a pin is the largest over its sensitising side vectors.
+
+## Set-up and use
+
+On a fresh machine, from the project's root:
+
+| command | what it does |
+| --- | --- |
+| `make` | builds `probecap`, reads the kit, runs the input-charge benches in ngspice and writes the libraries |
+| `make check` | builds the project and passes every unit test, the flow and `signoff run signoff/probecap.toml` |
+
+`scripts/install-deps.sh` installs the Debian packages that the build needs (run it as root once; `.ci/run` calls it). `PDK_ROOT` must point at the kit folder that holds `sky130A` and `sky130_fd_sc_hdll`.
+
+## Outputs
+
+| path | contents |
+| --- | --- |
+| `build/lib/fresh/LIB__CORNER.lib` | merged Liberty of one library and corner |
+| `build/cells/fresh/LIB__CORNER/CELL.lib` | one cell group |
+| `build/results/fresh/LIB__CORNER/CELL.json` | every measured case, with its windows and the written values in fF |
+| `build/netlists/LIB/CELL.sp` | the netlist that was characterised; hdll rewrites are listed in `build/netlists/sky130_fd_sc_hdll/REWRITES.md` |
+| `build/corners/LIB__CORNER.json` | header values and cell views read from the kit |
+| `build/signoff/probecap/report.json` | the sign-off report |
+| `liberty/` | committed sample libraries, copied from `build/lib/fresh` by `make samples` |
+
+## Tools
+
+The project needs ngspice 45, a C++17 compiler with CMake, and the `signoff` command, which judges the written libraries with OpenSTA, Yosys and its own ngspice runs. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of items not built or not met yet, which CI prints.
+
+The design review table is `doc/design_review.rst`.
