@@ -8,6 +8,13 @@ CMAKE_BUILD := $(BUILD)/cmake
 PROBECAP := $(CMAKE_BUILD)/probecap
 JOBS ?= 2
 
+# ccache under build/ with paths taken relative to the project, so that a copy of the
+# project with its build/ folder (a planted fault) compiles only what its patch changed
+export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := 1
+LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
+
 # pairs written by the flow; a unit test holds these lists to config/probecap.toml
 LIBRARIES := sky130_fd_sc_hd sky130_fd_sc_hdll
 CORNERS := tt_025C_1v80
@@ -22,8 +29,8 @@ all: $(LIBS)
 
 # binary, rebuilt whenever a source changes
 $(PROBECAP): FORCE
-	@test -f $(CMAKE_BUILD)/CMakeCache.txt || cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
-	@cmake --build $(CMAKE_BUILD) -j $(JOBS)
+	@test -f $(CMAKE_BUILD)/CMakeCache.txt || cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo $(LAUNCHER)
+	@cmake --build $(CMAKE_BUILD) -j $(JOBS) --target probecap
 
 # kit reading and netlists
 $(BUILD)/prepare.stamp: $(PROBECAP) config/probecap.toml
@@ -49,6 +56,7 @@ samples: $(LIBS)
 	@for lib in $(filter $(BUILD)/lib/fresh/%,$(LIBS)); do cp $$lib liberty/; echo "sample liberty/$$(basename $$lib)"; done
 
 test: $(PROBECAP)
+	@cmake --build $(CMAKE_BUILD) -j $(JOBS) --target probecap_tests
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
 signoff: $(LIBS)

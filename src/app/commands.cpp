@@ -23,6 +23,7 @@
 #include "measure/vectors.h"
 #include "measure/waveform.h"
 #include "spice/bench.h"
+#include "spice/cache.h"
 #include "spice/key.h"
 #include "spice/runner.h"
 
@@ -52,6 +53,32 @@ struct CellJob {
 };
 
 }  // namespace
+
+std::vector<spice::JobResult> run_jobs(const CommonOptions& options, const std::string& command,
+                                       const std::vector<spice::Job>& jobs) {
+    spice::RunSettings settings;
+    settings.ngspice = options.ngspice;
+    const spice::ResultCache cache(options.build / "cache");
+    spice::JobPool pool(options.build / "run", settings);
+    pool.cache = &cache;
+    pool.on_done = [](const spice::Job& job, const spice::JobResult& result, std::size_t done, std::size_t total) {
+        std::ostringstream line;
+        if (!result.cache_note.empty()) line << "warning: " << result.cache_note << "\n";
+        line << "[" << done << "/" << total << "] " << job.label << " " << std::fixed << std::setprecision(1)
+             << result.seconds << " s " << (result.cache_hit ? "hit" : "miss") << (result.ok ? "" : " FAILED");
+        std::cout << line.str() << std::endl;
+    };
+    const std::vector<spice::JobResult> results = pool.run(jobs);
+
+    std::size_t hits = 0, failed = 0;
+    for (const auto& result : results) {
+        hits += result.cache_hit ? 1 : 0;
+        failed += result.ok ? 0 : 1;
+    }
+    std::cout << command << ": " << jobs.size() << " ngspice jobs, " << hits << " cache hits, "
+              << jobs.size() - hits << " misses, " << failed << " failed" << std::endl;
+    return results;
+}
 
 std::string read_file(const fs::path& path) {
     std::ifstream in(path, std::ios::binary);
@@ -176,14 +203,7 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
     // runs
     spice::RunSettings settings;
     settings.ngspice = options.ngspice;
-    spice::JobPool pool(options.build / "run", settings);
-    pool.on_done = [](const spice::Job& job, const spice::JobResult& result, std::size_t done, std::size_t total) {
-        std::ostringstream line;
-        line << "[" << done << "/" << total << "] " << job.label << " " << std::fixed << std::setprecision(1)
-             << result.seconds << " s " << (result.cache_hit ? "hit" : "miss") << (result.ok ? "" : " FAILED");
-        std::cout << line.str() << std::endl;
-    };
-    const std::vector<spice::JobResult> results = pool.run(jobs);
+    const std::vector<spice::JobResult> results = run_jobs(options, "characterise", jobs);
 
     // measurement and cell groups
     std::vector<std::string> failures;
@@ -262,8 +282,7 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
         }
     }
 
-    std::cout << "characterise: " << jobs.size() - failures.size() << " of " << jobs.size()
-              << " cells written, run root " << pool.root().string() << "\n";
+    std::cout << "characterise: " << jobs.size() - failures.size() << " of " << jobs.size() << " cells written\n";
     if (!failures.empty()) {
         std::cerr << "characterise: " << failures.size() << " cells failed and are left out:\n";
         for (const auto& failure : failures) std::cerr << "  " << failure << "\n";

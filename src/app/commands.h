@@ -3,6 +3,9 @@
 
 #include <filesystem>
 #include <string>
+#include <vector>
+
+#include "spice/runner.h"
 
 namespace probecap::app {
 
@@ -29,6 +32,10 @@ std::filesystem::path corner_file(const CommonOptions& options, const std::strin
 // build/netlists/LIB/CELL.sp, fresh netlists
 std::filesystem::path netlist_file(const CommonOptions& options, const std::string& library,
                                    const std::string& cell_name);
+
+// Run jobs in a fresh pool over the result cache, with a progress line per job and a summary.
+std::vector<spice::JobResult> run_jobs(const CommonOptions& options, const std::string& command,
+                                       const std::vector<spice::Job>& jobs);
 
 std::string read_file(const std::filesystem::path& path);
 void write_file_atomic(const std::filesystem::path& path, const std::string& text);

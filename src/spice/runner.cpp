@@ -1,6 +1,8 @@
 // ngspice runs and the job pool
 #include "spice/runner.h"
 
+#include "spice/cache.h"
+
 #include <fcntl.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
@@ -312,6 +314,41 @@ JobPool::~JobPool() {
     fs::remove_all(root_, ignored);
 }
 
+JobResult JobPool::run_cached(const Job& job, const fs::path& folder) const {
+    const std::string log_name = ".ngspice.log";
+
+    // serve a stored result
+    std::string note;
+    if (cache) {
+        if (auto stored = cache->lookup(job.key, &note)) {
+            JobResult result;
+            bool complete = stored->count(log_name) > 0;
+            for (const auto& name : job.outputs) {
+                auto found = stored->find(name);
+                if (found == stored->end()) complete = false;
+                else result.outputs[name] = found->second;
+            }
+            if (complete) {
+                result.log = stored->at(log_name);
+                result.ok = true;
+                result.cache_hit = true;
+                return result;
+            }
+            note = "cache entry lacks an output of job " + job.label;
+        }
+    }
+
+    // run, and store only a run that passed
+    JobResult result = run_job(job, folder, settings_);
+    result.cache_note = note;
+    if (cache && result.ok) {
+        auto files = result.outputs;
+        files[log_name] = result.log;
+        cache->store(job.key, files);
+    }
+    return result;
+}
+
 std::vector<JobResult> JobPool::run(const std::vector<Job>& jobs) {
     std::vector<JobResult> results(jobs.size());
     std::mutex mutex;
@@ -332,7 +369,7 @@ std::vector<JobResult> JobPool::run(const std::vector<Job>& jobs) {
 
             JobResult result;
             try {
-                result = run_job(jobs[index], folder, settings_);
+                result = run_cached(jobs[index], folder);
             } catch (const std::exception& error) {
                 result = JobResult{};
                 result.errors.push_back(jobs[index].label + ": " + error.what());

@@ -25,6 +25,7 @@ struct JobResult {
     std::string log;                             // ngspice's stdout and stderr
     double seconds = 0;
     bool cache_hit = false;
+    std::string cache_note;                      // why a stored entry was refused
 };
 
 struct RunSettings {
@@ -53,8 +54,10 @@ std::vector<std::string> check_run(const Job& job, const std::string& log, int e
                                    const std::map<std::string, std::string>& outputs,
                                    const std::vector<std::string>& missing_outputs);
 
-// Two worker threads over a FIFO queue. The pool makes a fresh, uniquely named run
+// Worker threads (two by default) over a FIFO queue. The pool makes a fresh, uniquely named run
 // root under parent and gives each worker its own folder in it.
+class ResultCache;
+
 class JobPool {
 public:
     JobPool(const std::filesystem::path& parent, RunSettings settings, int workers = 2);
@@ -63,10 +66,16 @@ public:
     std::vector<JobResult> run(const std::vector<Job>& jobs);
     const std::filesystem::path& root() const { return root_; }
 
+    // When set, a job whose key is stored is served from the cache, and every job that
+    // passes is stored. A failed job is never stored.
+    const ResultCache* cache = nullptr;
+
     // called once per finished job, in completion order, from the worker
     std::function<void(const Job&, const JobResult&, std::size_t done, std::size_t total)> on_done;
 
 private:
+    JobResult run_cached(const Job& job, const std::filesystem::path& folder) const;
+
     std::filesystem::path root_;
     RunSettings settings_;
     int workers_;
