@@ -20,6 +20,7 @@
 #include "kit/netlist.h"
 #include "liberty/writer.h"
 #include "measure/charge.h"
+#include "measure/states.h"
 #include "measure/vectors.h"
 #include "measure/waveform.h"
 #include "spice/bench.h"
@@ -158,6 +159,7 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
         throw std::runtime_error("scenario '" + scenario + "' is not built in this release");
 
     const std::string template_text = read_file("decks/input_charge.sp.in");
+    const measure::StateTable states = measure::read_state_table(options.config.parent_path() / "cells.toml");
     const std::string version_text = spice::ngspice_version_text(options.ngspice);
     const std::string version = spice::ngspice_version_token(version_text);
 
@@ -170,7 +172,6 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
             if (!selected(selection.corner, corner)) continue;
             const nlohmann::json prepared = nlohmann::json::parse(read_file(corner_file(options, library.name, corner)));
             const kit::CornerRecord record = kit::corner_from_json(prepared.at("record"));
-            const spice::BenchTiming timing = spice::bench_timing(record, config.bench);
 
             for (const auto& cell : config.cells) {
                 if (!selected(selection.cell, cell, library.cell_name(cell))) continue;
@@ -181,11 +182,14 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
                 entry.cell_name = library.cell_name(cell);
                 entry.record = record;
                 entry.kit_cell = kit::kit_cell_from_json(prepared.at("cells").at(entry.cell_name));
-                entry.cases = measure::combinational_cases(entry.kit_cell);
+                entry.cases = measure::cases_for_cell(states, cell, entry.kit_cell);
+                bool waves = false;
+                for (const auto& bench_case : entry.cases) waves = waves || !bench_case.side_waves.empty();
+                const spice::BenchTiming timing = spice::bench_timing(record, config.bench, waves);
                 const kit::Subcircuit netlist = kit::extract_spice_subckt(
                     read_file(netlist_file(options, library.name, entry.cell_name)), entry.cell_name);
                 entry.deck = spice::build_input_charge_deck(template_text, netlist, entry.kit_cell, record,
-                                                            entry.cases, timing, config.models);
+                                                            entry.cases, timing, config.bench, config.models);
 
                 spice::Job job;
                 job.label = library.short_name + " " + process_code(corner) + " " + cell + " bench";
@@ -228,7 +232,8 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
             const auto& timing = entry.deck.timing;
 
             nlohmann::json cases = nlohmann::json::array();
-            std::map<std::string, std::vector<measure::EdgePair>> switching;
+            std::map<std::string, std::vector<measure::EdgePair>> written_cases;
+            std::vector<measure::EdgeValues> values;
             for (std::size_t k = 0; k < entry.cases.size(); ++k) {
                 const auto& bench_case = entry.cases[k];
                 const auto& probe = entry.deck.probes[k];
@@ -241,11 +246,18 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
                                                         record.slew.lower_fall / 100 * vdd,
                                                         record.slew.upper_fall / 100 * vdd, false,
                                                         timing.fall_start());
-                if (bench_case.mode == measure::CaseMode::switching)
-                    switching[bench_case.pin].push_back({rise.capacitance, fall.capacitance});
+                values.push_back({rise.capacitance, fall.capacitance});
+                if (bench_case.written) written_cases[bench_case.pin].push_back({rise.capacitance, fall.capacitance});
+
+                nlohmann::json side = bench_case.side;
+                for (const auto& [pin, wave] : bench_case.side_waves) side[pin] = wave;
+                const char* mode = bench_case.mode == measure::CaseMode::switching ? "switching"
+                                   : bench_case.mode == measure::CaseMode::held    ? "held"
+                                                                                   : "state";
                 cases.push_back({{"pin", bench_case.pin},
-                                 {"side", bench_case.side},
-                                 {"mode", bench_case.mode == measure::CaseMode::switching ? "switching" : "held"},
+                                 {"side", side},
+                                 {"mode", mode},
+                                 {"written", bench_case.written},
                                  {"label", bench_case.label},
                                  {"rise_ff", rise.capacitance * 1e15},
                                  {"fall_ff", fall.capacitance * 1e15},
@@ -253,16 +265,26 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
                                  {"fall_window_s", {fall.t_start, fall.t_end}}});
             }
 
-            // written value: largest switching value of each edge
+            // written value: largest of each edge over the written cases
             std::map<std::string, liberty::PinCapacitance> written;
+            std::map<std::string, measure::EdgeValues> written_values;
             nlohmann::json written_json = nlohmann::json::object();
-            for (const auto& pin : entry.kit_cell.input_pins()) {
-                auto found = switching.find(pin);
-                if (found == switching.end())
-                    throw std::runtime_error("pin " + pin + " has no switching case");
+            for (const auto& pin : entry.kit_cell.pins) {
+                if (pin.direction != "input" && pin.three_state.empty()) continue;
+                auto found = written_cases.find(pin.name);
+                if (found == written_cases.end())
+                    throw std::runtime_error("pin " + pin.name + " has no written case");
                 const measure::EdgePair largest = measure::largest_per_edge(found->second);
-                written[pin] = {largest.rise, largest.fall};
-                written_json[pin] = {{"rise_ff", largest.rise * 1e15}, {"fall_ff", largest.fall * 1e15}};
+                written[pin.name] = {largest.rise, largest.fall};
+                written_values[pin.name] = {largest.rise, largest.fall};
+                written_json[pin.name] = {{"rise_ff", largest.rise * 1e15}, {"fall_ff", largest.fall * 1e15}};
+            }
+
+            // Miller part, reported and never written into the Liberty
+            nlohmann::json miller_json = nlohmann::json::object();
+            for (const auto& [pin, part] : measure::miller_parts(entry.cases, values, written_values)) {
+                if (part) miller_json[pin] = {{"rise_ff", part->rise * 1e15}, {"fall_ff", part->fall * 1e15}};
+                else miller_json[pin] = "none";
             }
 
             const std::string group = liberty::write_cell(entry.kit_cell, record, written);
@@ -274,7 +296,8 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
                                   {"ngspice", version},
                                   {"ramp_s", {{"rise", timing.rise_ramp}, {"fall", timing.fall_ramp}}},
                                   {"cases", cases},
-                                  {"written", written_json}};
+                                  {"written", written_json},
+                                  {"miller", miller_json}};
             write_file_atomic(cell_json, out.dump(1) + "\n");
             write_file_atomic(cell_lib, group);
         } catch (const std::exception& error) {

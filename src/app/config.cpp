@@ -111,6 +111,10 @@ ProjectConfig load_config(const std::filesystem::path& path) {
     config.bench.settle_ns = required_number(*bench, "settle_ns", "bench");
     config.bench.tail_ns = required_number(*bench, "tail_ns", "bench");
     config.bench.max_step_per_ramp = required_number(*bench, "max_step_per_ramp", "bench");
+    config.bench.prelude_ns = required_number(*bench, "prelude_ns", "bench");
+    config.bench.release_ns = required_number(*bench, "release_ns", "bench");
+    config.bench.pulse_delay_ns = required_number(*bench, "pulse_delay_ns", "bench");
+    config.bench.pulse_width_ns = required_number(*bench, "pulse_width_ns", "bench");
     return config;
 }
 

@@ -102,6 +102,7 @@ std::vector<BenchCase> combinational_cases(const kit::KitCell& cell) {
             BenchCase bench_case;
             bench_case.pin = pin;
             bench_case.mode = switching ? CaseMode::switching : CaseMode::held;
+            bench_case.written = switching;
             bench_case.label = make_label(pin, side_pins, side, bench_case.mode);
             bench_case.side = std::move(side);
             cases.push_back(std::move(bench_case));

@@ -9,12 +9,15 @@
 
 namespace probecap::measure {
 
-enum class CaseMode { switching, held };
+// switching and held come from the function; state cases from config/cells.toml
+enum class CaseMode { switching, held, state };
 
 struct BenchCase {
     std::string pin;                    // driven pin
     std::map<std::string, bool> side;   // other inputs, tied
+    std::map<std::string, std::string> side_waves;  // other inputs driven by a named waveform
     CaseMode mode = CaseMode::switching;
+    bool written = true;                // counts toward the written value
     std::string label;                  // "A B=1 C=1 switching"
 };
 

@@ -37,9 +37,10 @@ std::string deck_number(double value) {
 
 }  // namespace
 
-BenchTiming bench_timing(const kit::CornerRecord& record, const BenchSettings& settings) {
+BenchTiming bench_timing(const kit::CornerRecord& record, const BenchSettings& settings,
+                         bool with_side_waveforms) {
     BenchTiming timing;
-    timing.lead = settings.lead_ns * 1e-9;
+    timing.lead = (with_side_waveforms ? settings.prelude_ns : settings.lead_ns) * 1e-9;
     timing.rise_ramp = record.rise_ramp_seconds();
     timing.settle = settings.settle_ns * 1e-9;
     timing.fall_ramp = record.fall_ramp_seconds();
@@ -50,10 +51,37 @@ BenchTiming bench_timing(const kit::CornerRecord& record, const BenchSettings& s
     return timing;
 }
 
+std::string side_waveform(const std::string& name, const BenchTiming& timing,
+                          const BenchSettings& settings, double supply) {
+    std::ostringstream pwl;
+    const std::string vdd = deck_number(supply);
+    if (name == "release") {
+        const double start = settings.release_ns * 1e-9;
+        if (!(start + timing.rise_ramp < timing.rise_start()))
+            throw std::runtime_error("bench: a release must end before the measured edge");
+        pwl << "pwl(0 0 " << deck_number(start) << " 0 " << deck_number(start + timing.rise_ramp) << " " << vdd
+            << " " << deck_number(timing.stop()) << " " << vdd << ")";
+    } else if (name == "pulse") {
+        const double start = timing.rise_start() + timing.rise_ramp + settings.pulse_delay_ns * 1e-9;
+        const double top = start + timing.rise_ramp;
+        const double drop = top + settings.pulse_width_ns * 1e-9;
+        const double end = drop + timing.fall_ramp;
+        if (!(end < timing.fall_start()))
+            throw std::runtime_error("bench: a pulse must end before the measured falling edge");
+        pwl << "pwl(0 0 " << deck_number(start) << " 0 " << deck_number(top) << " " << vdd << " "
+            << deck_number(drop) << " " << vdd << " " << deck_number(end) << " 0 " << deck_number(timing.stop())
+            << " 0)";
+    } else {
+        throw std::runtime_error("bench: unknown side waveform " + name);
+    }
+    return pwl.str();
+}
+
 BenchDeck build_input_charge_deck(const std::string& template_text, const kit::Subcircuit& netlist,
                                   const kit::KitCell& cell, const kit::CornerRecord& record,
                                   const std::vector<measure::BenchCase>& cases,
-                                  const BenchTiming& timing, const std::string& models) {
+                                  const BenchTiming& timing, const BenchSettings& settings,
+                                  const std::string& models) {
     if (cases.empty()) throw std::invalid_argument("bench: no case for " + cell.name);
 
     BenchDeck deck;
@@ -98,6 +126,8 @@ BenchDeck build_input_charge_deck(const std::string& template_text, const kit::S
                 instances << " " << driven;
             } else if (auto side = bench_case.side.find(port); side != bench_case.side.end()) {
                 instances << " " << (side->second ? "vpwr" : "vgnd");
+            } else if (auto wave = bench_case.side_waves.find(port); wave != bench_case.side_waves.end()) {
+                instances << " " << prefix << "_" << lower(port);
             } else {
                 const auto& pin = cell.pin(port);
                 if (pin.direction == "input")
@@ -107,6 +137,11 @@ BenchDeck build_input_charge_deck(const std::string& template_text, const kit::S
             }
         }
         instances << " " << netlist.name << "\n";
+
+        // side pins on their own waveforms
+        for (const auto& [pin, wave] : bench_case.side_waves)
+            instances << "v" << prefix << "_" << lower(pin) << " " << prefix << "_" << lower(pin) << " 0 "
+                      << side_waveform(wave, timing, settings, vdd) << "\n";
 
         deck.probes.push_back({"v(" + driven + ")", "i(" + source + ")"});
         vectors << (index ? " " : "") << deck.probes.back().voltage << " " << deck.probes.back().current;

@@ -78,7 +78,7 @@ kit::KitCell shaped_cell(const std::string& name, const std::vector<std::string>
     return cell;
 }
 
-spice::BenchSettings settings() { return spice::BenchSettings{0.1, 1.5, 1.0, 0.01}; }
+spice::BenchSettings settings() { return spice::BenchSettings{0.1, 1.5, 1.0, 0.01, 1.0, 0.3, 0.3, 0.5}; }
 
 std::size_t count(const std::string& text, const std::string& what) {
     std::size_t found = 0;
@@ -121,7 +121,7 @@ TEST(BenchDeck, Nand3TiesSideInputsPerCase) {
     const std::string templ = read(fs::path(PROBECAP_SOURCE_DIR) / "decks/input_charge.sp.in");
     const auto timing = spice::bench_timing(hd_tt_record(), settings());
     const std::string models = (fs::path(PROBECAP_SOURCE_DIR) / "tests/cases/models_small.lib").string();
-    const auto deck = spice::build_input_charge_deck(templ, netlist, cell, hd_tt_record(), cases, timing, models);
+    const auto deck = spice::build_input_charge_deck(templ, netlist, cell, hd_tt_record(), cases, timing, settings(), models);
 
     EXPECT_EQ(deck.probes.size(), 12u);
     EXPECT_EQ(count(deck.body, " sky130_fd_sc_hd__nand3_2\n"), 12u);
@@ -150,7 +150,7 @@ TEST(BenchDeck, UntiedInputFails) {
     lonely.label = "A alone";
     const std::string templ = read(fs::path(PROBECAP_SOURCE_DIR) / "decks/input_charge.sp.in");
     const auto timing = spice::bench_timing(hd_tt_record(), settings());
-    EXPECT_THROW(spice::build_input_charge_deck(templ, netlist, cell, hd_tt_record(), {lonely}, timing, "m"),
+    EXPECT_THROW(spice::build_input_charge_deck(templ, netlist, cell, hd_tt_record(), {lonely}, timing, settings(), "m"),
                  std::runtime_error);
 }
 
@@ -169,7 +169,7 @@ TEST(BenchDeck, LinearCapacitorGivesFiveFemtofarad) {
     const std::string templ = read(fs::path(PROBECAP_SOURCE_DIR) / "decks/input_charge.sp.in");
     const auto timing = spice::bench_timing(record, settings());
     const std::string models = std::string(pdk) + "/sky130A/libs.tech/combined/sky130.lib.spice";
-    const auto deck = spice::build_input_charge_deck(templ, netlist, cell, record, cases, timing, models);
+    const auto deck = spice::build_input_charge_deck(templ, netlist, cell, record, cases, timing, settings(), models);
 
     spice::Job job;
     job.label = "linear 5 fF";

@@ -221,10 +221,11 @@ TEST(Edge, WrongCurrentSignGivesNegativeCapacitance) {
 TEST(Edge, UnevenSampleSpacing) {
     // Crowd the samples towards the start and end of the run
     std::vector<double> time;
+    const double pi = std::acos(-1.0);
     const int count = 700;
     for (int k = 0; k <= count; ++k) {
         double x = static_cast<double>(k) / count;
-        time.push_back(1000e-12 * (x - std::sin(2 * M_PI * x) / (2.2 * M_PI)));
+        time.push_back(1000e-12 * (x - std::sin(2 * pi * x) / (2.2 * pi)));
     }
     Samples samples = sample_ramp(time);
 

@@ -12,7 +12,7 @@ using probecap::measure::Waveform;
 
 namespace {
 
-// Laid out as ngspice 45 writes it, with a leading space and padded columns
+// Copy the ngspice 45 layout, with a leading space and padded columns
 const std::string table =
     " time            v(a)            i(V1)          \n"
     " 0.00000000e+00  0.00000000e+00  0.00000000e+00 \n"

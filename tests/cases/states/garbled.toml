@@ -1,0 +1,3 @@
+# cut-off table
+[[cell]
+name = "ebufn_4"
