@@ -55,6 +55,11 @@ samples: $(LIBS)
 	@mkdir -p liberty
 	@for lib in $(filter $(BUILD)/lib/fresh/%,$(LIBS)); do cp $$lib liberty/; echo "sample liberty/$$(basename $$lib)"; done
 
+# written values against a direct ngspice run
+.PHONY: check-direct
+check-direct: $(LIBS)
+	@status=0; for scenario in $(SCENARIOS); do $(PROBECAP) check-direct --scenario $$scenario || status=1; done; exit $$status
+
 test: $(PROBECAP)
 	@cmake --build $(CMAKE_BUILD) -j $(JOBS) --target probecap_tests
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
@@ -67,6 +72,7 @@ check:
 	@scripts/timed.sh build $(MAKE) --no-print-directory $(PROBECAP)
 	@scripts/timed.sh unit-tests $(MAKE) --no-print-directory test
 	@scripts/timed.sh flow $(MAKE) --no-print-directory all
+	@scripts/timed.sh check-direct $(MAKE) --no-print-directory check-direct
 	@scripts/timed.sh signoff $(MAKE) --no-print-directory signoff
 	@scripts/timed.sh pending scripts/check-pending.sh
 

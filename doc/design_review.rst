@@ -16,7 +16,7 @@ The plan was reviewed by readers who had no part in it, and each finding below w
      - The cache key hashed only the first line of ``ngspice -v``, which is ``******``, so a new ngspice kept every key.
      - serious
      - The key hashes the whole ``ngspice -v`` output and stops when no ``ngspice-NN`` token is found.
-     - ``Key.VersionTokenIsFoundOnItsLine`` and ``Key.BrokenNgspiceVersionThrows``. The stub-ngspice cache miss arrives with the cache (``own:cache``).
+     - ``Cache.OtherNgspiceVersionMisses`` (a stub ``ngspice`` printing ngspice-44 first on PATH misses), ``Key.VersionTokenIsFoundOnItsLine`` and ``Key.BrokenNgspiceVersionThrows``.
    * - R2
      - One aged netlist per cell served both corners, so the last corner written won.
      - serious
@@ -46,12 +46,12 @@ The plan was reviewed by readers who had no part in it, and each finding below w
      - Two processes shared ``build/run/w0``, so one could parse and cache the other's output.
      - serious
      - A fresh run root per process, and the deck title carries the key, which the runner checks in ngspice's ``Circuit:`` line.
-     - ``JobPoolTest.PoolsUnderOneParentGetTheirOwnRoots``, ``Runner.OtherKeyInCircuitLineIsRefused``, ``Runner.FakeNgspiceWithAnotherKeyIsRefused`` and ``Runner.StaleOutputOfAnotherDeckIsCleared``. That nothing is cached arrives with the cache (``own:cache``).
+     - ``Cache.RefusedRunIsNeverStored`` (a run folder answering with another deck's title and output is refused and nothing is cached), ``JobPoolTest.PoolsUnderOneParentGetTheirOwnRoots``, ``Runner.OtherKeyInCircuitLineIsRefused`` and ``Runner.StaleOutputOfAnotherDeckIsCleared``.
    * - R8
      - Fault copies would build the unpatched sources from the copied CMake tree.
      - serious
      - Each fault configures a fresh tree inside the copy with ccache.
-     - Not built: the ``own:fault/*`` rows.
+     - The ``[[fault]]`` entries ``charge_in_pc`` and ``nand3_2_length_doubled`` of ``signoff/probecap.toml``, each built in ``build/fault`` of signoff's copy and caught by ``make check-direct`` in ``signoff run``.
    * - R9
      - ebufn_4 Z has only ``capacitance`` in the kit, so per-edge findings would fail or drop it.
      - serious

@@ -5,6 +5,7 @@
 #include <CLI/CLI.hpp>
 
 #include "app/commands.h"
+#include "check/direct.h"
 
 int main(int argc, char** argv) {
     CLI::App app{"ProbeCap: pin capacitance of sky130 cells in ngspice"};
@@ -36,12 +37,17 @@ int main(int argc, char** argv) {
     header->add_option("--corner", corner, "corner name")->required();
     header->add_option("--output", output, "output file (default: standard output)");
 
+    // check-direct
+    auto* check_direct = app.add_subcommand("check-direct", "compare written capacitances with a direct ngspice run");
+    check_direct->add_option("--scenario", scenario, "fresh or a scenario name")->capture_default_str();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
         if (*prepare) return probecap::app::run_prepare(options);
         if (*characterise) return probecap::app::run_characterise(options, scenario, selection);
         if (*header) return probecap::app::run_header(options, scenario, library, corner, output);
+        if (*check_direct) return probecap::check::run_check_direct(options, scenario);
     } catch (const std::exception& error) {
         std::cerr << "probecap: " << error.what() << "\n";
         return 1;

@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
 | command | what it does |
 | --- | --- |
 | `make` | builds `probecap`, reads the kit, runs the input-charge benches in ngspice and writes the libraries |
-| `make check` | builds the project and passes every unit test, the flow and `signoff run signoff/probecap.toml` |
+| `make check` | builds the project and passes every unit test, the flow, the direct-run check and `signoff run signoff/probecap.toml` |
 
 `scripts/install-deps.sh` installs the Debian packages that the build needs (run it as root once; `.ci/run` calls it). `PDK_ROOT` must point at the kit folder that holds `sky130A` and `sky130_fd_sc_hdll`.
 
@@ -24,6 +24,8 @@ On a fresh machine, from the project's root:
 | `build/results/fresh/LIB__CORNER/CELL.json` | every measured case, with its windows and the written values in fF |
 | `build/netlists/LIB/CELL.sp` | the netlist that was characterised; hdll rewrites are listed in `build/netlists/sky130_fd_sc_hdll/REWRITES.md` |
 | `build/corners/LIB__CORNER.json` | header values and cell views read from the kit |
+| `build/reports/direct_fresh.md` | every written value against an independent direct ngspice run (`make check-direct`) |
+| `build/cache/` | raw ngspice outputs keyed by the SHA-256 of the expanded deck, the model files it reads and the `ngspice -v` text |
 | `build/signoff/probecap/report.json` | the sign-off report |
 | `liberty/` | committed sample libraries, copied from `build/lib/fresh` by `make samples` |
 
