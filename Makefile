@@ -17,7 +17,7 @@ LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
 # pairs written by the flow; a unit test holds these lists to config/probecap.toml
 LIBRARIES := sky130_fd_sc_hd sky130_fd_sc_hdll
-CORNERS := tt_025C_1v80
+CORNERS := tt_025C_1v80 ff_100C_1v95
 SCENARIOS := fresh
 
 PAIRS := $(foreach library,$(LIBRARIES),$(foreach corner,$(CORNERS),$(library)__$(corner)))
@@ -38,7 +38,7 @@ $(BUILD)/prepare.stamp: $(PROBECAP) config/probecap.toml
 	@touch $@
 
 # input-charge bench, every cell of a scenario in one job pool
-$(BUILD)/cells/%.stamp: $(BUILD)/prepare.stamp $(PROBECAP) decks/input_charge.sp.in
+$(BUILD)/cells/%.stamp: $(BUILD)/prepare.stamp $(PROBECAP) decks/input_charge.sp.in config/probecap.toml config/cells.toml
 	$(PROBECAP) characterise --scenario $*
 	@touch $@
 

@@ -41,7 +41,7 @@ The plan was reviewed by readers who had no part in it, and each finding below w
      - The driver-on fault escapes on ebufn_4 A, whose two states differ by 3.6 % and 1.6 %.
      - serious
      - The fault is planted on Z, and a deck test holds A at TE_B = 1.
-     - Not built: ``own:fault/ebufn_4-z-driver-on`` and the ebufn_4 rows.
+     - ``States.EbufnDataPinIsWrittenWithDriverOff`` holds A's written case at TE_B = 1 in the generated deck, and the ``[[fault]]`` entry ``ebufn_4_z_driver_on`` plants the driver-on state on Z, caught by ``make check-direct``.
    * - R7
      - Two processes shared ``build/run/w0``, so one could parse and cache the other's output.
      - serious
@@ -66,17 +66,17 @@ The plan was reviewed by readers who had no part in it, and each finding below w
      - The swapped TE_B fault is caught with a thin margin (5.8 % and 6.2 % against 5 %).
      - minor
      - The fault's check prints its margin.
-     - Not built: ``own:fault/rise-fall-swapped-ebufn_4-te_b``.
+     - The ``[[fault]]`` entry ``ebufn_4_te_b_rise_fall_swapped``, whose ``make check-direct`` log prints each miss with its error and margin.
    * - R12
      - The Miller part of ebufn_4 A would be negative, because TE_B = 1 floats the output.
      - minor
      - ebufn_4 A reports "none".
-     - Not built: ``own:miller``.
+     - ``States.MillerPartUsesFirstHeldCase`` (a pin without a held case gives none). ebufn_4 takes its cases from ``config/cells.toml``, which hold no held case, so its Miller parts are "none" in the results.
    * - R13
      - dfrtp_1 RESET_B with Q = 1 can't occur on the release edge.
      - minor
      - The rise is measured with Q = 0, the fall with Q = 0 and with Q = 1.
-     - Not built: the dfrtp_1 rows.
+     - The dfrtp_1 cases of ``config/cells.toml`` (``States.ProjectTableReads``, ``States.FlopDeckDrivesReleaseAndPulse``), and the direct check's own dfrtp_1 conditions.
    * - R14
      - hd and hdll are measured at different ramps (122.5 ps and 91.9 ps between thresholds).
      - minor

@@ -32,6 +32,12 @@ constexpr double high_seconds = 2e-9;
 constexpr double tail_seconds = 1e-9;
 constexpr double steps_per_ramp = 100;
 
+// Side waveforms
+constexpr double release_seconds = 0.2e-9;
+constexpr double released_lead_seconds = 1.5e-9;
+constexpr double pulse_gap_seconds = 1e-9;
+constexpr double pulse_top_seconds = 1e-9;
+
 const char* const supply_nets[] = {"VPWR", "VGND", "VPB", "VNB"};
 
 std::string lower(std::string text) {
@@ -95,6 +101,13 @@ double time_unit_seconds(const std::string& unit) {
     return scale * suffix->second;
 }
 
+std::string pwl_text(const std::vector<std::pair<double, double>>& points) {
+    std::string text = "pwl(";
+    for (const auto& [time, voltage] : points)
+        text += (text.size() > 4 ? " " : "") + deck_number(time) + " " + deck_number(voltage);
+    return text + ")";
+}
+
 std::string measure_name(std::size_t instance, const char* edge, const char* what) {
     return "c" + std::to_string(instance) + "_" + edge + "_" + what;
 }
@@ -120,12 +133,64 @@ Levels edge_levels(const kit::CornerRecord& record, bool rising) {
 }  // namespace
 
 std::string Condition::label() const {
+    std::map<std::string, std::string> levels;
+    for (const auto& [name, high] : side) levels[name] = high ? "1" : "0";
+    for (const auto& [name, wave] : waves) levels[name] = wave == SideWave::release ? "release" : "pulse";
+
     std::string text = pin;
-    for (const auto& [name, high] : side) text += " " + name + "=" + (high ? "1" : "0");
+    for (const auto& [name, level] : levels) text += " " + name + "=" + level;
     return text;
 }
 
 // Conditions
+
+namespace {
+
+// Read the list of one pin, where every input other than the pin must be given
+std::vector<Condition> parse_pin_list(const std::string& where, const std::string& pin, const toml::node& node,
+                                      const std::vector<std::string>& inputs) {
+    const toml::array* list = node.as_array();
+    if (!list || list->empty()) throw CheckError(where + " pin " + pin + " has no list of conditions");
+    const bool is_input = std::binary_search(inputs.begin(), inputs.end(), pin);
+
+    std::vector<Condition> conditions;
+    std::set<std::string> seen;
+    for (const auto& item : *list) {
+        const toml::table* assignment = item.as_table();
+        if (!assignment) throw CheckError(where + " pin " + pin + ": a condition is not a table");
+
+        // Check every side input
+        Condition condition;
+        condition.pin = pin;
+        for (const auto& [side_key, side_node] : *assignment) {
+            const std::string side(side_key.str());
+            if (side == pin || !std::binary_search(inputs.begin(), inputs.end(), side))
+                throw CheckError(where + " pin " + pin + ": " + side + " is not another input of the cell");
+
+            const auto* level = side_node.as_integer();
+            const auto* wave = side_node.as_string();
+            if (level && (level->get() == 0 || level->get() == 1))
+                condition.side[side] = level->get() == 1;
+            else if (wave && wave->get() == "release")
+                condition.waves[side] = SideWave::release;
+            else if (wave && wave->get() == "pulse")
+                condition.waves[side] = SideWave::pulse;
+            else
+                throw CheckError(where + " pin " + pin + ": " + side + " must be 0, 1, \"release\" or \"pulse\"");
+        }
+
+        const std::size_t given = condition.side.size() + condition.waves.size();
+        if (given + (is_input ? 1 : 0) != inputs.size())
+            throw CheckError(where + " pin " + pin + ": condition {" + condition.label() +
+                             "} does not give every other input");
+        if (!seen.insert(condition.label()).second)
+            throw CheckError(where + " pin " + pin + ": condition {" + condition.label() + "} is repeated");
+        conditions.push_back(condition);
+    }
+    return conditions;
+}
+
+}  // namespace
 
 std::map<std::string, CellConditions> parse_conditions(const std::string& text, const std::string& source) {
     toml::table root;
@@ -142,38 +207,36 @@ std::map<std::string, CellConditions> parse_conditions(const std::string& text, 
         const toml::table* pins = cell_node.as_table();
         if (!pins || pins->empty()) throw CheckError(where + " is not a table of input pins");
 
+        // Split the inputs from the three-state outputs
         CellConditions entry;
-        for (const auto& [pin_key, pin_node] : *pins) entry.inputs.emplace_back(pin_key.str());
-        std::sort(entry.inputs.begin(), entry.inputs.end());
-
+        const toml::table* outputs = nullptr;
         for (const auto& [pin_key, pin_node] : *pins) {
-            const std::string pin(pin_key.str());
-            const toml::array* list = pin_node.as_array();
-            if (!list || list->empty()) throw CheckError(where + " pin " + pin + " has no list of conditions");
+            if (pin_key.str() != "three_state") {
+                entry.inputs.emplace_back(pin_key.str());
+                continue;
+            }
+            outputs = pin_node.as_table();
+            if (!outputs || outputs->empty())
+                throw CheckError(where + ": three_state is not a table of output pins");
+            for (const auto& [output_key, output_node] : *outputs) entry.three_state.emplace_back(output_key.str());
+        }
+        std::sort(entry.inputs.begin(), entry.inputs.end());
+        std::sort(entry.three_state.begin(), entry.three_state.end());
+        if (entry.inputs.empty()) throw CheckError(where + " has no input pin");
+        for (const auto& output : entry.three_state)
+            if (std::binary_search(entry.inputs.begin(), entry.inputs.end(), output))
+                throw CheckError(where + ": " + output + " is both an input and a three-state output");
 
-            std::set<std::map<std::string, bool>> seen;
-            for (const auto& item : *list) {
-                const toml::table* assignment = item.as_table();
-                if (!assignment) throw CheckError(where + " pin " + pin + ": a condition is not a table");
-
-                // Check every side input
-                Condition condition;
-                condition.pin = pin;
-                for (const auto& [side_key, side_node] : *assignment) {
-                    const std::string side(side_key.str());
-                    const auto* level = side_node.as_integer();
-                    if (side == pin || !std::binary_search(entry.inputs.begin(), entry.inputs.end(), side))
-                        throw CheckError(where + " pin " + pin + ": " + side + " is not another input of the cell");
-                    if (!level || (level->get() != 0 && level->get() != 1))
-                        throw CheckError(where + " pin " + pin + ": " + side + " must be 0 or 1");
-                    condition.side[side] = level->get() == 1;
-                }
-                if (condition.side.size() + 1 != entry.inputs.size())
-                    throw CheckError(where + " pin " + pin + ": condition {" + condition.label() +
-                                     "} does not give every other input");
-                if (!seen.insert(condition.side).second)
-                    throw CheckError(where + " pin " + pin + ": condition {" + condition.label() + "} is repeated");
-                entry.conditions.push_back(condition);
+        // Read the inputs, then the outputs
+        for (const auto& [pin_key, pin_node] : *pins) {
+            if (pin_key.str() == "three_state") continue;
+            const auto list = parse_pin_list(where, std::string(pin_key.str()), pin_node, entry.inputs);
+            entry.conditions.insert(entry.conditions.end(), list.begin(), list.end());
+        }
+        if (outputs) {
+            for (const auto& [output_key, output_node] : *outputs) {
+                const auto list = parse_pin_list(where, std::string(output_key.str()), output_node, entry.inputs);
+                entry.conditions.insert(entry.conditions.end(), list.begin(), list.end());
             }
         }
         cells[cell] = entry;
@@ -264,7 +327,7 @@ std::map<std::string, EdgeValues> written_inputs(const kit::LibertyGroup& cell, 
         const std::string where = "cell " + cell.name() + " pin " + pin->name();
         const auto direction = pin->simple("direction");
         if (!direction) throw CheckError(where + " has no direction");
-        if (*direction != "input") continue;
+        if (*direction != "input" && !pin->attribute("three_state")) continue;
 
         std::optional<double> rise, fall;
         try {
@@ -282,12 +345,15 @@ std::map<std::string, EdgeValues> written_inputs(const kit::LibertyGroup& cell, 
 
 void match_pins(const std::string& cell, const std::map<std::string, EdgeValues>& written,
                 const CellConditions& conditions) {
+    std::set<std::string> measured;
+    for (const auto& condition : conditions.conditions) measured.insert(condition.pin);
+
     for (const auto& [pin, values] : written)
-        if (!std::binary_search(conditions.inputs.begin(), conditions.inputs.end(), pin))
-            throw CheckError("cell " + cell + ": written input " + pin + " has no condition");
-    for (const auto& pin : conditions.inputs)
+        if (!measured.count(pin)) throw CheckError("cell " + cell + ": written pin " + pin + " has no condition");
+    for (const auto& pin : measured)
         if (!written.count(pin))
-            throw CheckError("cell " + cell + ": input " + pin + " of the conditions is not a written input pin");
+            throw CheckError("cell " + cell + ": pin " + pin +
+                             " of the conditions is not a written input or three-state output");
 }
 
 // Deck
@@ -363,12 +429,21 @@ DirectDeck build_direct_deck(const std::string& template_text, const CellNetlist
     DirectDeck deck;
     deck.conditions = conditions.conditions;
     deck.supply = supply_voltage(record, "VPWR");
+    const bool waves = std::any_of(deck.conditions.begin(), deck.conditions.end(),
+                                   [](const Condition& condition) { return !condition.waves.empty(); });
 
     // Lay out the two ramps
     const double rise_ramp = full_swing_ramp(record, true);
     const double fall_ramp = full_swing_ramp(record, false);
-    const double rise_start = lead_seconds;
-    const double fall_start = rise_start + rise_ramp + high_seconds;
+    const double rise_start = waves ? released_lead_seconds : lead_seconds;
+    const double rise_end = rise_start + rise_ramp;
+
+    // Keep a side pulse 1 ns clear of both measured edges, so that reset recovery and
+    // clock-to-Q have settled. The longer high time is harmless because stored state holds.
+    const double pulse_start = rise_end + pulse_gap_seconds;
+    const double pulse_top_end = pulse_start + rise_ramp + pulse_top_seconds;
+    const double pulse_end = pulse_top_end + fall_ramp;
+    const double fall_start = waves ? pulse_end + pulse_gap_seconds : rise_end + high_seconds;
     const double stop = fall_start + fall_ramp + tail_seconds;
     const double step = std::min(rise_ramp, fall_ramp) / steps_per_ramp;
     const Levels rise_levels = edge_levels(record, true);
@@ -378,13 +453,23 @@ DirectDeck build_direct_deck(const std::string& template_text, const CellNetlist
     std::set<std::string> ports(netlist.ports.begin(), netlist.ports.end());
     for (const auto& input : conditions.inputs)
         if (!ports.count(input)) throw CheckError(cell_name + " has no port " + input + " in its netlist");
+    for (const auto& output : conditions.three_state)
+        if (!ports.count(output)) throw CheckError(cell_name + " has no port " + output + " in its netlist");
     for (const char* net : supply_nets)
         if (!ports.count(net)) throw CheckError(cell_name + " has no port " + std::string(net) + " in its netlist");
 
-    std::ostringstream pwl;
-    pwl << "pwl(0 0 " << deck_number(rise_start) << " 0 " << deck_number(rise_start + rise_ramp) << " "
-        << deck_number(deck.supply) << " " << deck_number(fall_start) << " " << deck_number(deck.supply) << " "
-        << deck_number(fall_start + fall_ramp) << " 0 " << deck_number(stop) << " 0)";
+    // Shape the sources
+    const double supply = deck.supply;
+    const std::string driven_pwl = pwl_text(
+        {{0, 0}, {rise_start, 0}, {rise_end, supply}, {fall_start, supply}, {fall_start + fall_ramp, 0}, {stop, 0}});
+    const std::string release_pwl =
+        pwl_text({{0, 0}, {release_seconds, 0}, {release_seconds + rise_ramp, supply}, {stop, supply}});
+    const std::string pulse_pwl = pwl_text({{0, 0},
+                                            {pulse_start, 0},
+                                            {pulse_start + rise_ramp, supply},
+                                            {pulse_top_end, supply},
+                                            {pulse_end, 0},
+                                            {stop, 0}});
 
     std::ostringstream instances;
     std::ostringstream measures;
@@ -394,15 +479,20 @@ DirectDeck build_direct_deck(const std::string& template_text, const CellNetlist
         const std::string driven = prefix + "_" + lower(condition.pin);
         const std::string source = "v" + prefix;
 
-        // Instance with its source
-        instances << "* " << condition.label() << "\n" << source << " " << driven << " 0 " << pwl.str() << "\n";
+        // Instance with its sources
+        instances << "* " << condition.label() << "\n" << source << " " << driven << " 0 " << driven_pwl << "\n";
+        for (const auto& [side, wave] : condition.waves) {
+            const std::string node = prefix + "_" + lower(side);
+            instances << "v" << node << " " << node << " 0 " << (wave == SideWave::release ? release_pwl : pulse_pwl)
+                      << "\n";
+        }
         instances << "x" << prefix;
         for (const auto& port : netlist.ports) {
             const auto side = condition.side.find(port);
             if (std::find(std::begin(supply_nets), std::end(supply_nets), port) != std::end(supply_nets))
                 instances << " " << lower(port);
-            else if (port == condition.pin)
-                instances << " " << driven;
+            else if (port == condition.pin || condition.waves.count(port))
+                instances << " " << prefix << "_" << lower(port);
             else if (side != condition.side.end())
                 instances << " " << (side->second ? "vpwr" : "vgnd");
             else if (std::binary_search(conditions.inputs.begin(), conditions.inputs.end(), port))

@@ -18,21 +18,30 @@ struct CheckError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// Side pin driven by its own source rather than tied
+enum class SideWave {
+    release,  // low at the start, high from well before the measured rising edge
+    pulse,    // low, with one high pulse between the measured rising and falling edges
+};
+
 // Side inputs under which the output follows the driven pin
 struct Condition {
     std::string pin;
-    std::map<std::string, bool> side;  // true for VPWR, false for VGND
+    std::map<std::string, bool> side;       // true for VPWR, false for VGND
+    std::map<std::string, SideWave> waves;  // side pins that are not tied
 
-    std::string label() const;         // "A B=1 C=1"
+    std::string label() const;              // "A B=1 C=1", "RESET_B CLK=pulse D=1"
 };
 
 struct CellConditions {
-    std::vector<std::string> inputs;   // every input pin of the cell, sorted
-    std::vector<Condition> conditions;
+    std::vector<std::string> inputs;       // every input pin of the cell, sorted
+    std::vector<Condition> conditions;     // inputs first, then three-state outputs
+    std::vector<std::string> three_state;  // outputs driven by the source while off, sorted
 };
 
-// Conditions by short cell name (inv_2). Every entry must give each other input of the
-// cell exactly once, as 0 or 1. Throws CheckError on anything else.
+// Conditions by short cell name (inv_2). Every entry must give each input of the cell
+// other than its own pin exactly once, as 0, 1, "release" or "pulse". Three-state outputs
+// are listed in the cell's three_state table. Throws CheckError on anything else.
 std::map<std::string, CellConditions> parse_conditions(const std::string& text, const std::string& source);
 std::map<std::string, CellConditions> read_conditions(const std::filesystem::path& path);
 
@@ -71,11 +80,11 @@ struct EdgeValues {
 // One capacitive_load_unit of a written library in fF (ff or pf); throws when absent or garbled.
 double load_unit_femtofarads(const kit::LibertyGroup& library);
 
-// Input pins of a written cell group with rise_capacitance and fall_capacitance in fF.
-// Throws when an input pin lacks either value or holds a garbled number.
+// Input pins and three-state outputs of a written cell group with rise_capacitance and
+// fall_capacitance in fF. Throws when such a pin lacks either value or holds a garbled number.
 std::map<std::string, EdgeValues> written_inputs(const kit::LibertyGroup& cell, double unit_femtofarads);
 
-// Throws when a written input has no condition, or an input of the conditions is not written.
+// Throws when a written pin has no condition, or a pin of the conditions is not written.
 void match_pins(const std::string& cell, const std::map<std::string, EdgeValues>& written,
                 const CellConditions& conditions);
 
@@ -100,8 +109,9 @@ struct DirectDeck {
     double supply = 0;                  // V, swing of every driven pin
 };
 
-// One instance per condition, each driven pin by its own PWL source, with the crossing
-// times and the charge of both edges measured by ngspice.
+// One instance per condition, each driven pin and side waveform by its own PWL source,
+// with the crossing times and the charge of both edges measured by ngspice. A deck with
+// side waveforms starts its measured rise later and holds the pin high longer.
 DirectDeck build_direct_deck(const std::string& template_text, const CellNetlist& netlist,
                              const std::string& cell_name, const CellConditions& conditions,
                              const kit::CornerRecord& record, const std::string& models);
@@ -118,7 +128,7 @@ std::vector<EdgeValues> direct_values(const std::string& log, std::size_t instan
 std::map<std::string, EdgeValues> largest_per_pin(const std::vector<Condition>& conditions,
                                                   const std::vector<EdgeValues>& values);
 
-// Compare every written input capacitance of the scenario with a direct ngspice run.
+// Compare every written pin capacitance of the scenario with a direct ngspice run.
 // Returns 0 when every value passes, 1 otherwise.
 int run_check_direct(const app::CommonOptions& options, const std::string& scenario);
 

@@ -212,7 +212,7 @@ TEST(Cache, CharacteriseTwiceGivesIdenticalLiberty) {
     const std::string base = "cd '" + source_dir.string() + "' && '" + binary + "' --build '" + build.string() + "' ";
     ASSERT_EQ(std::system((base + "prepare > '" + (scratch.path() / "prepare.txt").string() + "' 2>&1").c_str()), 0);
 
-    const std::string run = base + "characterise --library hd --cell inv_2 > '";
+    const std::string run = base + "characterise --library hd --corner tt_025C_1v80 --cell inv_2 > '";
     ASSERT_EQ(std::system((run + (scratch.path() / "first.txt").string() + "' 2>&1").c_str()), 0);
     const fs::path lib = build / "cells/fresh/sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__inv_2.lib";
     const fs::path json = build / "results/fresh/sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__inv_2.json";

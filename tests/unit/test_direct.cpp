@@ -147,7 +147,7 @@ TEST(DirectBound, MissingOrGarbledKeyThrows) {
 TEST(DirectConditions, ProjectFileParses) {
     std::cout << "direct: check/conditions.toml" << std::endl;
     const auto cells = read_conditions(source_path("check/conditions.toml"));
-    ASSERT_EQ(cells.size(), 5u);
+    ASSERT_EQ(cells.size(), 7u);
 
     const CellConditions& nand3 = cells.at("nand3_2");
     EXPECT_EQ(nand3.inputs, (std::vector<std::string>{"A", "B", "C"}));
@@ -163,6 +163,56 @@ TEST(DirectConditions, ProjectFileParses) {
     EXPECT_EQ(b1_count, 3u);
     EXPECT_EQ(cells.at("mux2i_1").conditions.size(), 6u);
     EXPECT_EQ(cells.at("xor2_1").conditions.size(), 4u);
+    EXPECT_TRUE(cells.at("xor2_1").three_state.empty());
+}
+
+TEST(DirectConditions, ThreeStateOutputAndSideWaveforms) {
+    std::cout << "direct: ebufn_4 and dfrtp_1 conditions" << std::endl;
+    const auto cells = read_conditions(source_path("check/conditions.toml"));
+
+    // Z comes after the inputs and gives both of them
+    const CellConditions& ebufn = cells.at("ebufn_4");
+    EXPECT_EQ(ebufn.inputs, (std::vector<std::string>{"A", "TE_B"}));
+    EXPECT_EQ(ebufn.three_state, (std::vector<std::string>{"Z"}));
+    std::vector<std::string> labels;
+    for (const auto& condition : ebufn.conditions) labels.push_back(condition.label());
+    EXPECT_EQ(labels, (std::vector<std::string>{"A TE_B=1", "TE_B A=0", "TE_B A=1", "Z A=0 TE_B=1", "Z A=1 TE_B=1"}));
+
+    const CellConditions& flop = cells.at("dfrtp_1");
+    EXPECT_EQ(flop.inputs, (std::vector<std::string>{"CLK", "D", "RESET_B"}));
+    EXPECT_TRUE(flop.three_state.empty());
+    labels.clear();
+    for (const auto& condition : flop.conditions) labels.push_back(condition.label());
+    EXPECT_EQ(labels, (std::vector<std::string>{"CLK D=0 RESET_B=release", "CLK D=1 RESET_B=release",
+                                                "D CLK=0 RESET_B=release", "D CLK=1 RESET_B=release",
+                                                "RESET_B CLK=0 D=0", "RESET_B CLK=pulse D=1"}));
+    EXPECT_EQ(flop.conditions[5].waves.at("CLK"), SideWave::pulse);
+    EXPECT_TRUE(flop.conditions[5].side.at("D"));
+    EXPECT_EQ(flop.conditions[0].waves.at("RESET_B"), SideWave::release);
+}
+
+TEST(DirectConditions, GarbledWaveformOrThreeStateThrows) {
+    std::cout << "direct: garbled waveforms and three-state tables" << std::endl;
+    const std::string flop_tail = "D = [{ CLK = 0, R = 1 }]\nR = [{ CLK = 0, D = 0 }]\n";
+    const std::vector<std::string> garbled = {
+        "[dff]\nCLK = [{ D = 0, R = \"relase\" }]\n" + flop_tail,     // misspelt
+        "[dff]\nCLK = [{ D = 0, R = \"Release\" }]\n" + flop_tail,    // case
+        "[dff]\nCLK = [{ D = 0, R = \"\" }]\n" + flop_tail,           // empty
+        "[dff]\nCLK = [{ D = 0, R = { wave = \"pulse\" } }]\n" + flop_tail,  // table
+        "[dff]\nCLK = [{ D = 0, R = 0.5 }]\n" + flop_tail,             // float level
+        "[dff]\nCLK = [{ D = 0, R = \"pulse\" }, { D = 0, R = \"pulse\" }]\n" + flop_tail,  // repeated
+        "[buf]\nA = [{ E = 1 }]\nE = [{ A = 0 }]\nthree_state = 1\n",                       // not a table
+        "[buf]\nA = [{ E = 1 }]\nE = [{ A = 0 }]\n[buf.three_state]\n",                   // empty
+        "[buf]\nA = [{ E = 1 }]\nE = [{ A = 0 }]\n[buf.three_state]\nY = [{ E = 1 }]\n",  // A left open
+        "[buf]\nA = [{ E = 1 }]\nE = [{ A = 0 }]\n[buf.three_state]\nY = [{ A = 0, E = 1, Y = 1 }]\n",  // itself
+        "[buf]\nA = [{ E = 1 }]\nE = [{ A = 0 }]\n[buf.three_state]\nY = []\n",       // no condition
+        "[buf]\nA = [{ E = 1 }]\nE = [{ A = 0 }]\n[buf.three_state]\nA = [{ E = 1 }]\n",  // also an input
+        "[buf.three_state]\nY = [{}]\n",                                                    // no input
+    };
+    for (const auto& text : garbled) EXPECT_THROW(parse_conditions(text, "garbled.toml"), CheckError) << text;
+
+    // The same file with the waveform spelt right
+    EXPECT_NO_THROW(parse_conditions("[dff]\nCLK = [{ D = 0, R = \"release\" }]\n" + flop_tail, "dff.toml"));
 }
 
 TEST(DirectConditions, GarbledFileThrows) {
@@ -210,6 +260,29 @@ TEST(DirectWritten, WrittenPinWithoutConditionFails) {
     const auto inputs = written_inputs(written_cell("nand2_1"), 1000.0);
     const CellConditions inverter = parse_conditions("[inv_1]\nA = [{}]\n", "inv.toml").at("inv_1");
     EXPECT_THROW(match_pins("nand2_1", inputs, inverter), CheckError);
+}
+
+TEST(DirectWritten, ThreeStateOutputIsReadAndNeedsConditions) {
+    std::cout << "direct: written three-state output" << std::endl;
+    const auto pins = written_inputs(written_cell("ebufn_1"), 1000.0);
+    ASSERT_EQ(pins.size(), 3u);
+    EXPECT_NEAR(pins.at("Z").rise, 4.1, 1e-12);
+    EXPECT_NEAR(pins.at("Z").fall, 4.4, 1e-12);
+
+    const std::string inputs_only = "[ebufn_1]\nA = [{ TE_B = 1 }]\nTE_B = [{ A = 0 }]\n";
+    const std::string with_output = inputs_only + "[ebufn_1.three_state]\nZ = [{ A = 0, TE_B = 1 }]\n";
+    EXPECT_NO_THROW(match_pins("ebufn_1", pins, parse_conditions(with_output, "ebufn.toml").at("ebufn_1")));
+    EXPECT_THROW(match_pins("ebufn_1", pins, parse_conditions(inputs_only, "ebufn.toml").at("ebufn_1")),
+                 CheckError);
+
+    // Y of nand2_1 is a plain output, so conditions for it as a three-state pin fail
+    const auto nand2 = written_inputs(written_cell("nand2_1"), 1000.0);
+    const std::string nand2_output =
+        "[nand2_1]\nA = [{ B = 1 }]\nB = [{ A = 1 }]\n[nand2_1.three_state]\nY = [{ A = 1, B = 1 }]\n";
+    EXPECT_THROW(match_pins("nand2_1", nand2, parse_conditions(nand2_output, "nand2.toml").at("nand2_1")),
+                 CheckError);
+
+    EXPECT_THROW(written_inputs(written_cell("three_state_no_rise"), 1000.0), CheckError);
 }
 
 TEST(DirectWritten, GarbledOrMissingValueFails) {
@@ -264,7 +337,8 @@ TEST(DirectMeasures, MissingRepeatedOrGarbledResultFails) {
 }
 
 TEST(DirectMeasures, LargestPerPinInBothOrders) {
-    const std::vector<Condition> conditions = {{"A", {{"B", false}}}, {"A", {{"B", true}}}, {"B", {{"A", true}}}};
+    const std::vector<Condition> conditions = {
+        {"A", {{"B", false}}, {}}, {"A", {{"B", true}}, {}}, {"B", {{"A", true}}, {}}};
     const auto forward = largest_per_pin(conditions, {{2.0, 3.0}, {2.5, 1.0}, {4.0, 4.5}});
     EXPECT_DOUBLE_EQ(forward.at("A").rise, 2.5);
     EXPECT_DOUBLE_EQ(forward.at("A").fall, 3.0);
@@ -322,6 +396,66 @@ TEST(DirectDeck, InstancesSourcesAndMeasures) {
     const CellNetlist short_ports{"", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"}};
     EXPECT_THROW(build_direct_deck(template_text, short_ports, "probecap_nand2", nand2_conditions(), record, models),
                  CheckError);
+}
+
+TEST(DirectDeck, FlopReleaseAndClockPulse) {
+    std::cout << "direct: dfrtp_1 deck with release and pulse" << std::endl;
+    const CornerRecord record = tt_record();
+    const std::string template_text = probecap::app::read_file(source_path("check/direct_charge.sp.in"));
+    const CellNetlist netlist{"", {"CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"}};
+    const std::string models = source_path("tests/cases/models_small.lib").string();
+    const auto cells = read_conditions(source_path("check/conditions.toml"));
+    const DirectDeck deck =
+        build_direct_deck(template_text, netlist, "sky130_fd_sc_hd__dfrtp_1", cells.at("dfrtp_1"), record, models);
+    ASSERT_EQ(deck.conditions.size(), 6u);
+
+    // Ramps of 0.15 ns and 0.225 ns: measured rise at 1.5 ns, pulse from 2.65 ns to
+    // 4.025 ns, measured fall at 5.025 ns, release of a side pin at 0.2 ns
+    EXPECT_NE(deck.body.find("vc4 c4_reset_b 0 pwl(0 0 1.5e-09 0 1.65e-09 1.8 5.025e-09 1.8 5.25e-09 0 6.25e-09 0)\n"),
+              std::string::npos);
+    EXPECT_NE(deck.body.find("vc5_clk c5_clk 0 pwl(0 0 2.65e-09 0 2.8e-09 1.8 3.8e-09 1.8 4.025e-09 0 6.25e-09 0)\n"),
+              std::string::npos);
+    EXPECT_NE(deck.body.find("xc5 c5_clk vpwr c5_reset_b vgnd vnb vpb vpwr c5_q sky130_fd_sc_hd__dfrtp_1\n"),
+              std::string::npos);
+    EXPECT_NE(deck.body.find("vc0_reset_b c0_reset_b 0 pwl(0 0 2e-10 0 3.5e-10 1.8 6.25e-09 1.8)\n"),
+              std::string::npos);
+    EXPECT_NE(deck.body.find("xc0 c0_clk vgnd c0_reset_b vgnd vnb vpb vpwr c0_q sky130_fd_sc_hd__dfrtp_1\n"),
+              std::string::npos);
+    EXPECT_NE(deck.body.find("xc3 vpwr c3_d c3_reset_b vgnd vnb vpb vpwr c3_q sky130_fd_sc_hd__dfrtp_1\n"),
+              std::string::npos);
+    EXPECT_NE(deck.body.find("meas tran c5_fall_t1 when v(c5_reset_b)=1.26 fall=1 td=5.025e-09\n"),
+              std::string::npos);
+    EXPECT_NE(deck.body.find("tran 1.5e-12 6.25e-09 0 1.5e-12\n"), std::string::npos);
+
+    // Tied side pins get no source
+    EXPECT_EQ(deck.body.find("vc3_clk"), std::string::npos);
+}
+
+TEST(DirectDeck, ThreeStateOutputDrivenWithTheDriverOff) {
+    std::cout << "direct: ebufn_4 deck with Z driven" << std::endl;
+    const CornerRecord record = tt_record();
+    const std::string template_text = probecap::app::read_file(source_path("check/direct_charge.sp.in"));
+    const CellNetlist netlist{"", {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"}};
+    const std::string models = source_path("tests/cases/models_small.lib").string();
+    const auto cells = read_conditions(source_path("check/conditions.toml"));
+    const DirectDeck deck =
+        build_direct_deck(template_text, netlist, "sky130_fd_sc_hd__ebufn_4", cells.at("ebufn_4"), record, models);
+    ASSERT_EQ(deck.conditions.size(), 5u);
+
+    // Z is driven with TE_B at VPWR, on the timing of a deck without side waveforms
+    EXPECT_NE(deck.body.find("xc3 vgnd vpwr vgnd vnb vpb vpwr c3_z sky130_fd_sc_hd__ebufn_4\n"), std::string::npos);
+    EXPECT_NE(deck.body.find("xc4 vpwr vpwr vgnd vnb vpb vpwr c4_z sky130_fd_sc_hd__ebufn_4\n"), std::string::npos);
+    EXPECT_NE(deck.body.find("vc3 c3_z 0 pwl(0 0 2e-10 0 3.5e-10 1.8 2.35e-09 1.8 2.575e-09 0 3.575e-09 0)\n"),
+              std::string::npos);
+    EXPECT_NE(deck.body.find("meas tran c4_rise_q integ i(vc4) from=$&c4_rise_t1 to=$&c4_rise_t2\n"),
+              std::string::npos);
+    EXPECT_NE(deck.body.find("xc0 c0_a vpwr vgnd vnb vpb vpwr c0_z sky130_fd_sc_hd__ebufn_4\n"), std::string::npos);
+
+    // A netlist without the three-state port
+    const CellNetlist no_output{"", {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR"}};
+    EXPECT_THROW(
+        build_direct_deck(template_text, no_output, "sky130_fd_sc_hd__ebufn_4", cells.at("ebufn_4"), record, models),
+        CheckError);
 }
 
 // Netlists

@@ -50,4 +50,35 @@ library ("probecap_cases__tt_025C_1v80__probecap") {
             fall_capacitance : 0.0019;
         }
     }
+    cell ("probecap_cases__ebufn_1") {
+        pin ("A") {
+            direction : "input";
+            rise_capacitance : 0.0017;
+            fall_capacitance : 0.0016;
+        }
+        pin ("TE_B") {
+            direction : "input";
+            rise_capacitance : 0.0032;
+            fall_capacitance : 0.003;
+        }
+        pin ("Z") {
+            direction : "output";
+            function : "(A)";
+            three_state : "(TE_B)";
+            rise_capacitance : 0.0041;
+            fall_capacitance : 0.0044;
+        }
+    }
+    cell ("probecap_cases__three_state_no_rise") {
+        pin ("A") {
+            direction : "input";
+            rise_capacitance : 0.0017;
+            fall_capacitance : 0.0016;
+        }
+        pin ("Z") {
+            direction : "output";
+            three_state : "(TE_B)";
+            fall_capacitance : 0.0044;
+        }
+    }
 }

@@ -1,8 +1,8 @@
 # ProbeCap
 
-ProbeCap measures the input and three-state pin capacitance of sky130 standard cells in ngspice and writes it as Liberty pin groups that OpenSTA and Yosys read. The cells are those that exist in both sky130_fd_sc_hd and sky130_fd_sc_hdll. Every capacitance in a ProbeCap library comes from the project's own ngspice runs. The kit's Liberty is read only for its header, pin directions, functions and states, and the kit's shipped values are used only for comparison.
+ProbeCap measures the input and three-state pin capacitance of sky130 standard cells in ngspice and writes it as Liberty pin groups that OpenSTA and Yosys read. The cells are nand3_2, a21oi_2, mux2i_1, xor2_1, ebufn_4, dfrtp_1 and inv_2, which exist in both sky130_fd_sc_hd and sky130_fd_sc_hdll, at the corners tt_025C_1v80 and ff_100C_1v95. Every capacitance in a ProbeCap library comes from the project's own ngspice runs. The kit's Liberty is read only for its header, pin directions, functions and states, and the kit's shipped values are used only for comparison.
 
-Each input pin is driven by an ideal ramp at the library's reference slew, with its side inputs tied to the rails. The rise capacitance is the charge delivered between the rising slew thresholds divided by the voltage between them, and the fall capacitance is found the same way on the falling edge. The written value of a pin is the largest over its sensitising side vectors.
+Each input pin is driven by an ideal ramp at the library's reference slew, with its side inputs tied to the rails. The rise capacitance is the charge delivered between the rising slew thresholds divided by the voltage between them, and the fall capacitance is found the same way on the falling edge. The written value of a pin is the largest over its sensitising side vectors. The three-state buffer ebufn_4 and the flop dfrtp_1 are measured in the enable and storage states listed in `config/cells.toml`, and the three-state output of ebufn_4 is measured with its driver off.
 
 ## Set-up and use
 
