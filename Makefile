@@ -13,6 +13,11 @@ JOBS ?= 2
 export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
+# ccache hashes the locale variables, so fix them to keep a fault's copy on the same keys
+export LANG := C
+export LC_ALL := C
+export LC_CTYPE := C
+export LC_MESSAGES := C
 LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
 
 # pairs written by the flow; a unit test holds these lists to config/probecap.toml
@@ -73,8 +78,24 @@ check:
 	@scripts/timed.sh unit-tests $(MAKE) --no-print-directory test
 	@scripts/timed.sh flow $(MAKE) --no-print-directory all
 	@scripts/timed.sh check-direct $(MAKE) --no-print-directory check-direct
+	@scripts/timed.sh findings $(MAKE) --no-print-directory findings
+	@scripts/timed.sh map $(MAKE) --no-print-directory map
+	@scripts/timed.sh readback $(MAKE) --no-print-directory readback
 	@scripts/timed.sh signoff $(MAKE) --no-print-directory signoff
 	@scripts/timed.sh pending scripts/check-pending.sh
 
 clean:
 	rm -rf $(BUILD)
+
+# findings report and the median gate against the kit
+.PHONY: findings
+findings: $(LIBS)
+	$(PROBECAP) findings --scenario fresh
+
+# written libraries mapped by Yosys and read back by OpenSTA
+.PHONY: map readback
+map: $(LIBS)
+	scripts/yosys/check_map.sh $(LIBS)
+
+readback: $(LIBS)
+	scripts/sta/check_readback.sh $(LIBS)

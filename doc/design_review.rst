@@ -56,7 +56,7 @@ The plan was reviewed by readers who had no part in it, and each finding below w
      - ebufn_4 Z has only ``capacitance`` in the kit, so per-edge findings would fail or drop it.
      - serious
      - Both edges are compared with ``capacitance``, labelled so, and a pin with no kit value fails by name.
-     - Not built: ``own:findings``.
+     - ``FindingsKit.PinWithOnlyCapacitanceComparesBothEdges``, ``FindingsRows.CapacitanceOnlyPinLabelled``, ``FindingsKit.PinWithNoKitValueFails`` and ``FindingsRows.PinWithNoKitValueFailsByName``. ``reports/findings.md`` shows ebufn_4 Z against the kit's ``capacitance``, labelled so.
    * - R10
      - hdll ``sa``, ``sb`` and ``sd`` are not scaled by ``.option scale`` and would switch on the stress terms.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed by readers who had no part in it, and each finding below w
      - hd and hdll are measured at different ramps (122.5 ps and 91.9 ps between thresholds).
      - minor
      - The findings table shows each library's ramp.
-     - ``BenchTiming.RampFromReferenceSlewAndDerate`` checks both ramps. The table is not built: ``own:findings``.
+     - ``BenchTiming.RampFromReferenceSlewAndDerate`` checks both ramps, and ``FindingsRamp.RampBetweenThresholds`` the ramp that ``reports/findings.md`` states for each library above every table.
    * - R15
      - The CI budget was low.
      - minor
@@ -92,3 +92,30 @@ The plan was reviewed by readers who had no part in it, and each finding below w
      - minor
      - The fault is planted in the device transform.
      - Not built: ``own:fault/nmos-shift-on-pmos``.
+
+Review of the added cells
+-------------------------
+
+Yosys's ``abc`` can't map a design onto the seven cells of the specification. ABC's ``map`` stops with "Could not match both phases of AIG node 4 ... equivalents of AND2 or NAND2", and ``&nf``, which Yosys runs for ``-liberty``, fails with status B. The plan was to characterise nand2_1 and buf_1 of both libraries as well, through the same bench, direct check, signoff and findings. A reader who had no part in the plan worked it through on a copy of the project and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - id
+     - fault shown
+     - fix, and the test or run that covers it
+   * - D1
+     - ``DirectConditions.ProjectFileParses`` held ``check/conditions.toml`` to seven cells, so ``make check`` stopped at the unit tests; ``NetlistKit.ConvertsEveryProjectCell`` never converted the new hdll cells.
+     - Both tests now take the cell list from ``config/probecap.toml``.
+   * - D2
+     - The committed samples in ``liberty/`` could go stale, because nothing compared them with the built libraries.
+     - ``[[rebuilt]]`` in ``signoff/probecap.toml`` holds ``liberty/*.lib`` to ``build/lib/fresh/*.lib``.
+   * - D3
+     - A cell taken out of the configuration left its group in ``build/cells``, so the merged library kept it and signoff failed on unlisted cells.
+     - ``probecap characterise`` clears each whole library and corner it runs before writing.
+   * - D4
+     - A second Liberty file with a bare NAND2 and buffer lets ``abc`` map without a new characterised cell.
+     - Not taken. Its cells would be foreign to the written library, and a design that needs a 2-input NAND would map onto a cell that ProbeCap never measured. The two cells are characterised instead. ``make map`` maps onto dfrtp_1, inv_2, mux2i_1, nand3_2 and xor2_1 and uses neither added cell.
+
+The reader found no fault in the kit views of the two cells (SPICE, CDL with M lines only, Liberty at both corners, LEF), in their Boolean cases, in the planted faults' cell names and ``says`` strings, or in the CI time (about 15 s more).

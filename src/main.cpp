@@ -6,6 +6,7 @@
 
 #include "app/commands.h"
 #include "check/direct.h"
+#include "report/findings.h"
 
 int main(int argc, char** argv) {
     CLI::App app{"ProbeCap: pin capacitance of sky130 cells in ngspice"};
@@ -41,6 +42,12 @@ int main(int argc, char** argv) {
     auto* check_direct = app.add_subcommand("check-direct", "compare written capacitances with a direct ngspice run");
     check_direct->add_option("--scenario", scenario, "fresh or a scenario name")->capture_default_str();
 
+    // findings
+    probecap::report::FindingsOptions findings_options;
+    auto* findings = app.add_subcommand("findings", "compare hd with hdll and with the kit, write the findings report");
+    findings->add_option("--scenario", findings_options.scenario, "fresh or a scenario name")->capture_default_str();
+    findings->add_option("--output-dir", findings_options.output_dir, "report folder")->capture_default_str();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -48,6 +55,7 @@ int main(int argc, char** argv) {
         if (*characterise) return probecap::app::run_characterise(options, scenario, selection);
         if (*header) return probecap::app::run_header(options, scenario, library, corner, output);
         if (*check_direct) return probecap::check::run_check_direct(options, scenario);
+        if (*findings) return probecap::report::run_findings(options, findings_options);
     } catch (const std::exception& error) {
         std::cerr << "probecap: " << error.what() << "\n";
         return 1;

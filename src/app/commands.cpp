@@ -166,12 +166,14 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
     // decks
     std::vector<CellJob> cell_jobs;
     std::vector<spice::Job> jobs;
+    std::set<std::string> pairs;
     for (const auto& library : config.libraries) {
         if (!selected(selection.library, library.name, library.short_name)) continue;
         for (const auto& corner : config.corners) {
             if (!selected(selection.corner, corner)) continue;
             const nlohmann::json prepared = nlohmann::json::parse(read_file(corner_file(options, library.name, corner)));
             const kit::CornerRecord record = kit::corner_from_json(prepared.at("record"));
+            pairs.insert(pair_name(library.name, corner));
 
             for (const auto& cell : config.cells) {
                 if (!selected(selection.cell, cell, library.cell_name(cell))) continue;
@@ -208,6 +210,15 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
     spice::RunSettings settings;
     settings.ngspice = options.ngspice;
     const std::vector<spice::JobResult> results = run_jobs(options, "characterise", jobs);
+
+    // Clear whole pairs first, so that a cell taken out of the configuration leaves no
+    // group behind for the merge rule to pick up.
+    if (selection.cell.empty()) {
+        for (const auto& pair : pairs) {
+            fs::remove_all(options.build / "cells" / scenario / pair);
+            fs::remove_all(options.build / "results" / scenario / pair);
+        }
+    }
 
     // measurement and cell groups
     std::vector<std::string> failures;

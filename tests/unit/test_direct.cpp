@@ -1,6 +1,8 @@
 // Direct-run check tests
 #include <gtest/gtest.h>
 
+#include "app/config.h"
+
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
@@ -147,7 +149,11 @@ TEST(DirectBound, MissingOrGarbledKeyThrows) {
 TEST(DirectConditions, ProjectFileParses) {
     std::cout << "direct: check/conditions.toml" << std::endl;
     const auto cells = read_conditions(source_path("check/conditions.toml"));
-    ASSERT_EQ(cells.size(), 7u);
+
+    // one entry for every cell of the flow
+    const auto config = probecap::app::load_config(source_path("config/probecap.toml"));
+    ASSERT_EQ(cells.size(), config.cells.size());
+    for (const auto& cell : config.cells) EXPECT_EQ(cells.count(cell), 1u) << cell;
 
     const CellConditions& nand3 = cells.at("nand3_2");
     EXPECT_EQ(nand3.inputs, (std::vector<std::string>{"A", "B", "C"}));

@@ -1,6 +1,8 @@
 // Netlist preparation tests
 #include <gtest/gtest.h>
 
+#include "app/config.h"
+
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -367,8 +369,9 @@ TEST(NetlistKit, RemapsDfrtpPassGates) {
 }
 
 TEST(NetlistKit, ConvertsEveryProjectCell) {
-    for (const std::string cell :
-         {"inv_2", "nand3_2", "a21oi_2", "mux2i_1", "xor2_1", "ebufn_4", "dfrtp_1"}) {
+    const auto config = probecap::app::load_config(std::string(PROBECAP_SOURCE_DIR) + "/config/probecap.toml");
+    ASSERT_FALSE(config.cells.empty());
+    for (const std::string& cell : config.cells) {
         std::vector<Rewrite> rewrites;
         const auto subckt = convert_cdl_subckt(hdll_cdl(), "sky130_fd_sc_hdll__" + cell, rewrites);
         std::cout << cell << ": " << device_count(subckt.text) << " devices\n";

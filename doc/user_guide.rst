@@ -1,0 +1,203 @@
+ProbeCap user guide
+===================
+
+ProbeCap measures the input and three-state pin capacitance of sky130 standard cells in ngspice and writes it into Liberty pin groups. The libraries carry pin capacitances, pins, functions, states and areas, and no timing, power or leakage groups. Every capacitance comes from the project's own ngspice runs on the kit's transistor netlists. The kit's Liberty is read for its header, pin directions, functions and three-state conditions, and its shipped values are used only for comparison in the findings.
+
+Scope
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - libraries
+     - sky130_fd_sc_hd (kit SPICE) and sky130_fd_sc_hdll (kit CDL, converted)
+   * - cells
+     - nand3_2, a21oi_2, mux2i_1, xor2_1, ebufn_4, dfrtp_1, inv_2, nand2_1 and buf_1 of both libraries
+   * - corners
+     - tt_025C_1v80 and ff_100C_1v95
+   * - models
+     - ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, section from the corner name
+   * - simulator
+     - ngspice 45 in batch mode, one thread a run, two runs at a time
+
+The first seven cells are the specification's. nand2_1 and buf_1 were added because Yosys's ``abc`` can't map any design onto the seven alone: it needs a 2-input NAND and a buffer (see ``doc/design_review.rst``, D1 to D4). They are measured and checked like every other cell.
+
+Method
+------
+
+One testbench deck is written for each library, corner and cell. It holds one instance of the cell for every measured case, each driven pin by its own ideal PWL source. Side inputs are tied to VPWR or VGND, and outputs are left open. The source rises from 0 to VDD over the full-swing ramp, stays high for 1.5 ns, falls back and stays low, so one transient gives both edges.
+
+The rise capacitance is the charge delivered into the pin between the lower and the upper rising slew threshold, divided by the voltage between them (0.6 x VDD for 20 % and 80 %). The fall capacitance uses the falling thresholds in the same way. The crossings are found by linear interpolation of the sampled pin voltage, and the charge by the trapezoidal rule over ngspice's own time points with the crossings inserted. ngspice reports ``i(Vsrc)`` as the current into the source's positive terminal, so the measurement negates it once. ``capacitance`` is the mean of the rise and fall values.
+
+Ramp
+~~~~
+
+The ramp is set by the library's reference slew, the entry of its slew index nearest the geometric mean of the first and last entries (0.1224745 ns for hd and 0.122474 ns for hdll at both corners). Liberty defines ``slew_derate_from_library`` so that the time between the slew thresholds is the table slew times the derate, so the full-swing ramp lasts ``slew x derate / (upper - lower)``. hd has a derate of 1.0 and hdll of 0.75, so the two libraries are measured at 20-80 % times of 122.5 ps and 91.9 ps. Window values move with slew, and the findings state each library's ramp for that reason.
+
+Cases
+~~~~~
+
+For combinational cells, ProbeCap evaluates the kit's Liberty function strings with its own Boolean evaluator and measures every side vector of every input. A vector is switching when the function differs between the pin at 0 and at 1, and held otherwise. The written value of a pin is the largest switching value of each edge.
+
+ebufn_4 and dfrtp_1 are measured in the states listed in ``config/cells.toml``, because their cases are enable and storage conditions rather than Boolean differences.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - cases
+     - written value
+   * - ebufn_4
+     - A
+     - TE_B = 1 (driver off) and TE_B = 0 (driver on)
+     - driver off
+   * - ebufn_4
+     - TE_B
+     - A = 0 and A = 1
+     - the larger
+   * - ebufn_4
+     - Z
+     - driven by the source with TE_B = 1, A = 0 and A = 1
+     - the larger, on the three-state output pin
+   * - dfrtp_1
+     - D
+     - CLK = 0 and CLK = 1, with RESET_B released before the edge
+     - the larger
+   * - dfrtp_1
+     - CLK
+     - D = 0 and D = 1 with Q = 0 stored by a reset
+     - the larger
+   * - dfrtp_1
+     - RESET_B
+     - release with Q = 0, and assertion with Q = 0 and with Q = 1 loaded by a clock pulse with D = 1 between the edges
+     - the larger
+
+A deck whose cases use side waveforms starts its measured edge 1.0 ns after time zero, so that a released reset settles first. The Q = 1 case of RESET_B can only be measured on the falling edge, because the source starts low and holds the flop in reset.
+
+Miller part
+~~~~~~~~~~~
+
+The Miller part of a pin is its written value minus its value with the output held by the first holding vector in the order of the cell's Liberty pins, for each edge. Pins with no holding vector report "none" (inv_2, xor2_1, buf_1 and every pin of ebufn_4 and dfrtp_1). It is given in the results and the findings and never written into the Liberty.
+
+Netlists
+--------
+
+The hd netlists are the kit's SPICE subcircuits, taken as they are. The hdll netlists are converted from the kit's CDL, and every change is listed in ``build/netlists/sky130_fd_sc_hdll/REWRITES.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rewrite
+     - reason
+   * - each ``M`` line becomes an ``X`` call of the ``sky130_fd_pr__`` device of the same name, keeping ``w``, ``l`` and ``m``
+     - the sky130 devices are subcircuits in the combined models
+   * - ``sa``, ``sb`` and ``sd`` are dropped
+     - ``.option scale`` does not scale them, so 0.265 would be read as 0.265 m and switch on the models' diffusion-stress terms, which the hd netlists never pass
+   * - ``mult``, ``topography``, ``area`` and ``perim`` are dropped
+     - CDL bookkeeping, not instance parameters of the device subcircuits
+   * - ``nfet_01v8`` narrower than 0.42 um becomes ``special_nfet_01v8``
+     - the combined models have no nfet_01v8 bin below 0.42 um, and the kit's hd netlist uses special_nfet_01v8 for the same 0.36 um pass gates of dfrtp_1 (four devices: MI42, MI4, MI655 and MI649)
+
+Each deck inlines the cell's netlist and writes out the lines of its model section instead of reading it through ``.lib``. ngspice took 12 s to load the combined models through ``.lib`` and 1.3 s through the section's own lines, and the written values of the first four cells (inv_2 and nand3_2 of both libraries at tt) agreed to four decimals in fF both ways.
+
+Running
+-------
+
+You need ``PDK_ROOT`` pointing at the folder that holds ``sky130A`` and ``sky130_fd_sc_hdll``, ngspice 45, Yosys, OpenSTA (``sta``) and the ``signoff`` command on PATH. ``scripts/install-deps.sh`` installs the Debian packages of the build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - what it does
+   * - ``make``
+     - builds ``probecap``, runs ``probecap prepare`` and ``probecap characterise --scenario fresh`` and merges ``build/lib/fresh/LIB__CORNER.lib``
+   * - ``make check-direct``
+     - compares every written value with the independent direct run
+   * - ``make findings``
+     - writes ``reports/findings.md`` and ``reports/findings/*.svg`` and applies the kit-median gate
+   * - ``make map``
+     - maps ``tests/cases/map_design.v`` onto each written library with Yosys
+   * - ``make readback``
+     - reads each written library in OpenSTA and compares one pin a cell with the written value
+   * - ``make samples``
+     - copies the fresh libraries to ``liberty/``
+   * - ``make check``
+     - all of the above but samples, the unit tests and ``signoff run signoff/probecap.toml``, each step timed
+
+The pool prints one line a finished job, such as ``[12/36] hd tt nand3_2 bench 4.9 s miss``, and a summary of cache hits and misses. A run that exits non-zero, prints an ngspice error, leaves a measure failed, writes no waveform or echoes another deck's key in its ``Circuit:`` line gets no value and is never cached. Its cell is left out of the written library, and ``probecap characterise`` exits non-zero with the failures listed.
+
+Results are cached under ``build/cache`` by the SHA-256 of the expanded deck, the contents of every model file it reads and the whole ``ngspice -v`` text. A cache entry holds the raw ngspice output, never a derived value, and carries a checksum of its payload that every read checks. A second ``make`` after a change of the measurement code therefore measures again from the stored waveforms.
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - contents
+   * - ``build/lib/fresh/LIB__CORNER.lib``
+     - merged Liberty of one library and corner, named ``KITNAME__probecap``
+   * - ``build/results/fresh/LIB__CORNER/CELL.json``
+     - every case with its windows, the written values and the Miller parts in fF
+   * - ``build/reports/direct_fresh.md``
+     - every written value against the direct run, with its error and margin
+   * - ``reports/findings.md``
+     - hd against hdll and each against the kit, committed with its generator
+   * - ``liberty/``
+     - committed sample libraries
+
+What is checked
+---------------
+
+``signoff run signoff/probecap.toml`` reads each library with OpenSTA and Yosys, checks each cell's function against its transistors in ngspice, and compares each pin capacitance with its own ngspice run within a factor of 1.35. For hdll it simulates the converted netlists that ProbeCap characterised. It also plants the four faults of ``tests/faults`` in copies of the project and requires the project's own check to catch each one, and holds the committed samples to the built libraries. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that everything that failed stands in ``signoff/pending``.
+
+The project's own gates are below. Each fails ``make check`` when missed and can never stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate
+     - rule
+   * - direct-run check
+     - every written rise and fall value lies within 5 % of the direct value or 0.05 fF, whichever is larger
+   * - kit median
+     - the median absolute error against the kit's shipped values of each library and corner is at most 25 %
+   * - cache identity
+     - a rerun from the cache writes the same Liberty byte for byte, and a changed deck, model file or ngspice version misses
+   * - Yosys mapping
+     - the design maps onto each library's own cells and no others, with the flop on dfrtp_1
+   * - OpenSTA read-back
+     - OpenSTA reads the written rise and fall value of one pin a cell unchanged, which catches a unit label that it reads differently
+
+The direct check has its own deck template (``check/direct_charge.sp.in``), its own conditions written from the cells' Verilog behaviour (``check/conditions.toml``) and its own CDL rewrite for hdll (``check/hdll_cdl.awk``). ngspice itself finds the window with ``meas ... when`` and integrates the source current with ``meas ... integ``. The bounds of both numeric gates are read from ``config/spec.toml``.
+
+The planted faults and what catches them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - caught by
+   * - charge integrated in pC and read as fF
+     - measurement code
+     - direct check, a factor of 1000
+   * - one input transistor of nand3_2 with twice its length
+     - netlist preparation
+     - direct check
+   * - rise and fall swapped on ebufn_4 TE_B
+     - Liberty writer
+     - direct check, a thin catch of about 6 % against 5 %
+   * - ebufn_4 Z measured with the driver on
+     - ``config/cells.toml``
+     - direct check
+
+What is not judged
+------------------
+
+The libraries have no timing arcs, so signoff notes every arc as missing, and its reference check against the kit's tables has nothing to compare. ProbeCap writes no timed paths, SPEF or SDF, so the path, SPEF and SDF checks have nothing to judge. Outputs are unloaded in the bench, and output pin capacitance is not written, except on the three-state output Z of ebufn_4. The kit netlists that ProbeCap simulates hold transistors only, with no wiring capacitance, so a cell with long internal wiring can read lower than the kit's shipped value. ``reports/findings.md`` gives every error against the kit, and the dfrtp_1 pins lie 28 % to 46 % below the kit's values at tt in the report made by ``make findings``. The ageing release (``probecap age``, ``idvg``, ``vinv`` and the aged libraries) is not built yet and stands in ``signoff/pending``.

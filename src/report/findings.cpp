@@ -1,0 +1,722 @@
+// Findings against hdll and the kit
+#include "report/findings.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <iostream>
+#include <set>
+#include <sstream>
+
+#include <spawn.h>
+#include <sys/wait.h>
+
+#include <nlohmann/json.hpp>
+#include <toml++/toml.hpp>
+
+#include "app/config.h"
+#include "spice/key.h"
+
+extern char** environ;
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace probecap::report {
+
+namespace {
+
+constexpr double bin_width_percent = 5.0;
+
+std::string fixed(double value, int decimals) {
+    // Print a value that rounds to zero without its sign, to avoid "-0.000" in the tables.
+    if (std::fabs(value) < 0.5 * std::pow(10.0, -decimals)) value = 0;
+    char buffer[48];
+    std::snprintf(buffer, sizeof buffer, "%.*f", decimals, value);
+    return buffer;
+}
+
+std::string short_number(double value) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%g", value);
+    return buffer;
+}
+
+bool positive_finite(double value) { return std::isfinite(value) && value > 0; }
+
+// read JSON fields
+const json& field(const json& object, const std::string& key, const std::string& where) {
+    if (!object.is_object()) throw FindingsError(where + " is not an object");
+    const auto found = object.find(key);
+    if (found == object.end()) throw FindingsError(where + " has no '" + key + "'");
+    return *found;
+}
+
+double number_field(const json& object, const std::string& key, const std::string& where) {
+    const json& value = field(object, key, where);
+    if (!value.is_number() || !std::isfinite(value.get<double>()))
+        throw FindingsError(where + ": '" + key + "' is not a number (" + value.dump() + ")");
+    return value.get<double>();
+}
+
+std::string string_field(const json& object, const std::string& key, const std::string& where) {
+    const json& value = field(object, key, where);
+    if (!value.is_string() || value.get<std::string>().empty())
+        throw FindingsError(where + ": '" + key + "' is not a name (" + value.dump() + ")");
+    return value.get<std::string>();
+}
+
+EdgeValues edge_values(const json& object, const std::string& where) {
+    return {number_field(object, "rise_ff", where), number_field(object, "fall_ff", where)};
+}
+
+json parse_json(const std::string& text, const std::string& source) {
+    try {
+        return json::parse(text);
+    } catch (const json::exception& error) {
+        throw FindingsError(source + ": " + error.what());
+    }
+}
+
+std::string read_text(const fs::path& path) {
+    if (!fs::is_regular_file(path)) throw FindingsError("missing file " + path.string());
+    return app::read_file(path);
+}
+
+Side make_side(const CellSource& source, const std::string& where, const std::string& pin, bool rising) {
+    Side side;
+    const EdgeValues& written = source.result.written.at(pin);
+    side.value = rising ? written.rise : written.fall;
+
+    try {
+        const kit::KitPin* kit_pin = nullptr;
+        for (const auto& candidate : source.kit.pins)
+            if (candidate.name == pin) kit_pin = &candidate;
+        if (!kit_pin) throw FindingsError("the kit cell has no such pin");
+        side.kit = kit_reference(*kit_pin, rising, source.unit_femtofarads);
+        side.error_percent = error_percent(side.value, side.kit.femtofarads);
+    } catch (const FindingsError& error) {
+        throw FindingsError(where + " pin " + pin + ": " + error.what());
+    }
+
+    const auto miller = source.result.miller.find(pin);
+    if (miller == source.result.miller.end()) throw FindingsError(where + " pin " + pin + ": no Miller entry");
+    if (miller->second) side.miller = rising ? miller->second->rise : miller->second->fall;
+    return side;
+}
+
+std::string threshold_range(double lower, double upper) {
+    return short_number(lower) + "-" + short_number(upper) + " %";
+}
+
+// Ramp of one library when both edges agree, else empty
+std::string common_ramp(const kit::SlewThresholds& slew, const EdgeValues& ramp, std::string& range) {
+    const std::string rise_range = threshold_range(slew.lower_rise, slew.upper_rise);
+    const std::string rise = fixed(ramp.rise * 1e12, 1) + " ps";
+    if (rise_range != threshold_range(slew.lower_fall, slew.upper_fall) || rise != fixed(ramp.fall * 1e12, 1) + " ps")
+        return "";
+    range = rise_range;
+    return rise;
+}
+
+std::string edge_ramps(const kit::SlewThresholds& slew, const EdgeValues& ramp) {
+    return fixed(ramp.rise * 1e12, 1) + " ps rising (" + threshold_range(slew.lower_rise, slew.upper_rise) +
+           ") and " + fixed(ramp.fall * 1e12, 1) + " ps falling (" + threshold_range(slew.lower_fall, slew.upper_fall) +
+           ")";
+}
+
+std::string kit_cell_text(const KitReference& kit) {
+    return fixed(kit.femtofarads, 3) + (kit.from_capacitance ? " (capacitance)" : "");
+}
+
+std::string miller_text(const std::optional<double>& miller) { return miller ? fixed(*miller, 3) : "none"; }
+
+std::string row_name(const Row& row) { return row.corner + " " + row.cell + " " + row.pin + " " + row.edge; }
+
+// Start a program and wait for it; throws when it can't start or exits with an error.
+void run_program(const std::vector<std::string>& arguments) {
+    std::vector<char*> argv;
+    for (const auto& argument : arguments) argv.push_back(const_cast<char*>(argument.c_str()));
+    argv.push_back(nullptr);
+
+    pid_t pid = 0;
+    const int started = posix_spawnp(&pid, argv[0], nullptr, nullptr, argv.data(), environ);
+    if (started != 0) throw FindingsError("cannot start " + arguments[0] + ": " + std::strerror(started));
+    int status = 0;
+    if (waitpid(pid, &status, 0) < 0) throw FindingsError("lost " + arguments[0] + ": " + std::strerror(errno));
+    if (!WIFEXITED(status)) throw FindingsError(arguments[0] + " was stopped by a signal");
+    if (WEXITSTATUS(status) != 0)
+        throw FindingsError(arguments[0] + " exited with status " + std::to_string(WEXITSTATUS(status)));
+}
+
+struct LibraryRamp {
+    kit::SlewThresholds slew;
+    EdgeValues full_swing;
+    bool set = false;
+};
+
+// Check that every result of a library and corner was run at the same ramp.
+void note_ramp(LibraryRamp& ramp, const CellResult& result, const std::string& source) {
+    if (!ramp.set) {
+        ramp.full_swing = result.ramp_seconds;
+        ramp.set = true;
+        return;
+    }
+    const auto differs = [](double left, double right) {
+        return std::fabs(left - right) > 1e-9 * std::max(std::fabs(left), std::fabs(right));
+    };
+    if (differs(ramp.full_swing.rise, result.ramp_seconds.rise) ||
+        differs(ramp.full_swing.fall, result.ramp_seconds.fall))
+        throw FindingsError(source + ": ramp_s differs from the other cells of " + result.library + " " +
+                            result.corner);
+}
+
+EdgeValues threshold_ramps(const LibraryRamp& ramp) {
+    return {threshold_ramp(ramp.full_swing.rise, ramp.slew.lower_rise, ramp.slew.upper_rise),
+            threshold_ramp(ramp.full_swing.fall, ramp.slew.lower_fall, ramp.slew.upper_fall)};
+}
+
+}  // namespace
+
+Limits parse_limits(const std::string& text, const std::string& source) {
+    toml::table root;
+    try {
+        root = toml::parse(text, source);
+    } catch (const toml::parse_error& error) {
+        throw FindingsError(source + ": " + std::string(error.description()));
+    }
+    const toml::table* capacitance = root["capacitance"].as_table();
+    if (!capacitance) throw FindingsError(source + ": no [capacitance] table");
+
+    const auto number = [&](const std::string& key) {
+        const toml::node* node = capacitance->get(key);
+        if (!node) throw FindingsError(source + ": [capacitance] has no " + key);
+        const std::optional<double> value = node->value<double>();
+        if (!value || !positive_finite(*value))
+            throw FindingsError(source + ": [capacitance] " + key + " is not a positive number");
+        return *value;
+    };
+    Limits limits;
+    limits.direct.percent = number("direct_bound_pct");
+    limits.direct.femtofarads = number("direct_bound_ff");
+    limits.kit_median_percent = number("kit_median_pct_plain");
+    return limits;
+}
+
+Limits read_limits(const fs::path& path) { return parse_limits(read_text(path), path.string()); }
+
+Difference difference(double hd, double hdll) {
+    if (!std::isfinite(hd) || !std::isfinite(hdll))
+        throw FindingsError("difference of " + short_number(hd) + " and " + short_number(hdll) + " fF");
+    if (hd == 0) throw FindingsError("difference in percent of a zero hd value");
+    return {hd - hdll, (hd - hdll) / hd * 100.0};
+}
+
+double error_percent(double measured, double kit) {
+    if (!positive_finite(kit)) throw FindingsError("kit value " + short_number(kit) + " is not a positive number");
+    if (!std::isfinite(measured)) throw FindingsError("measured value " + short_number(measured) + " is not finite");
+    return (measured - kit) / kit * 100.0;
+}
+
+KitReference kit_reference(const kit::KitPin& pin, bool rising, double unit_femtofarads) {
+    if (!positive_finite(unit_femtofarads))
+        throw FindingsError("capacitive load unit " + short_number(unit_femtofarads) + " fF is not positive");
+    const std::optional<double>& edge = rising ? pin.kit_rise_capacitance : pin.kit_fall_capacitance;
+    const char* edge_name = rising ? "rise_capacitance" : "fall_capacitance";
+
+    KitReference reference;
+    double value = 0;
+    if (edge) {
+        value = *edge;
+    } else if (pin.kit_capacitance) {
+        value = *pin.kit_capacitance;
+        reference.from_capacitance = true;
+    } else {
+        throw FindingsError(std::string("no kit value (neither ") + edge_name + " nor capacitance)");
+    }
+    if (!positive_finite(value))
+        throw FindingsError(std::string("garbled kit ") + (reference.from_capacitance ? "capacitance" : edge_name) +
+                            " " + short_number(value));
+    reference.femtofarads = value * unit_femtofarads;
+    return reference;
+}
+
+double median(std::vector<double> values) {
+    if (values.empty()) throw FindingsError("median of no values");
+    for (double value : values)
+        if (!std::isfinite(value)) throw FindingsError("median over a value that is not finite");
+    std::sort(values.begin(), values.end());
+    const std::size_t middle = values.size() / 2;
+    if (values.size() % 2 == 1) return values[middle];
+    return (values[middle - 1] + values[middle]) / 2.0;
+}
+
+double bound_femtofarads(double hd, const Bound& bound) {
+    return std::max(bound.percent / 100.0 * std::fabs(hd), bound.femtofarads);
+}
+
+bool over_bound(double hd, double hdll, const Bound& bound) {
+    return std::fabs(hd - hdll) > bound_femtofarads(hd, bound);
+}
+
+bool median_passes(double median_percent, double limit_percent) { return median_percent <= limit_percent; }
+
+double threshold_ramp(double full_swing, double lower_percent, double upper_percent) {
+    if (!(lower_percent >= 0 && upper_percent <= 100 && upper_percent > lower_percent))
+        throw FindingsError("slew thresholds " + short_number(lower_percent) + " and " +
+                            short_number(upper_percent) + " % do not form a range");
+    if (!positive_finite(full_swing)) throw FindingsError("ramp " + short_number(full_swing) + " is not positive");
+    return full_swing * (upper_percent - lower_percent) / 100.0;
+}
+
+std::string ramp_sentence(const CornerSection& section) {
+    std::string hd_range, hdll_range;
+    const std::string hd = common_ramp(section.hd_slew, section.hd_ramp, hd_range);
+    const std::string hdll = common_ramp(section.hdll_slew, section.hdll_ramp, hdll_range);
+    if (!hd.empty() && !hdll.empty() && hd_range == hdll_range)
+        return "At " + section.corner + " the " + hd_range + " input ramp is " + hd + " in hd and " + hdll +
+               " in hdll.";
+    return "At " + section.corner + " the input ramp is " + edge_ramps(section.hd_slew, section.hd_ramp) +
+           " in hd, and " + edge_ramps(section.hdll_slew, section.hdll_ramp) + " in hdll.";
+}
+
+std::string keys_digest(std::vector<std::string> keys) {
+    std::sort(keys.begin(), keys.end());
+    std::string joined;
+    for (const auto& key : keys) joined += key + "\n";
+    return spice::sha256_hex(joined);
+}
+
+CellResult parse_cell_result(const std::string& text, const std::string& source) {
+    const json root = parse_json(text, source);
+    CellResult result;
+    result.library = string_field(root, "library", source);
+    result.corner = string_field(root, "corner", source);
+    result.cell = string_field(root, "cell", source);
+    result.key = string_field(root, "key", source);
+    result.ngspice = string_field(root, "ngspice", source);
+
+    const json& ramp = field(root, "ramp_s", source);
+    result.ramp_seconds = {number_field(ramp, "rise", source + " ramp_s"),
+                           number_field(ramp, "fall", source + " ramp_s")};
+    if (!positive_finite(result.ramp_seconds.rise) || !positive_finite(result.ramp_seconds.fall))
+        throw FindingsError(source + ": ramp_s is not positive");
+
+    // read written values
+    const json& written = field(root, "written", source);
+    if (!written.is_object() || written.empty()) throw FindingsError(source + ": 'written' holds no pin");
+    for (const auto& [pin, values] : written.items())
+        result.written[pin] = edge_values(values, source + " written " + pin);
+
+    // read Miller parts
+    const json& miller = field(root, "miller", source);
+    if (!miller.is_object()) throw FindingsError(source + ": 'miller' is not an object");
+    for (const auto& [pin, part] : miller.items()) {
+        if (part.is_string() && part.get<std::string>() == "none") {
+            result.miller[pin] = std::nullopt;
+        } else if (part.is_object()) {
+            result.miller[pin] = edge_values(part, source + " miller " + pin);
+        } else {
+            throw FindingsError(source + ": miller " + pin + " is neither \"none\" nor a part (" + part.dump() + ")");
+        }
+    }
+    return result;
+}
+
+CellResult read_cell_result(const fs::path& path) { return parse_cell_result(read_text(path), path.string()); }
+
+CornerKit parse_corner_kit(const std::string& text, const std::string& source) {
+    const json root = parse_json(text, source);
+    CornerKit corner;
+    try {
+        corner.record = kit::corner_from_json(field(root, "record", source));
+        for (const auto& [name, cell] : field(root, "cells", source).items())
+            corner.cells[name] = kit::kit_cell_from_json(cell);
+        corner.unit_femtofarads = corner.record.capacitive_load_farads() * 1e15;
+    } catch (const FindingsError&) {
+        throw;
+    } catch (const std::exception& error) {
+        throw FindingsError(source + ": " + error.what());
+    }
+    if (!positive_finite(corner.unit_femtofarads))
+        throw FindingsError(source + ": capacitive load unit is not positive");
+    return corner;
+}
+
+CornerKit read_corner_kit(const fs::path& path) { return parse_corner_kit(read_text(path), path.string()); }
+
+std::vector<Row> cell_rows(const std::string& cell, const CellSource& hd, const CellSource& hdll) {
+    const std::string hd_where = hd.result.library + " " + hd.result.corner + " " + cell;
+    const std::string hdll_where = hdll.result.library + " " + hdll.result.corner + " " + cell;
+
+    // match written pins
+    for (const auto& [pin, values] : hd.result.written)
+        if (!hdll.result.written.count(pin))
+            throw FindingsError(hdll_where + " pin " + pin + ": written in hd but not in hdll");
+    for (const auto& [pin, values] : hdll.result.written)
+        if (!hd.result.written.count(pin))
+            throw FindingsError(hd_where + " pin " + pin + ": written in hdll but not in hd");
+
+    // order pins as the hd kit cell
+    std::vector<std::string> pins;
+    for (const auto& kit_pin : hd.kit.pins)
+        if (hd.result.written.count(kit_pin.name)) pins.push_back(kit_pin.name);
+    for (const auto& [pin, values] : hd.result.written)
+        if (std::find(pins.begin(), pins.end(), pin) == pins.end())
+            throw FindingsError(hd_where + " pin " + pin + ": not in the kit cell");
+
+    std::vector<Row> rows;
+    for (const auto& pin : pins) {
+        for (const bool rising : {true, false}) {
+            Row row;
+            row.corner = hd.result.corner;
+            row.cell = cell;
+            row.pin = pin;
+            row.edge = rising ? "rise" : "fall";
+            row.hd = make_side(hd, hd_where, pin, rising);
+            row.hdll = make_side(hdll, hdll_where, pin, rising);
+            try {
+                row.difference = difference(row.hd.value, row.hdll.value);
+            } catch (const FindingsError& error) {
+                throw FindingsError(hd_where + " pin " + pin + ": " + error.what());
+            }
+            rows.push_back(row);
+        }
+    }
+    return rows;
+}
+
+std::size_t largest_difference(const std::vector<Row>& rows) {
+    if (rows.empty()) throw FindingsError("largest difference of no rows");
+    std::size_t best = 0;
+    for (std::size_t index = 1; index < rows.size(); ++index)
+        if (std::fabs(rows[index].difference.femtofarads) > std::fabs(rows[best].difference.femtofarads))
+            best = index;
+    return best;
+}
+
+ErrorPick worst_error(const std::vector<Row>& rows) {
+    if (rows.empty()) throw FindingsError("worst error of no rows");
+    ErrorPick best;
+    double largest = std::fabs(rows[0].hd.error_percent);
+    for (std::size_t index = 0; index < rows.size(); ++index) {
+        for (const bool hdll : {false, true}) {
+            const double error = std::fabs(hdll ? rows[index].hdll.error_percent : rows[index].hd.error_percent);
+            if (error > largest) {
+                largest = error;
+                best = {index, hdll};
+            }
+        }
+    }
+    return best;
+}
+
+std::vector<std::size_t> over_bound_rows(const std::vector<Row>& rows, const Bound& bound) {
+    std::vector<std::size_t> over;
+    for (std::size_t index = 0; index < rows.size(); ++index)
+        if (over_bound(rows[index].hd.value, rows[index].hdll.value, bound)) over.push_back(index);
+    return over;
+}
+
+std::vector<double> absolute_errors(const std::vector<Row>& rows, bool hdll) {
+    std::vector<double> errors;
+    for (const auto& row : rows) errors.push_back(std::fabs(hdll ? row.hdll.error_percent : row.hd.error_percent));
+    return errors;
+}
+
+std::vector<Bin> histogram(const std::vector<double>& values, double width) {
+    if (values.empty()) throw FindingsError("histogram of no values");
+    if (!positive_finite(width)) throw FindingsError("histogram bin width must be positive");
+    for (double value : values)
+        if (!std::isfinite(value)) throw FindingsError("histogram over a value that is not finite");
+
+    const auto [lowest, highest] = std::minmax_element(values.begin(), values.end());
+    const long first = static_cast<long>(std::floor(*lowest / width));
+    const long last = static_cast<long>(std::floor(*highest / width));
+    std::vector<Bin> bins;
+    for (long index = first; index <= last; ++index) bins.push_back({index * width, (index + 1) * width, 0});
+    for (double value : values) {
+        const long index = static_cast<long>(std::floor(value / width)) - first;
+        ++bins[static_cast<std::size_t>(index)].count;
+    }
+    return bins;
+}
+
+std::string findings_markdown(const RunInfo& run, const std::vector<CornerSection>& sections, const Limits& limits,
+                              const std::vector<Gate>& gates, const std::vector<Histogram>& histograms) {
+    std::ostringstream out;
+    out << "This file is generated by `make findings` (`probecap findings --scenario " << run.scenario
+        << "`) and must not be edited by hand.\n\n";
+    out << "# ProbeCap findings\n\n";
+    const std::string commit = run.commit == "no git checkout" ? "with no git checkout" : "`" + run.commit + "`";
+    out << "This report was made by probecap " << commit << " from results of " << run.ngspice
+        << ". The SHA-256 over the sorted cache keys of the " << run.result_files << " result files is `" << run.digest << "`.\n\n";
+    out << "Each row gives the written value of one pin and edge in hd and hdll and compares each with the kit's "
+           "shipped value. The error against the kit is (ProbeCap - kit) / kit. A kit value marked (capacitance) "
+           "comes from a pin that has only `capacitance`, and both edges are compared with it. The Miller part is "
+           "the written value minus the value with the output held, and none means the pin has no held case. It is "
+           "not written into the Liberty.\n";
+
+    // write corner tables
+    for (const auto& section : sections) {
+        out << "\n## " << section.corner << "\n\n";
+        out << ramp_sentence(section)
+            << " Window values depend on the slew, so each library is measured at its reference ramp.\n\n";
+        out << "| cell | pin | edge | hd (fF) | hdll (fF) | hd - hdll (fF) | hd - hdll (% of hd) | kit hd (fF) | "
+               "kit hdll (fF) | error hd (%) | error hdll (%) | Miller hd (fF) | Miller hdll (fF) |\n";
+        out << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n";
+        for (const auto& row : section.rows) {
+            out << "| " << row.cell << " | " << row.pin << " | " << row.edge << " | " << fixed(row.hd.value, 3)
+                << " | " << fixed(row.hdll.value, 3) << " | " << fixed(row.difference.femtofarads, 3) << " | "
+                << fixed(row.difference.percent, 1) << " | " << kit_cell_text(row.hd.kit) << " | "
+                << kit_cell_text(row.hdll.kit) << " | " << fixed(row.hd.error_percent, 1) << " | "
+                << fixed(row.hdll.error_percent, 1) << " | " << miller_text(row.hd.miller) << " | "
+                << miller_text(row.hdll.miller) << " |\n";
+        }
+    }
+
+    // compare hd with hdll
+    std::vector<Row> all_rows;
+    for (const auto& section : sections) all_rows.insert(all_rows.end(), section.rows.begin(), section.rows.end());
+    out << "\n## hd against hdll\n\n";
+    out << "A pin and edge differs beyond the measurement bound when |hd - hdll| is larger than "
+        << short_number(limits.direct.percent) << " % of hd or " << short_number(limits.direct.femtofarads)
+        << " fF, whichever is larger.\n\n";
+    const std::vector<std::size_t> over = over_bound_rows(all_rows, limits.direct);
+    if (over.empty()) {
+        out << "No pin differs beyond the bound.\n";
+    } else {
+        out << "| corner | cell | pin | edge | hd (fF) | hdll (fF) | hd - hdll (fF) | bound (fF) |\n";
+        out << "| --- | --- | --- | --- | ---: | ---: | ---: | ---: |\n";
+        for (std::size_t index : over) {
+            const Row& row = all_rows[index];
+            out << "| " << row.corner << " | " << row.cell << " | " << row.pin << " | " << row.edge << " | "
+                << fixed(row.hd.value, 3) << " | " << fixed(row.hdll.value, 3) << " | "
+                << fixed(row.difference.femtofarads, 3) << " | "
+                << fixed(bound_femtofarads(row.hd.value, limits.direct), 3) << " |\n";
+        }
+    }
+    if (!all_rows.empty()) {
+        const Row& largest = all_rows[largest_difference(all_rows)];
+        out << "\nThe largest difference is " << fixed(largest.difference.femtofarads, 3) << " fF ("
+            << fixed(largest.difference.percent, 1) << " % of hd) at " << row_name(largest) << ".\n";
+    }
+
+    // judge the median error
+    out << "\n## Error against the kit\n\n";
+    out << "The median of |error| over every pin and edge of a library and corner must not exceed "
+        << short_number(limits.kit_median_percent) << " %.\n\n";
+    out << "| library | corner | rows | median abs error (%) | limit (%) | result |\n";
+    out << "| --- | --- | ---: | ---: | ---: | --- |\n";
+    for (const auto& gate : gates) {
+        out << "| " << gate.library << " | " << gate.corner << " | " << gate.rows << " | "
+            << fixed(gate.median_percent, 1) << " | " << fixed(limits.kit_median_percent, 1) << " | "
+            << (gate.pass ? "pass" : "FAIL") << " |\n";
+    }
+    if (!all_rows.empty()) {
+        const ErrorPick worst = worst_error(all_rows);
+        const Row& row = all_rows[worst.row];
+        const Side& side = worst.hdll ? row.hdll : row.hd;
+        out << "\nThe worst error is " << fixed(side.error_percent, 1) << " % in " << (worst.hdll ? "hdll" : "hd")
+            << " at " << row_name(row) << " (" << fixed(side.value, 3) << " fF against " << kit_cell_text(side.kit)
+            << " fF).\n";
+    }
+
+    // link histograms
+    out << "\n## Error histograms\n\n";
+    out << "Each histogram counts the signed error against the kit of one library and corner in "
+        << short_number(bin_width_percent) << " % bins.\n\n";
+    for (const auto& entry : histograms)
+        out << "- [" << entry.library << " " << entry.corner << "](" << entry.link << ")\n";
+    return out.str();
+}
+
+std::string describe_checkout(const fs::path& folder) {
+    // quote the folder for the shell
+    std::string quoted = "'";
+    for (char c : folder.string()) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    quoted += "'";
+    FILE* pipe = popen(("git -C " + quoted + " describe --always --dirty 2>/dev/null").c_str(), "r");
+    if (!pipe) return "no git checkout";
+    std::string text;
+    char buffer[256];
+    while (std::fgets(buffer, sizeof buffer, pipe)) text += buffer;
+    const int status = pclose(pipe);
+    while (!text.empty() && std::isspace(static_cast<unsigned char>(text.back()))) text.pop_back();
+    if (status != 0 || text.empty() || text.find_first_of(" \t\n") != std::string::npos) return "no git checkout";
+    return text;
+}
+
+int run_findings(const app::CommonOptions& options, const FindingsOptions& findings) {
+    const app::ProjectConfig config = app::load_config(options.config);
+    const Limits limits = read_limits(options.config.parent_path() / "spec.toml");
+    const app::LibraryConfig& hd = config.library("hd");
+    const app::LibraryConfig& hdll = config.library("hdll");
+    std::cout << "findings: scenario " << findings.scenario << ", bound " << short_number(limits.direct.percent)
+              << " % or " << short_number(limits.direct.femtofarads) << " fF, median limit "
+              << short_number(limits.kit_median_percent) << " %" << std::endl;
+
+    // read results and kit values
+    std::vector<CornerSection> sections;
+    std::vector<std::string> keys;
+    std::set<std::string> versions;
+    std::vector<std::string> failures;
+    for (const auto& corner : config.corners) {
+        CornerSection section;
+        section.corner = corner;
+        LibraryRamp hd_ramp, hdll_ramp;
+        try {
+            const CornerKit hd_kit = read_corner_kit(app::corner_file(options, hd.name, corner));
+            const CornerKit hdll_kit = read_corner_kit(app::corner_file(options, hdll.name, corner));
+            hd_ramp.slew = hd_kit.record.slew;
+            hdll_ramp.slew = hdll_kit.record.slew;
+
+            for (const auto& cell : config.cells) {
+                try {
+                    CellSource sources[2];
+                    LibraryRamp* ramps[2] = {&hd_ramp, &hdll_ramp};
+                    const app::LibraryConfig* libraries[2] = {&hd, &hdll};
+                    const CornerKit* kits[2] = {&hd_kit, &hdll_kit};
+                    for (int side = 0; side < 2; ++side) {
+                        const std::string cell_name = libraries[side]->cell_name(cell);
+                        const fs::path path = options.build / "results" / findings.scenario /
+                                              (libraries[side]->name + "__" + corner) / (cell_name + ".json");
+                        CellResult result = read_cell_result(path);
+                        if (result.library != libraries[side]->name || result.corner != corner ||
+                            result.cell != cell_name)
+                            throw FindingsError(path.string() + " holds " + result.library + " " + result.corner +
+                                                " " + result.cell);
+                        const auto kit_cell = kits[side]->cells.find(cell_name);
+                        if (kit_cell == kits[side]->cells.end())
+                            throw FindingsError(app::corner_file(options, libraries[side]->name, corner).string() +
+                                                " has no cell " + cell_name);
+                        note_ramp(*ramps[side], result, path.string());
+                        keys.push_back(result.key);
+                        versions.insert(result.ngspice);
+                        sources[side] = {std::move(result), kit_cell->second, kits[side]->unit_femtofarads};
+                    }
+                    const std::vector<Row> rows = cell_rows(cell, sources[0], sources[1]);
+                    section.rows.insert(section.rows.end(), rows.begin(), rows.end());
+                } catch (const std::exception& error) {
+                    failures.push_back(error.what());
+                }
+            }
+            if (hd_ramp.set && hdll_ramp.set) {
+                section.hd_ramp = threshold_ramps(hd_ramp);
+                section.hdll_ramp = threshold_ramps(hdll_ramp);
+                section.hd_slew = hd_ramp.slew;
+                section.hdll_slew = hdll_ramp.slew;
+            }
+        } catch (const std::exception& error) {
+            failures.push_back(error.what());
+        }
+        std::cout << "findings: " << corner << ": " << section.rows.size() << " rows" << std::endl;
+        sections.push_back(section);
+    }
+    if (versions.size() > 1) {
+        std::string joined;
+        for (const auto& version : versions) joined += " " + version;
+        failures.push_back("results come from more than one ngspice:" + joined);
+    }
+    if (!failures.empty()) {
+        std::string message = "findings: " + std::to_string(failures.size()) + " inputs failed";
+        for (const auto& failure : failures) message += "\n  " + failure;
+        throw FindingsError(message);
+    }
+
+    // apply the median gate
+    std::vector<Gate> gates;
+    for (const auto& section : sections) {
+        for (const bool is_hdll : {false, true}) {
+            Gate gate;
+            gate.library = is_hdll ? hdll.short_name : hd.short_name;
+            gate.corner = section.corner;
+            gate.rows = section.rows.size();
+            gate.median_percent = median(absolute_errors(section.rows, is_hdll));
+            gate.pass = median_passes(gate.median_percent, limits.kit_median_percent);
+            gates.push_back(gate);
+        }
+    }
+
+    // plot histograms
+    std::vector<Histogram> histograms;
+    const fs::path plot_folder = findings.output_dir / "findings";
+    fs::create_directories(plot_folder);
+    fs::create_directories(options.build / "findings");
+    for (const auto& section : sections) {
+        for (const bool is_hdll : {false, true}) {
+            const app::LibraryConfig& library = is_hdll ? hdll : hd;
+            const std::string pair = library.name + "__" + section.corner;
+            const fs::path data = options.build / "findings" / ("error_" + pair + ".dat");
+            const fs::path plot = plot_folder / ("error_" + pair + ".svg");
+
+            std::vector<double> errors;
+            for (const auto& row : section.rows)
+                errors.push_back(is_hdll ? row.hdll.error_percent : row.hd.error_percent);
+            std::ostringstream text;
+            text << "# lower upper count\n";
+            for (const auto& bin : histogram(errors, bin_width_percent))
+                text << fixed(bin.lower, 1) << " " << fixed(bin.upper, 1) << " " << bin.count << "\n";
+            app::write_file_atomic(data, text.str());
+
+            fs::remove(plot);
+            try {
+                run_program({findings.gnuplot, "-c", findings.script.string(), data.string(), plot.string(),
+                             library.short_name + " " + section.corner + ": error against the kit"});
+            } catch (const FindingsError& error) {
+                fs::remove(plot);
+                throw FindingsError("histogram " + plot.string() + " from " + data.string() + ": " + error.what());
+            }
+            if (!fs::is_regular_file(plot) || fs::file_size(plot) == 0)
+                throw FindingsError("histogram " + plot.string() + ": gnuplot wrote nothing");
+            fs::remove(data);
+            histograms.push_back({library.short_name, section.corner, "findings/" + plot.filename().string()});
+            std::cout << "findings: histogram " << plot.string() << std::endl;
+        }
+    }
+
+    // write the report
+    RunInfo run;
+    run.scenario = findings.scenario;
+    run.commit = describe_checkout(fs::current_path());
+    run.ngspice = *versions.begin();
+    run.digest = keys_digest(keys);
+    run.result_files = keys.size();
+    const fs::path report = findings.output_dir / "findings.md";
+    app::write_file_atomic(report, findings_markdown(run, sections, limits, gates, histograms));
+    std::cout << "findings: report " << report.string() << std::endl;
+
+    // print the summary
+    std::vector<Row> all_rows;
+    for (const auto& section : sections) all_rows.insert(all_rows.end(), section.rows.begin(), section.rows.end());
+    const Row& largest = all_rows[largest_difference(all_rows)];
+    std::cout << "findings: largest hd - hdll " << fixed(largest.difference.femtofarads, 3) << " fF ("
+              << fixed(largest.difference.percent, 1) << " % of hd) at " << row_name(largest) << "\n";
+    const ErrorPick worst = worst_error(all_rows);
+    const Side& worst_side = worst.hdll ? all_rows[worst.row].hdll : all_rows[worst.row].hd;
+    std::cout << "findings: worst error " << fixed(worst_side.error_percent, 1) << " % in "
+              << (worst.hdll ? hdll.short_name : hd.short_name) << " at " << row_name(all_rows[worst.row]) << "\n";
+    for (std::size_t index : over_bound_rows(all_rows, limits.direct))
+        std::cout << "findings: beyond the bound " << row_name(all_rows[index]) << " hd - hdll "
+                  << fixed(all_rows[index].difference.femtofarads, 3) << " fF\n";
+
+    bool passed = true;
+    for (const auto& gate : gates) {
+        std::cout << "findings: " << gate.library << " " << gate.corner << " median |error| "
+                  << fixed(gate.median_percent, 1) << " % (limit " << short_number(limits.kit_median_percent)
+                  << " %) " << (gate.pass ? "pass" : "FAIL") << "\n";
+        if (!gate.pass) {
+            std::cerr << "findings: median error of " << gate.library << " " << gate.corner << " is "
+                      << fixed(gate.median_percent, 1) << " %, above " << short_number(limits.kit_median_percent)
+                      << " %\n";
+            passed = false;
+        }
+    }
+    std::cout << "findings: " << (passed ? "PASS" : "FAIL") << std::endl;
+    return passed ? 0 : 1;
+}
+
+}  // namespace probecap::report

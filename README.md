@@ -1,6 +1,6 @@
 # ProbeCap
 
-ProbeCap measures the input and three-state pin capacitance of sky130 standard cells in ngspice and writes it as Liberty pin groups that OpenSTA and Yosys read. The cells are nand3_2, a21oi_2, mux2i_1, xor2_1, ebufn_4, dfrtp_1 and inv_2, which exist in both sky130_fd_sc_hd and sky130_fd_sc_hdll, at the corners tt_025C_1v80 and ff_100C_1v95. Every capacitance in a ProbeCap library comes from the project's own ngspice runs. The kit's Liberty is read only for its header, pin directions, functions and states, and the kit's shipped values are used only for comparison.
+ProbeCap measures the input and three-state pin capacitance of sky130 standard cells in ngspice and writes it as Liberty pin groups that OpenSTA and Yosys read. The cells are nand3_2, a21oi_2, mux2i_1, xor2_1, ebufn_4, dfrtp_1, inv_2, nand2_1 and buf_1, which exist in both sky130_fd_sc_hd and sky130_fd_sc_hdll, at the corners tt_025C_1v80 and ff_100C_1v95. Every capacitance in a ProbeCap library comes from the project's own ngspice runs. The kit's Liberty is read only for its header, pin directions, functions and states, and the kit's shipped values are used only for comparison.
 
 Each input pin is driven by an ideal ramp at the library's reference slew, with its side inputs tied to the rails. The rise capacitance is the charge delivered between the rising slew thresholds divided by the voltage between them, and the fall capacitance is found the same way on the falling edge. The written value of a pin is the largest over its sensitising side vectors. The three-state buffer ebufn_4 and the flop dfrtp_1 are measured in the enable and storage states listed in `config/cells.toml`, and the three-state output of ebufn_4 is measured with its driver off.
 
@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
 | command | what it does |
 | --- | --- |
 | `make` | builds `probecap`, reads the kit, runs the input-charge benches in ngspice and writes the libraries |
-| `make check` | builds the project and passes every unit test, the flow, the direct-run check and `signoff run signoff/probecap.toml` |
+| `make check` | builds the project and passes every unit test, the flow, the direct-run check, the findings with their kit-median gate, the Yosys mapping, the OpenSTA read-back and `signoff run signoff/probecap.toml` |
 
 `scripts/install-deps.sh` installs the Debian packages that the build needs (run it as root once; `.ci/run` calls it). `PDK_ROOT` must point at the kit folder that holds `sky130A` and `sky130_fd_sc_hdll`.
 
@@ -24,6 +24,7 @@ On a fresh machine, from the project's root:
 | `build/results/fresh/LIB__CORNER/CELL.json` | every measured case, with its windows and the written values in fF |
 | `build/netlists/LIB/CELL.sp` | the netlist that was characterised; hdll rewrites are listed in `build/netlists/sky130_fd_sc_hdll/REWRITES.md` |
 | `build/corners/LIB__CORNER.json` | header values and cell views read from the kit |
+| `reports/findings.md` | hd against hdll and each against the kit's shipped values, with histograms in `reports/findings/` (committed, made by `make findings`) |
 | `build/reports/direct_fresh.md` | every written value against an independent direct ngspice run (`make check-direct`) |
 | `build/cache/` | raw ngspice outputs keyed by the SHA-256 of the expanded deck, the model files it reads and the `ngspice -v` text |
 | `build/signoff/probecap/report.json` | the sign-off report |
@@ -33,4 +34,4 @@ On a fresh machine, from the project's root:
 
 The project needs ngspice 45, a C++17 compiler with CMake, and the `signoff` command, which judges the written libraries with OpenSTA, Yosys and its own ngspice runs. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of items not built or not met yet, which CI prints.
 
-The design review table is `doc/design_review.rst`.
+The user guide is `doc/user_guide.rst`, and the design review table is `doc/design_review.rst`.
