@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by readers who had no part in it, and each finding below was worked through a concrete case. This table is the project's own record of every finding, with the fix and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that stands for it until the part arrives.
+Every finding of the plan's design review came with a concrete failing case. This table is the project's own record of every finding, with the fix and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that stands for it until the part arrives.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The plan was reviewed by readers who had no part in it, and each finding below w
 Review of the added cells
 -------------------------
 
-Yosys's ``abc`` can't map a design onto the seven cells of the specification. ABC's ``map`` stops with "Could not match both phases of AIG node 4 ... equivalents of AND2 or NAND2", and ``&nf``, which Yosys runs for ``-liberty``, fails with status B. The plan was to characterise nand2_1 and buf_1 of both libraries as well, through the same bench, direct check, signoff and findings. A reader who had no part in the plan worked it through on a copy of the project and reported the faults below.
+Yosys's ``abc`` can't map a design onto the seven cells of the specification. ABC's ``map`` stops with "Could not match both phases of AIG node 4 ... equivalents of AND2 or NAND2", and ``&nf``, which Yosys runs for ``-liberty``, fails with status B. The plan was to characterise nand2_1 and buf_1 of both libraries as well, through the same bench, direct check, signoff and findings. A second design review worked the plan through on a copy of the project and showed the faults below.
 
 .. list-table::
    :header-rows: 1
@@ -118,4 +118,4 @@ Yosys's ``abc`` can't map a design onto the seven cells of the specification. AB
      - A second Liberty file with a bare NAND2 and buffer lets ``abc`` map without a new characterised cell.
      - Not taken. Its cells would be foreign to the written library, and a design that needs a 2-input NAND would map onto a cell that ProbeCap never measured. The two cells are characterised instead. ``make map`` maps onto dfrtp_1, inv_2, mux2i_1, nand3_2 and xor2_1 and uses neither added cell.
 
-The reader found no fault in the kit views of the two cells (SPICE, CDL with M lines only, Liberty at both corners, LEF), in their Boolean cases, in the planted faults' cell names and ``says`` strings, or in the CI time (about 15 s more).
+That review found no fault in the kit views of the two cells (SPICE, CDL with M lines only, Liberty at both corners, LEF), in their Boolean cases, in the planted faults' cell names and ``says`` strings, or in the CI time (about 15 s more).
