@@ -1,6 +1,7 @@
 // probecap subcommands
 #include "app/commands.h"
 
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iomanip>
@@ -9,6 +10,7 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include <nlohmann/json.hpp>
 
@@ -257,6 +259,18 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
                                                         record.slew.lower_fall / 100 * vdd,
                                                         record.slew.upper_fall / 100 * vdd, false,
                                                         timing.fall_start());
+                // the state that the case relies on, as each measured edge begins
+                for (const auto& [expected, at, edge] :
+                     {std::tuple{&bench_case.expect_at_rise, timing.rise_start(), "rise"},
+                      std::tuple{&bench_case.expect_at_fall, timing.fall_start(), "fall"}}) {
+                    for (const auto& [output, level] : *expected) {
+                        const double volts = measure::sample_at(waveform.time, waveform.column(probe.outputs.at(output)), at);
+                        if (std::abs(volts - (level ? vdd : 0.0)) > 0.1 * vdd)
+                            throw std::runtime_error("case '" + bench_case.label + "': " + output + " is " +
+                                                     std::to_string(volts) + " V as the " + edge +
+                                                     " begins, not " + (level ? "1" : "0"));
+                    }
+                }
                 values.push_back({rise.capacitance, fall.capacitance});
                 if (bench_case.written) written_cases[bench_case.pin].push_back({rise.capacitance, fall.capacitance});
 

@@ -112,6 +112,17 @@ double integrate(const std::vector<double>& time, const std::vector<double>& y,
     return sum;
 }
 
+double sample_at(const std::vector<double>& time, const std::vector<double>& v, double t) {
+    if (time.size() != v.size() || time.size() < 2) throw MeasureError("sample: arrays differ in length or are too short");
+    if (!(t >= time.front() && t <= time.back()))
+        throw MeasureError("sample: time " + format_number(t) + " s lies outside the waveform");
+    const auto upper = std::upper_bound(time.begin(), time.end(), t);
+    const std::size_t k = upper == time.end() ? time.size() - 1 : static_cast<std::size_t>(upper - time.begin());
+    const double t0 = time[k - 1], t1 = time[k];
+    if (t1 == t0) return v[k];
+    return v[k - 1] + (v[k] - v[k - 1]) * (t - t0) / (t1 - t0);
+}
+
 EdgeMeasurement measure_edge(const std::vector<double>& time, const std::vector<double>& pin_voltage,
                              const std::vector<double>& source_current,
                              double lower_level, double upper_level, bool rising,

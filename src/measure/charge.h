@@ -15,6 +15,9 @@ struct MeasureError : std::runtime_error {
 double crossing_time(const std::vector<double>& time, const std::vector<double>& v,
                      double level, bool rising, double t_from = 0.0);
 
+// Value of v at time t by linear interpolation; throws when t lies outside the samples.
+double sample_at(const std::vector<double>& time, const std::vector<double>& v, double t);
+
 // Trapezoidal integral of y from t0 to t1, with the end points interpolated and inserted.
 double integrate(const std::vector<double>& time, const std::vector<double>& y,
                  double t0, double t1);

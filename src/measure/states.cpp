@@ -41,7 +41,8 @@ StateTable read_state_table(const std::filesystem::path& path) {
             const toml::table* entry = case_node.as_table();
             if (!entry) throw std::runtime_error(where + ": a case is not a table");
             for (const auto& [key, value] : *entry)
-                if (key != "pin" && key != "side" && key != "written" && key != "label")
+                if (key != "pin" && key != "side" && key != "written" && key != "label" &&
+                    key != "expect_rise" && key != "expect_fall")
                     throw std::runtime_error(where + ": unknown case key " + std::string(key.str()));
 
             BenchCase bench_case;
@@ -70,6 +71,20 @@ StateTable read_state_table(const std::filesystem::path& path) {
                     bench_case.side_waves[side_name] = *wave;
                 } else {
                     throw std::runtime_error(where + ": " + side_name + " must be 0, 1 or a waveform name");
+                }
+            }
+            // output levels that the case relies on
+            for (const auto& [key, target] : {std::pair{"expect_rise", &bench_case.expect_at_rise},
+                                              std::pair{"expect_fall", &bench_case.expect_at_fall}}) {
+                const toml::node* node = entry->get(key);
+                if (!node) continue;
+                const toml::table* levels = node->as_table();
+                if (!levels) throw std::runtime_error(where + ": " + key + " must be a table of 0 or 1");
+                for (const auto& [output, value] : *levels) {
+                    auto level = value.value_exact<int64_t>();
+                    if (!level || (*level != 0 && *level != 1))
+                        throw std::runtime_error(where + ": " + key + "." + std::string(output.str()) + " must be 0 or 1");
+                    (*target)[std::string(output.str())] = *level == 1;
                 }
             }
             out.push_back(std::move(bench_case));
@@ -104,6 +119,12 @@ std::vector<BenchCase> cases_for_cell(const StateTable& table, const std::string
         for (const auto& [name, wave] : bench_case.side_waves)
             if (std::find(inputs.begin(), inputs.end(), name) == inputs.end() || name == bench_case.pin)
                 throw std::runtime_error(where + ": " + name + " is not a side input");
+        for (const auto* expected : {&bench_case.expect_at_rise, &bench_case.expect_at_fall})
+            for (const auto& [name, level] : *expected) {
+                const auto outputs = cell.output_pins();
+                if (std::find(outputs.begin(), outputs.end(), name) == outputs.end())
+                    throw std::runtime_error(where + ": expected level on " + name + ", which is not an output");
+            }
         if (bench_case.written) with_written.insert(bench_case.pin);
     }
     for (const auto& pin : measured)

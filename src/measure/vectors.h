@@ -19,6 +19,9 @@ struct BenchCase {
     CaseMode mode = CaseMode::switching;
     bool written = true;                // counts toward the written value
     std::string label;                  // "A B=1 C=1 switching"
+    // outputs that must hold these levels as the measured rise and fall begin
+    std::map<std::string, bool> expect_at_rise;
+    std::map<std::string, bool> expect_at_fall;
 };
 
 // Every side vector of every input: switching where some output function differs

@@ -143,8 +143,15 @@ BenchDeck build_input_charge_deck(const std::string& template_text, const kit::S
             instances << "v" << prefix << "_" << lower(pin) << " " << prefix << "_" << lower(pin) << " 0 "
                       << side_waveform(wave, timing, settings, vdd) << "\n";
 
-        deck.probes.push_back({"v(" + driven + ")", "i(" + source + ")"});
-        vectors << (index ? " " : "") << deck.probes.back().voltage << " " << deck.probes.back().current;
+        BenchProbe probe{"v(" + driven + ")", "i(" + source + ")", {}};
+        vectors << (index ? " " : "") << probe.voltage << " " << probe.current;
+        for (const auto* expected : {&bench_case.expect_at_rise, &bench_case.expect_at_fall})
+            for (const auto& [output, level] : *expected) {
+                if (probe.outputs.count(output)) continue;
+                probe.outputs[output] = "v(" + prefix + "_" + lower(output) + ")";
+                vectors << " " << probe.outputs[output];
+            }
+        deck.probes.push_back(probe);
     }
 
     deck.body = expand_template(template_text, {

@@ -1,6 +1,7 @@
 // Input-charge bench deck
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -43,6 +44,7 @@ BenchTiming bench_timing(const kit::CornerRecord& record, const BenchSettings& s
 struct BenchProbe {
     std::string voltage;    // v(c0_a)
     std::string current;    // i(vc0)
+    std::map<std::string, std::string> outputs;  // output pin to its vector, where a level is expected
 };
 
 struct BenchDeck {

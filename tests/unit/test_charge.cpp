@@ -322,3 +322,15 @@ TEST(Largest, EmptyOrNonFiniteThrows) {
     EXPECT_THROW(largest_per_edge({{1, 2}, {NAN, 1}}), MeasureError);
     EXPECT_THROW(largest_per_edge({{1, INFINITY}}), MeasureError);
 }
+
+TEST(Sample, OffGridAndLastInterval) {
+    const std::vector<double> time = {0.0, 1.0, 2.0, 4.0};
+    const std::vector<double> v = {0.0, 10.0, 10.0, 30.0};
+    EXPECT_DOUBLE_EQ(probecap::measure::sample_at(time, v, 0.25), 2.5);
+    EXPECT_DOUBLE_EQ(probecap::measure::sample_at(time, v, 3.0), 20.0);
+    EXPECT_DOUBLE_EQ(probecap::measure::sample_at(time, v, 4.0), 30.0);
+    EXPECT_DOUBLE_EQ(probecap::measure::sample_at(time, v, 0.0), 0.0);
+    EXPECT_THROW(probecap::measure::sample_at(time, v, 4.0001), probecap::measure::MeasureError);
+    EXPECT_THROW(probecap::measure::sample_at(time, v, -0.0001), probecap::measure::MeasureError);
+    EXPECT_THROW(probecap::measure::sample_at(time, {1.0}, 0.5), probecap::measure::MeasureError);
+}

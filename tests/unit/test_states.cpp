@@ -1,10 +1,13 @@
 // Cases of cells with enable or storage states
 #include <gtest/gtest.h>
 
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <string>
+
+#include <unistd.h>
 
 #include "kit/cell_info.h"
 #include "kit/corner.h"
@@ -194,4 +197,57 @@ TEST(States, MillerPartUsesFirstHeldCase) {
     EXPECT_NEAR(other.at("A")->rise, 1.3, 1e-12);
 
     EXPECT_THROW(measure::miller_parts(cases, {{1, 1}}, {{"A", {1, 1}}}), std::invalid_argument);
+}
+
+TEST(States, ExpectedLevelsRead) {
+    const auto table = measure::read_state_table(source_dir / "config/cells.toml");
+    int with_q_one = 0;
+    for (const auto& bench_case : table.at("dfrtp_1")) {
+        EXPECT_EQ(bench_case.expect_at_rise.at("Q"), false) << bench_case.label;
+        with_q_one += bench_case.expect_at_fall.at("Q") ? 1 : 0;
+    }
+    // CLK with D = 1, and RESET_B asserted after the clock pulse
+    EXPECT_EQ(with_q_one, 2);
+    EXPECT_THROW(measure::read_state_table(source_dir / "tests/cases/states/expect_two.toml"), std::runtime_error);
+
+    // an expected level on a pin that is not an output
+    measure::StateTable wrong;
+    measure::BenchCase bench_case;
+    bench_case.pin = "CLK";
+    bench_case.mode = measure::CaseMode::state;
+    bench_case.side = {{"D", true}};
+    bench_case.side_waves = {{"RESET_B", "release"}};
+    bench_case.expect_at_fall = {{"D", true}};
+    wrong["dfrtp_1"] = {bench_case};
+    EXPECT_THROW(measure::cases_for_cell(wrong, "dfrtp_1", flop()), std::runtime_error);
+}
+
+// A case whose stored state is not what it claims fails its cell: CLK with D = 1
+// stores Q = 1 at the rising edge, so an expected Q = 0 at the fall must stop the run.
+TEST(States, WrongExpectedLevelFailsTheCell) {
+    const fs::path scratch = fs::temp_directory_path() / ("probecap-expect-" + std::to_string(::getpid()));
+    fs::remove_all(scratch);
+    fs::create_directories(scratch / "config");
+    fs::copy_file(source_dir / "config/probecap.toml", scratch / "config/probecap.toml");
+    std::string cells = read(source_dir / "config/cells.toml");
+    const std::string right = "label = \"CLK D=1 Q=0 RESET_B=1\"\nexpect_rise = { Q = 0 }\nexpect_fall = { Q = 1 }";
+    ASSERT_NE(cells.find(right), std::string::npos);
+    cells.replace(cells.find(right), right.size(),
+                  "label = \"CLK D=1 Q=0 RESET_B=1\"\nexpect_rise = { Q = 0 }\nexpect_fall = { Q = 0 }");
+    std::ofstream(scratch / "config/cells.toml") << cells;
+
+    const std::string base = "cd '" + source_dir.string() + "' && '" + std::string(PROBECAP_BINARY) +
+                             "' --config '" + (scratch / "config/probecap.toml").string() + "' --build '" +
+                             (scratch / "build").string() + "' ";
+    const std::string log = (scratch / "log.txt").string();
+    ASSERT_EQ(std::system((base + "prepare > '" + log + "' 2>&1").c_str()), 0);
+    const int status = std::system(
+        (base + "characterise --library hd --corner tt_025C_1v80 --cell dfrtp_1 > '" + log + "' 2>&1").c_str());
+    const std::string output = read(log);
+    std::cout << output.substr(output.find("characterise:")) << std::endl;
+    EXPECT_NE(status, 0);
+    EXPECT_NE(output.find("Q is 1."), std::string::npos);
+    EXPECT_NE(output.find("as the fall begins, not 0"), std::string::npos);
+    EXPECT_FALSE(fs::exists(scratch / "build/cells/fresh/sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.lib"));
+    fs::remove_all(scratch);
 }
