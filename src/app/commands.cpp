@@ -209,8 +209,6 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
     if (jobs.empty()) throw std::runtime_error("characterise: the selection matches no cell");
 
     // runs
-    spice::RunSettings settings;
-    settings.ngspice = options.ngspice;
     const std::vector<spice::JobResult> results = run_jobs(options, "characterise", jobs);
 
     // Clear whole pairs first, so that a cell taken out of the configuration leaves no

@@ -3,24 +3,19 @@
 
 #include <algorithm>
 #include <cctype>
-#include <cerrno>
 #include <cmath>
 #include <cstdio>
-#include <cstring>
 #include <iostream>
 #include <set>
 #include <sstream>
 
-#include <spawn.h>
-#include <sys/wait.h>
 
 #include <nlohmann/json.hpp>
 #include <toml++/toml.hpp>
 
 #include "app/config.h"
 #include "spice/key.h"
-
-extern char** environ;
+#include "spice/runner.h"
 
 namespace fs = std::filesystem;
 using nlohmann::json;
@@ -136,20 +131,16 @@ std::string miller_text(const std::optional<double>& miller) { return miller ? f
 
 std::string row_name(const Row& row) { return row.corner + " " + row.cell + " " + row.pin + " " + row.edge; }
 
-// Start a program and wait for it; throws when it can't start or exits with an error.
-void run_program(const std::vector<std::string>& arguments) {
-    std::vector<char*> argv;
-    for (const auto& argument : arguments) argv.push_back(const_cast<char*>(argument.c_str()));
-    argv.push_back(nullptr);
-
-    pid_t pid = 0;
-    const int started = posix_spawnp(&pid, argv[0], nullptr, nullptr, argv.data(), environ);
-    if (started != 0) throw FindingsError("cannot start " + arguments[0] + ": " + std::strerror(started));
-    int status = 0;
-    if (waitpid(pid, &status, 0) < 0) throw FindingsError("lost " + arguments[0] + ": " + std::strerror(errno));
-    if (!WIFEXITED(status)) throw FindingsError(arguments[0] + " was stopped by a signal");
-    if (WEXITSTATUS(status) != 0)
-        throw FindingsError(arguments[0] + " exited with status " + std::to_string(WEXITSTATUS(status)));
+// Run a program through the runner's own spawn; throws when it can't start or exits with an error.
+void run_checked(const std::vector<std::string>& arguments) {
+    spice::ProgramOutput run;
+    try {
+        run = spice::run_program(arguments);
+    } catch (const std::exception& error) {
+        throw FindingsError("cannot start " + arguments[0] + ": " + error.what());
+    }
+    if (run.exit_status != 0)
+        throw FindingsError(arguments[0] + " exited with status " + std::to_string(run.exit_status) + ": " + run.output);
 }
 
 struct LibraryRamp {
@@ -200,8 +191,13 @@ Limits parse_limits(const std::string& text, const std::string& source) {
         return *value;
     };
     Limits limits;
-    limits.direct.percent = number("direct_bound_pct");
-    limits.direct.femtofarads = number("direct_bound_ff");
+    try {
+        limits.direct = check::parse_bound(text, source);
+    } catch (const std::exception& error) {
+        throw FindingsError(error.what());
+    }
+    if (!positive_finite(limits.direct.percent) || !positive_finite(limits.direct.femtofarads))
+        throw FindingsError(source + ": [capacitance] direct_bound_pct and direct_bound_ff must be positive numbers");
     limits.kit_median_percent = number("kit_median_pct_plain");
     return limits;
 }
@@ -535,18 +531,15 @@ std::string findings_markdown(const RunInfo& run, const std::vector<CornerSectio
 }
 
 std::string describe_checkout(const fs::path& folder) {
-    // quote the folder for the shell
-    std::string quoted = "'";
-    for (char c : folder.string()) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
-    quoted += "'";
-    FILE* pipe = popen(("git -C " + quoted + " describe --always --dirty 2>/dev/null").c_str(), "r");
-    if (!pipe) return "no git checkout";
-    std::string text;
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe)) text += buffer;
-    const int status = pclose(pipe);
+    spice::ProgramOutput run;
+    try {
+        run = spice::run_program({"git", "-C", folder.string(), "describe", "--always", "--dirty"});
+    } catch (const std::exception&) {
+        return "no git checkout";
+    }
+    std::string text = run.output;
     while (!text.empty() && std::isspace(static_cast<unsigned char>(text.back()))) text.pop_back();
-    if (status != 0 || text.empty() || text.find_first_of(" \t\n") != std::string::npos) return "no git checkout";
+    if (run.exit_status != 0 || text.empty() || text.find_first_of(" \t\n") != std::string::npos) return "no git checkout";
     return text;
 }
 
@@ -664,7 +657,7 @@ int run_findings(const app::CommonOptions& options, const FindingsOptions& findi
 
             fs::remove(plot);
             try {
-                run_program({findings.gnuplot, "-c", findings.script.string(), data.string(), plot.string(),
+                run_checked({findings.gnuplot, "-c", findings.script.string(), data.string(), plot.string(),
                              library.short_name + " " + section.corner + ": error against the kit"});
             } catch (const FindingsError& error) {
                 fs::remove(plot);

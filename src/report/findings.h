@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "app/commands.h"
+#include "check/direct.h"
 #include "kit/cell_info.h"
 #include "kit/corner.h"
 
@@ -20,10 +21,7 @@ struct FindingsError : std::runtime_error {
 };
 
 // hd and hdll differ beyond the bound when |hd - hdll| > max(percent/100 x |hd|, femtofarads)
-struct Bound {
-    double percent = 0;
-    double femtofarads = 0;
-};
+using Bound = check::Bound;
 
 struct Limits {
     Bound direct;                    // direct_bound_pct, direct_bound_ff
