@@ -19,6 +19,7 @@
 #include "spice/key.h"
 #include "spice/models.h"
 #include "spice/runner.h"
+#include "util/text.h"
 
 namespace fs = std::filesystem;
 
@@ -40,26 +41,8 @@ constexpr double pulse_top_seconds = 1e-9;
 
 const char* const supply_nets[] = {"VPWR", "VGND", "VPB", "VNB"};
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
 
-std::string trim(const std::string& text) {
-    const std::size_t start = text.find_first_not_of(" \t\r");
-    if (start == std::string::npos) return "";
-    const std::size_t end = text.find_last_not_of(" \t\r");
-    return text.substr(start, end - start + 1);
-}
 
-std::vector<std::string> words_of(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    std::string word;
-    while (stream >> word) words.push_back(word);
-    return words;
-}
 
 // Parse a whole token as a finite number, or report failure.
 bool parse_double(const std::string& text, double& value) {
@@ -69,18 +52,7 @@ bool parse_double(const std::string& text, double& value) {
     return end == text.c_str() + text.size() && std::isfinite(value);
 }
 
-// Twelve digits keep sums such as lead + ramp free of binary noise in the deck text.
-std::string deck_number(double value) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.12g", value);
-    return buffer;
-}
 
-std::string fixed(double value, int decimals) {
-    char buffer[48];
-    std::snprintf(buffer, sizeof buffer, "%.*f", decimals, value);
-    return buffer;
-}
 
 double supply_voltage(const kit::CornerRecord& record, const std::string& net) {
     for (const auto& [name, voltage] : record.voltage_map)
@@ -95,7 +67,7 @@ double time_unit_seconds(const std::string& unit) {
     while (split < unit.size() && (std::isdigit(static_cast<unsigned char>(unit[split])) || unit[split] == '.'))
         ++split;
     double scale = 0;
-    const auto suffix = scales.find(lower(unit.substr(split)));
+    const auto suffix = scales.find(text::lower(unit.substr(split)));
     if (!parse_double(unit.substr(0, split), scale) || suffix == scales.end() || !(scale > 0))
         throw CheckError("garbled time unit '" + unit + "'");
     return scale * suffix->second;
@@ -104,7 +76,7 @@ double time_unit_seconds(const std::string& unit) {
 std::string pwl_text(const std::vector<std::pair<double, double>>& points) {
     std::string text = "pwl(";
     for (const auto& [time, voltage] : points)
-        text += (text.size() > 4 ? " " : "") + deck_number(time) + " " + deck_number(voltage);
+        text += (text.size() > 4 ? " " : "") + text::number(time, 12) + " " + text::number(voltage, 12);
     return text + ")";
 }
 
@@ -124,8 +96,8 @@ Levels edge_levels(const kit::CornerRecord& record, bool rising) {
 
     // Keep both levels off the rails, where a when measure may never see a crossing
     if (!(lower_pct > 0 && upper_pct < 100 && lower_pct < upper_pct))
-        throw CheckError("corner " + record.corner + ": slew thresholds " + deck_number(lower_pct) + " and " +
-                         deck_number(upper_pct) + " percent do not form a range");
+        throw CheckError("corner " + record.corner + ": slew thresholds " + text::number(lower_pct, 12) + " and " +
+                         text::number(upper_pct, 12) + " percent do not form a range");
     if (!(supply > 0)) throw CheckError("corner " + record.corner + ": VPWR must be positive");
     return {lower_pct / 100 * supply, upper_pct / 100 * supply};
 }
@@ -311,10 +283,10 @@ double load_unit_femtofarads(const kit::LibertyGroup& library) {
         throw CheckError(where + ": capacitive_load_unit at line " + std::to_string(unit->line) + " is garbled");
 
     double scale = 0;
-    if (!parse_double(trim(unit->values[0]), scale) || !(scale > 0))
+    if (!parse_double(text::trim(unit->values[0]), scale) || !(scale > 0))
         throw CheckError(where + ": capacitive_load_unit at line " + std::to_string(unit->line) +
                          " has a garbled scale '" + unit->values[0] + "'");
-    const std::string name = lower(trim(unit->values[1]));
+    const std::string name = text::lower(text::trim(unit->values[1]));
     if (name == "ff") return scale;
     if (name == "pf") return scale * 1e3;
     throw CheckError(where + ": capacitive_load_unit at line " + std::to_string(unit->line) + " has unit '" +
@@ -362,8 +334,8 @@ double full_swing_ramp(const kit::CornerRecord& record, bool rising) {
     const double lower_pct = rising ? record.slew.lower_rise : record.slew.lower_fall;
     const double upper_pct = rising ? record.slew.upper_rise : record.slew.upper_fall;
     if (!(lower_pct >= 0 && upper_pct <= 100 && lower_pct < upper_pct))
-        throw CheckError("corner " + record.corner + ": slew thresholds " + deck_number(lower_pct) + " and " +
-                         deck_number(upper_pct) + " percent do not form a range");
+        throw CheckError("corner " + record.corner + ": slew thresholds " + text::number(lower_pct, 12) + " and " +
+                         text::number(upper_pct, 12) + " percent do not form a range");
     if (!(record.reference_slew > 0 && record.slew_derate > 0))
         throw CheckError("corner " + record.corner + ": reference slew and slew derate must be positive");
     return record.reference_slew * time_unit_seconds(record.time_unit) * record.slew_derate /
@@ -376,16 +348,16 @@ CellNetlist spice_netlist(const fs::path& spice_file, const std::string& cell_na
     std::vector<std::string> header;
     bool found = false;
     while (std::getline(lines, line)) {
-        std::vector<std::string> words = words_of(line);
+        std::vector<std::string> words = text::words(line);
         if (!found) {
-            found = words.size() >= 2 && lower(words[0]) == ".subckt" && words[1] == cell_name;
+            found = words.size() >= 2 && text::lower(words[0]) == ".subckt" && words[1] == cell_name;
             if (found) header.assign(words.begin() + 2, words.end());
             continue;
         }
 
         // Join continuation lines of the .subckt line
         if (words.empty() || words[0][0] != '+') break;
-        words = words_of(line.substr(line.find('+') + 1));
+        words = text::words(line.substr(line.find('+') + 1));
         header.insert(header.end(), words.begin(), words.end());
     }
     if (!found) throw CheckError(spice_file.string() + " has no subcircuit " + cell_name);
@@ -405,18 +377,18 @@ CellNetlist cdl_netlist(const fs::path& awk_script, const fs::path& cdl_file, co
         spice::run_program({"awk", "-v", "cell=" + cell_name, "-f", awk_script.string(), cdl_file.string()});
     if (run.exit_status != 0)
         throw CheckError("awk rewrite of " + cell_name + " failed (status " + std::to_string(run.exit_status) +
-                         "): " + trim(run.output));
+                         "): " + text::trim(run.output));
 
     CellNetlist netlist;
     netlist.text = run.output;
     std::istringstream lines(run.output);
     std::string line;
     if (!std::getline(lines, line)) throw CheckError("awk rewrite of " + cell_name + " printed nothing");
-    std::vector<std::string> words = words_of(line);
-    if (words.size() < 3 || lower(words[0]) != ".subckt" || words[1] != cell_name)
+    std::vector<std::string> words = text::words(line);
+    if (words.size() < 3 || text::lower(words[0]) != ".subckt" || words[1] != cell_name)
         throw CheckError("awk rewrite of " + cell_name + " does not begin with its .SUBCKT line: " + line);
     netlist.ports.assign(words.begin() + 2, words.end());
-    if (lower(run.output).find(".ends") == std::string::npos)
+    if (text::lower(run.output).find(".ends") == std::string::npos)
         throw CheckError("awk rewrite of " + cell_name + " has no .ENDS line");
     return netlist;
 }
@@ -476,13 +448,13 @@ DirectDeck build_direct_deck(const std::string& template_text, const CellNetlist
     for (std::size_t index = 0; index < deck.conditions.size(); ++index) {
         const Condition& condition = deck.conditions[index];
         const std::string prefix = "c" + std::to_string(index);
-        const std::string driven = prefix + "_" + lower(condition.pin);
+        const std::string driven = prefix + "_" + text::lower(condition.pin);
         const std::string source = "v" + prefix;
 
         // Instance with its sources
         instances << "* " << condition.label() << "\n" << source << " " << driven << " 0 " << driven_pwl << "\n";
         for (const auto& [side, wave] : condition.waves) {
-            const std::string node = prefix + "_" + lower(side);
+            const std::string node = prefix + "_" + text::lower(side);
             instances << "v" << node << " " << node << " 0 " << (wave == SideWave::release ? release_pwl : pulse_pwl)
                       << "\n";
         }
@@ -490,32 +462,32 @@ DirectDeck build_direct_deck(const std::string& template_text, const CellNetlist
         for (const auto& port : netlist.ports) {
             const auto side = condition.side.find(port);
             if (std::find(std::begin(supply_nets), std::end(supply_nets), port) != std::end(supply_nets))
-                instances << " " << lower(port);
+                instances << " " << text::lower(port);
             else if (port == condition.pin || condition.waves.count(port))
-                instances << " " << prefix << "_" << lower(port);
+                instances << " " << prefix << "_" << text::lower(port);
             else if (side != condition.side.end())
                 instances << " " << (side->second ? "vpwr" : "vgnd");
             else if (std::binary_search(conditions.inputs.begin(), conditions.inputs.end(), port))
                 throw CheckError(cell_name + " input " + port + " has no level in condition " + condition.label());
             else
-                instances << " " << prefix << "_" << lower(port);
+                instances << " " << prefix << "_" << text::lower(port);
         }
         instances << " " << cell_name << "\n";
 
         // Rising edge from the lower to the upper level
         const std::string voltage = "v(" + driven + ")";
         measures << "meas tran " << measure_name(index, "rise", "t1") << " when " << voltage << "="
-                 << deck_number(rise_levels.lower) << " rise=1\n";
+                 << text::number(rise_levels.lower, 12) << " rise=1\n";
         measures << "meas tran " << measure_name(index, "rise", "t2") << " when " << voltage << "="
-                 << deck_number(rise_levels.upper) << " rise=1\n";
+                 << text::number(rise_levels.upper, 12) << " rise=1\n";
         measures << "meas tran " << measure_name(index, "rise", "q") << " integ i(" << source << ") from=$&"
                  << measure_name(index, "rise", "t1") << " to=$&" << measure_name(index, "rise", "t2") << "\n";
 
         // Falling edge from the upper to the lower level, counted from the fall ramp
         measures << "meas tran " << measure_name(index, "fall", "t1") << " when " << voltage << "="
-                 << deck_number(fall_levels.upper) << " fall=1 td=" << deck_number(fall_start) << "\n";
+                 << text::number(fall_levels.upper, 12) << " fall=1 td=" << text::number(fall_start, 12) << "\n";
         measures << "meas tran " << measure_name(index, "fall", "t2") << " when " << voltage << "="
-                 << deck_number(fall_levels.lower) << " fall=1 td=" << deck_number(fall_start) << "\n";
+                 << text::number(fall_levels.lower, 12) << " fall=1 td=" << text::number(fall_start, 12) << "\n";
         measures << "meas tran " << measure_name(index, "fall", "q") << " integ i(" << source << ") from=$&"
                  << measure_name(index, "fall", "t1") << " to=$&" << measure_name(index, "fall", "t2") << "\n";
     }
@@ -524,16 +496,16 @@ DirectDeck build_direct_deck(const std::string& template_text, const CellNetlist
         {"SECTION", record.model_section},
         {"MODELS", models},
         {"MODEL_LINES", spice::model_section_lines(models, record.model_section)},
-        {"TEMPERATURE", deck_number(record.temperature)},
+        {"TEMPERATURE", text::number(record.temperature, 12)},
         {"NETLIST", netlist.text},
-        {"VPWR", deck_number(supply_voltage(record, "VPWR"))},
-        {"VGND", deck_number(supply_voltage(record, "VGND"))},
-        {"VPB", deck_number(supply_voltage(record, "VPB"))},
-        {"VNB", deck_number(supply_voltage(record, "VNB"))},
+        {"VPWR", text::number(supply_voltage(record, "VPWR"), 12)},
+        {"VGND", text::number(supply_voltage(record, "VGND"), 12)},
+        {"VPB", text::number(supply_voltage(record, "VPB"), 12)},
+        {"VNB", text::number(supply_voltage(record, "VNB"), 12)},
         {"INSTANCES", instances.str()},
-        {"STEP", deck_number(step)},
-        {"STOP", deck_number(stop)},
-        {"MAX_STEP", deck_number(step)},
+        {"STEP", text::number(step, 12)},
+        {"STOP", text::number(stop, 12)},
+        {"MAX_STEP", text::number(step, 12)},
         {"MEASURES", measures.str()},
     });
     return deck;
@@ -547,8 +519,8 @@ double measure_value(const std::string& log, const std::string& name) {
     std::string found;
     int count = 0;
     while (std::getline(lines, line)) {
-        const std::vector<std::string> words = words_of(line);
-        if (words.size() < 3 || lower(words[0]) != lower(name) || words[1] != "=") continue;
+        const std::vector<std::string> words = text::words(line);
+        if (words.size() < 3 || text::lower(words[0]) != text::lower(name) || words[1] != "=") continue;
         found = words[2];
         ++count;
     }
@@ -572,7 +544,7 @@ std::vector<EdgeValues> direct_values(const std::string& log, std::size_t instan
             const double charge = measure_value(log, measure_name(index, edge, "q"));
             if (!(start < end))
                 throw CheckError("measure window of " + measure_name(index, edge, "q") + " runs from " +
-                                 deck_number(start) + " s to " + deck_number(end) + " s");
+                                 text::number(start, 12) + " s to " + text::number(end, 12) + " s");
 
             // Negate i(vsource) on the rising edge, where the source drives current into the pin
             const Levels levels = edge_levels(record, rising);
@@ -625,9 +597,9 @@ struct Row {
 std::string describe(const Row& row) {
     const Comparison& value = row.comparison;
     return row.library + " " + row.corner + " " + row.cell + " " + row.pin + " " + row.edge + ": written " +
-           fixed(value.written, 5) + " fF, direct " + fixed(value.direct, 5) + " fF, error " +
-           fixed(value.error_percent, 3) + " % (" + fixed(value.error, 5) + " fF), bound " + fixed(value.bound, 5) +
-           " fF, margin " + fixed(value.margin, 5) + " fF";
+           text::number(value.written, 5, 'f') + " fF, direct " + text::number(value.direct, 5, 'f') + " fF, error " +
+           text::number(value.error_percent, 3, 'f') + " % (" + text::number(value.error, 5, 'f') + " fF), bound " + text::number(value.bound, 5, 'f') +
+           " fF, margin " + text::number(value.margin, 5, 'f') + " fF";
 }
 
 std::string report_markdown(const std::string& scenario, const Bound& bound, const std::vector<Row>& rows,
@@ -638,7 +610,7 @@ std::string report_markdown(const std::string& scenario, const Bound& bound, con
     text << "Each written rise and fall capacitance is compared with the largest value over the pin's "
             "conditions in check/conditions.toml, measured by ngspice's own meas statements in a separate "
             "deck. A value passes when the error is within "
-         << fixed(bound.percent, 2) << " % of the direct value or " << fixed(bound.femtofarads, 3)
+         << text::number(bound.percent, 2, 'f') << " % of the direct value or " << text::number(bound.femtofarads, 3, 'f')
          << " fF, whichever is larger.\n\n";
 
     std::size_t misses = 0;
@@ -649,8 +621,8 @@ std::string report_markdown(const std::string& scenario, const Bound& bound, con
         for (const auto& row : rows) comparisons.push_back(row.comparison);
         const Row& worst = rows[worst_comparison(comparisons)];
         text << " The worst is " << worst.library << " " << worst.corner << " " << worst.cell << " " << worst.pin
-             << " " << worst.edge << " with an error of " << fixed(worst.comparison.error_percent, 3)
-             << " % and a margin of " << fixed(worst.comparison.margin, 5) << " fF.";
+             << " " << worst.edge << " with an error of " << text::number(worst.comparison.error_percent, 3, 'f')
+             << " % and a margin of " << text::number(worst.comparison.margin, 5, 'f') << " fF.";
     }
     text << "\n\n";
 
@@ -658,8 +630,8 @@ std::string report_markdown(const std::string& scenario, const Bound& bound, con
     text << "|---|---|---|---|---|---:|---:|---:|---:|\n";
     for (const auto& row : rows) {
         text << "| " << row.library << " | " << row.corner << " | " << row.cell << " | " << row.pin << " | "
-             << row.edge << " | " << fixed(row.comparison.written, 5) << " | " << fixed(row.comparison.direct, 5)
-             << " | " << fixed(row.comparison.error_percent, 3) << " | " << fixed(row.comparison.margin, 5)
+             << row.edge << " | " << text::number(row.comparison.written, 5, 'f') << " | " << text::number(row.comparison.direct, 5, 'f')
+             << " | " << text::number(row.comparison.error_percent, 3, 'f') << " | " << text::number(row.comparison.margin, 5, 'f')
              << (row.comparison.pass ? "" : " (miss)") << " |\n";
     }
 
@@ -684,7 +656,7 @@ int run_check_direct(const app::CommonOptions& options, const std::string& scena
     const Bound bound = read_bound(options.config.parent_path() / "spec.toml");
     const std::string template_text = app::read_file("check/direct_charge.sp.in");
     const std::string version_text = spice::ngspice_version_text(options.ngspice);
-    std::cout << "check-direct: bound " << fixed(bound.percent, 2) << " % or " << fixed(bound.femtofarads, 3)
+    std::cout << "check-direct: bound " << text::number(bound.percent, 2, 'f') << " % or " << text::number(bound.femtofarads, 3, 'f')
               << " fF, whichever is larger" << std::endl;
 
     // Decks

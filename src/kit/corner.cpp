@@ -1,5 +1,6 @@
 // Corner record
 #include "kit/corner.h"
+#include "util/text.h"
 
 #include <algorithm>
 #include <cctype>
@@ -267,9 +268,7 @@ double capacitance_unit_in_farads(double scale, std::string_view unit)
     if (!(scale > 0) || !std::isfinite(scale))
         throw std::invalid_argument("capacitive load scale " + std::to_string(scale) + " is not a positive number");
 
-    std::string lower(unit);
-    std::transform(lower.begin(), lower.end(), lower.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    const std::string lower = text::lower(std::string(unit));
     if (lower == "pf")
         return scale * 1e-12;
     if (lower == "ff")

@@ -1,5 +1,6 @@
 // Cell netlist preparation
 #include "kit/netlist.h"
+#include "util/text.h"
 
 #include <algorithm>
 #include <cctype>
@@ -29,11 +30,6 @@ struct Statement {
     std::size_t line_number = 0;
 };
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
 
 std::vector<std::string> split_lines(const std::string& text) {
     std::vector<std::string> lines;
@@ -80,7 +76,7 @@ std::size_t find_subckt_line(const std::vector<std::string>& lines, const std::s
     std::size_t found = lines.size();
     for (std::size_t i = 0; i < lines.size(); ++i) {
         const auto words = split_words(lines[i]);
-        if (words.size() < 2 || lower(words[0]) != ".subckt" || words[1] != cell) continue;
+        if (words.size() < 2 || text::lower(words[0]) != ".subckt" || words[1] != cell) continue;
         if (found != lines.size()) {
             throw std::runtime_error("cell " + cell + " is defined twice in the " + source +
                                      " (lines " + std::to_string(found + 1) + " and " +
@@ -99,7 +95,7 @@ std::vector<std::string> subckt_ports(const std::string& statement) {
     const auto words = split_words(statement);
     std::vector<std::string> ports;
     for (std::size_t i = 2; i < words.size(); ++i) {
-        if (words[i].find('=') != std::string::npos || lower(words[i]) == "params:") break;
+        if (words[i].find('=') != std::string::npos || text::lower(words[i]) == "params:") break;
         ports.push_back(words[i]);
     }
     return ports;
@@ -159,7 +155,7 @@ Subcircuit extract_spice_subckt(const std::string& file_text, const std::string&
     int depth = 0;
     for (std::size_t i = start; i < lines.size(); ++i) {
         subckt.text += lines[i] + "\n";
-        const std::string keyword = lower(first_word(lines[i]));
+        const std::string keyword = text::lower(first_word(lines[i]));
         if (keyword == ".subckt") ++depth;
         if (keyword == ".ends" && --depth == 0) return subckt;
     }
@@ -195,7 +191,7 @@ std::string convert_cdl_device(const std::string& statement, const std::string& 
         if (equals == std::string::npos || equals == 0 || equals + 1 == words[i].size()) {
             throw std::runtime_error(where + ": cannot read parameter '" + words[i] + "'");
         }
-        const std::string key = lower(words[i].substr(0, equals));
+        const std::string key = text::lower(words[i].substr(0, equals));
         const std::string value = words[i].substr(equals + 1);
         if (values.count(key) != 0) {
             throw std::runtime_error(where + ": parameter " + key + " is given twice");
@@ -228,7 +224,7 @@ std::string convert_cdl_device(const std::string& statement, const std::string& 
 
     // Move narrow nfets to special_nfet_01v8, whose bins start at 0.36 um
     const double width = parse_positive(values["w"], "w", where);
-    if (lower(model) == "nfet_01v8" && width < kNfetMinWidth) {
+    if (text::lower(model) == "nfet_01v8" && width < kNfetMinWidth) {
         added.push_back({cell, device,
                          model + " w=" + values["w"] + " mapped to special_nfet_01v8"});
         model = "special_nfet_01v8";
@@ -259,7 +255,7 @@ Subcircuit convert_cdl_subckt(const std::string& cdl_text, const std::string& ce
             continue;
         }
 
-        const std::string keyword = lower(first_word(line));
+        const std::string keyword = text::lower(first_word(line));
         if (keyword == ".subckt" && i != start) break;
         statements.push_back({line, i + 1});
         ended = keyword == ".ends";

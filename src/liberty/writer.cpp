@@ -1,5 +1,6 @@
 // Liberty writer
 #include "liberty/writer.h"
+#include "util/text.h"
 
 #include <cmath>
 #include <cstdio>
@@ -21,9 +22,7 @@ bool needs_value(const kit::KitPin& pin) {
 
 std::string liberty_number(double value) {
     if (!std::isfinite(value)) throw std::invalid_argument("liberty_number: value is not finite");
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.7g", value);
-    return buffer;
+    return text::number(value, 7);
 }
 
 std::string library_name(const kit::CornerRecord& record, const std::string& scenario) {

@@ -1,5 +1,6 @@
 // Threshold-window charge
 #include "measure/charge.h"
+#include "util/text.h"
 
 #include <algorithm>
 #include <cmath>
@@ -9,12 +10,6 @@
 namespace probecap::measure {
 
 namespace {
-
-std::string format_number(double value) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.6g", value);
-    return buffer;
-}
 
 void check_samples(const std::vector<double>& time, const std::vector<double>& values,
                    const char* what) {
@@ -80,19 +75,19 @@ double crossing_time(const std::vector<double>& time, const std::vector<double>&
     }
 
     throw MeasureError(std::string("no ") + (rising ? "rising" : "falling") + " crossing of " +
-                       format_number(level) + " V at or after " + format_number(t_from) + " s");
+                       text::number(level, 6) + " V at or after " + text::number(t_from, 6) + " s");
 }
 
 double integrate(const std::vector<double>& time, const std::vector<double>& y,
                  double t0, double t1) {
     check_samples(time, y, "integral");
     if (!(t0 < t1))
-        throw MeasureError("integral: window " + format_number(t0) + " s to " + format_number(t1) +
+        throw MeasureError("integral: window " + text::number(t0, 6) + " s to " + text::number(t1, 6) +
                            " s is empty or reversed");
     if (t0 < time.front() || t1 > time.back())
-        throw MeasureError("integral: window " + format_number(t0) + " s to " + format_number(t1) +
-                           " s is outside the samples " + format_number(time.front()) + " s to " +
-                           format_number(time.back()) + " s");
+        throw MeasureError("integral: window " + text::number(t0, 6) + " s to " + text::number(t1, 6) +
+                           " s is outside the samples " + text::number(time.front(), 6) + " s to " +
+                           text::number(time.back(), 6) + " s");
 
     double previous_time = t0;
     double previous_value = value_after(time, y, t0);
@@ -115,7 +110,7 @@ double integrate(const std::vector<double>& time, const std::vector<double>& y,
 double sample_at(const std::vector<double>& time, const std::vector<double>& v, double t) {
     if (time.size() != v.size() || time.size() < 2) throw MeasureError("sample: arrays differ in length or are too short");
     if (!(t >= time.front() && t <= time.back()))
-        throw MeasureError("sample: time " + format_number(t) + " s lies outside the waveform");
+        throw MeasureError("sample: time " + text::number(t, 6) + " s lies outside the waveform");
     const auto upper = std::upper_bound(time.begin(), time.end(), t);
     const std::size_t k = upper == time.end() ? time.size() - 1 : static_cast<std::size_t>(upper - time.begin());
     const double t0 = time[k - 1], t1 = time[k];
@@ -130,8 +125,8 @@ EdgeMeasurement measure_edge(const std::vector<double>& time, const std::vector<
     check_samples(time, pin_voltage, "edge voltage");
     check_samples(time, source_current, "edge current");
     if (!(lower_level < upper_level))
-        throw MeasureError("edge: lower level " + format_number(lower_level) +
-                           " V is not below upper level " + format_number(upper_level) + " V");
+        throw MeasureError("edge: lower level " + text::number(lower_level, 6) +
+                           " V is not below upper level " + text::number(upper_level, 6) + " V");
 
     // Find the threshold window
     double start_level = rising ? lower_level : upper_level;
@@ -140,7 +135,7 @@ EdgeMeasurement measure_edge(const std::vector<double>& time, const std::vector<
     edge.t_start = crossing_time(time, pin_voltage, start_level, rising, t_from);
     edge.t_end = crossing_time(time, pin_voltage, end_level, rising, edge.t_start);
     if (!(edge.t_start < edge.t_end))
-        throw MeasureError("edge: thresholds are crossed at the same time " + format_number(edge.t_start) +
+        throw MeasureError("edge: thresholds are crossed at the same time " + text::number(edge.t_start, 6) +
                            " s");
 
     // Negate i(Vsrc) because ngspice reports the current into the positive terminal,

@@ -8,16 +8,12 @@
 #include <sstream>
 
 #include "measure/charge.h"
+#include "util/text.h"
 
 namespace probecap::measure {
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
 
 std::vector<std::string> split_fields(const std::string& line) {
     std::vector<std::string> fields;
@@ -41,9 +37,9 @@ bool parse_number(const std::string& field, double& value) {
 }  // namespace
 
 const std::vector<double>& Waveform::column(const std::string& name) const {
-    std::string wanted = lower(name);
+    std::string wanted = text::lower(name);
     for (std::size_t k = 0; k < names.size(); ++k)
-        if (lower(names[k]) == wanted)
+        if (text::lower(names[k]) == wanted)
             return columns.at(k);
     throw MeasureError("waveform has no vector '" + name + "'");
 }
@@ -67,7 +63,7 @@ Waveform parse_wrdata(const std::string& text) {
             if (parse_number(fields.front(), probe))
                 throw MeasureError("wrdata line " + std::to_string(line_number) +
                                          ": numbers before the header of vector names");
-            if (lower(fields.front()) != "time")
+            if (text::lower(fields.front()) != "time")
                 throw MeasureError("wrdata line " + std::to_string(line_number) +
                                          ": scale is '" + fields.front() + "', expected time");
             if (fields.size() < 2)
@@ -77,7 +73,7 @@ Waveform parse_wrdata(const std::string& text) {
             waveform.names.assign(fields.begin() + 1, fields.end());
             for (std::size_t a = 0; a < waveform.names.size(); ++a)
                 for (std::size_t b = a + 1; b < waveform.names.size(); ++b)
-                    if (lower(waveform.names[a]) == lower(waveform.names[b]))
+                    if (text::lower(waveform.names[a]) == text::lower(waveform.names[b]))
                         throw MeasureError("wrdata header names '" + waveform.names[a] +
                                                  "' twice");
             waveform.columns.resize(waveform.names.size());

@@ -16,6 +16,7 @@
 #include "app/config.h"
 #include "spice/key.h"
 #include "spice/runner.h"
+#include "util/text.h"
 
 namespace fs = std::filesystem;
 using nlohmann::json;
@@ -25,20 +26,6 @@ namespace probecap::report {
 namespace {
 
 constexpr double bin_width_percent = 5.0;
-
-std::string fixed(double value, int decimals) {
-    // Print a value that rounds to zero without its sign, to avoid "-0.000" in the tables.
-    if (std::fabs(value) < 0.5 * std::pow(10.0, -decimals)) value = 0;
-    char buffer[48];
-    std::snprintf(buffer, sizeof buffer, "%.*f", decimals, value);
-    return buffer;
-}
-
-std::string short_number(double value) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%g", value);
-    return buffer;
-}
 
 bool positive_finite(double value) { return std::isfinite(value) && value > 0; }
 
@@ -104,30 +91,30 @@ Side make_side(const CellSource& source, const std::string& where, const std::st
 }
 
 std::string threshold_range(double lower, double upper) {
-    return short_number(lower) + "-" + short_number(upper) + " %";
+    return text::number(lower, 6) + "-" + text::number(upper, 6) + " %";
 }
 
 // Ramp of one library when both edges agree, else empty
 std::string common_ramp(const kit::SlewThresholds& slew, const EdgeValues& ramp, std::string& range) {
     const std::string rise_range = threshold_range(slew.lower_rise, slew.upper_rise);
-    const std::string rise = fixed(ramp.rise * 1e12, 1) + " ps";
-    if (rise_range != threshold_range(slew.lower_fall, slew.upper_fall) || rise != fixed(ramp.fall * 1e12, 1) + " ps")
+    const std::string rise = text::number(ramp.rise * 1e12, 1, 'f') + " ps";
+    if (rise_range != threshold_range(slew.lower_fall, slew.upper_fall) || rise != text::number(ramp.fall * 1e12, 1, 'f') + " ps")
         return "";
     range = rise_range;
     return rise;
 }
 
 std::string edge_ramps(const kit::SlewThresholds& slew, const EdgeValues& ramp) {
-    return fixed(ramp.rise * 1e12, 1) + " ps rising (" + threshold_range(slew.lower_rise, slew.upper_rise) +
-           ") and " + fixed(ramp.fall * 1e12, 1) + " ps falling (" + threshold_range(slew.lower_fall, slew.upper_fall) +
+    return text::number(ramp.rise * 1e12, 1, 'f') + " ps rising (" + threshold_range(slew.lower_rise, slew.upper_rise) +
+           ") and " + text::number(ramp.fall * 1e12, 1, 'f') + " ps falling (" + threshold_range(slew.lower_fall, slew.upper_fall) +
            ")";
 }
 
 std::string kit_cell_text(const KitReference& kit) {
-    return fixed(kit.femtofarads, 3) + (kit.from_capacitance ? " (capacitance)" : "");
+    return text::number(kit.femtofarads, 3, 'f') + (kit.from_capacitance ? " (capacitance)" : "");
 }
 
-std::string miller_text(const std::optional<double>& miller) { return miller ? fixed(*miller, 3) : "none"; }
+std::string miller_text(const std::optional<double>& miller) { return miller ? text::number(*miller, 3, 'f') : "none"; }
 
 std::string row_name(const Row& row) { return row.corner + " " + row.cell + " " + row.pin + " " + row.edge; }
 
@@ -206,20 +193,20 @@ Limits read_limits(const fs::path& path) { return parse_limits(read_text(path), 
 
 Difference difference(double hd, double hdll) {
     if (!std::isfinite(hd) || !std::isfinite(hdll))
-        throw FindingsError("difference of " + short_number(hd) + " and " + short_number(hdll) + " fF");
+        throw FindingsError("difference of " + text::number(hd, 6) + " and " + text::number(hdll, 6) + " fF");
     if (hd == 0) throw FindingsError("difference in percent of a zero hd value");
     return {hd - hdll, (hd - hdll) / hd * 100.0};
 }
 
 double error_percent(double measured, double kit) {
-    if (!positive_finite(kit)) throw FindingsError("kit value " + short_number(kit) + " is not a positive number");
-    if (!std::isfinite(measured)) throw FindingsError("measured value " + short_number(measured) + " is not finite");
+    if (!positive_finite(kit)) throw FindingsError("kit value " + text::number(kit, 6) + " is not a positive number");
+    if (!std::isfinite(measured)) throw FindingsError("measured value " + text::number(measured, 6) + " is not finite");
     return (measured - kit) / kit * 100.0;
 }
 
 KitReference kit_reference(const kit::KitPin& pin, bool rising, double unit_femtofarads) {
     if (!positive_finite(unit_femtofarads))
-        throw FindingsError("capacitive load unit " + short_number(unit_femtofarads) + " fF is not positive");
+        throw FindingsError("capacitive load unit " + text::number(unit_femtofarads, 6) + " fF is not positive");
     const std::optional<double>& edge = rising ? pin.kit_rise_capacitance : pin.kit_fall_capacitance;
     const char* edge_name = rising ? "rise_capacitance" : "fall_capacitance";
 
@@ -235,7 +222,7 @@ KitReference kit_reference(const kit::KitPin& pin, bool rising, double unit_femt
     }
     if (!positive_finite(value))
         throw FindingsError(std::string("garbled kit ") + (reference.from_capacitance ? "capacitance" : edge_name) +
-                            " " + short_number(value));
+                            " " + text::number(value, 6));
     reference.femtofarads = value * unit_femtofarads;
     return reference;
 }
@@ -262,9 +249,9 @@ bool median_passes(double median_percent, double limit_percent) { return median_
 
 double threshold_ramp(double full_swing, double lower_percent, double upper_percent) {
     if (!(lower_percent >= 0 && upper_percent <= 100 && upper_percent > lower_percent))
-        throw FindingsError("slew thresholds " + short_number(lower_percent) + " and " +
-                            short_number(upper_percent) + " % do not form a range");
-    if (!positive_finite(full_swing)) throw FindingsError("ramp " + short_number(full_swing) + " is not positive");
+        throw FindingsError("slew thresholds " + text::number(lower_percent, 6) + " and " +
+                            text::number(upper_percent, 6) + " % do not form a range");
+    if (!positive_finite(full_swing)) throw FindingsError("ramp " + text::number(full_swing, 6) + " is not positive");
     return full_swing * (upper_percent - lower_percent) / 100.0;
 }
 
@@ -465,11 +452,11 @@ std::string findings_markdown(const RunInfo& run, const std::vector<CornerSectio
                "kit hdll (fF) | error hd (%) | error hdll (%) | Miller hd (fF) | Miller hdll (fF) |\n";
         out << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n";
         for (const auto& row : section.rows) {
-            out << "| " << row.cell << " | " << row.pin << " | " << row.edge << " | " << fixed(row.hd.value, 3)
-                << " | " << fixed(row.hdll.value, 3) << " | " << fixed(row.difference.femtofarads, 3) << " | "
-                << fixed(row.difference.percent, 1) << " | " << kit_cell_text(row.hd.kit) << " | "
-                << kit_cell_text(row.hdll.kit) << " | " << fixed(row.hd.error_percent, 1) << " | "
-                << fixed(row.hdll.error_percent, 1) << " | " << miller_text(row.hd.miller) << " | "
+            out << "| " << row.cell << " | " << row.pin << " | " << row.edge << " | " << text::number(row.hd.value, 3, 'f')
+                << " | " << text::number(row.hdll.value, 3, 'f') << " | " << text::number(row.difference.femtofarads, 3, 'f') << " | "
+                << text::number(row.difference.percent, 1, 'f') << " | " << kit_cell_text(row.hd.kit) << " | "
+                << kit_cell_text(row.hdll.kit) << " | " << text::number(row.hd.error_percent, 1, 'f') << " | "
+                << text::number(row.hdll.error_percent, 1, 'f') << " | " << miller_text(row.hd.miller) << " | "
                 << miller_text(row.hdll.miller) << " |\n";
         }
     }
@@ -479,7 +466,7 @@ std::string findings_markdown(const RunInfo& run, const std::vector<CornerSectio
     for (const auto& section : sections) all_rows.insert(all_rows.end(), section.rows.begin(), section.rows.end());
     out << "\n## hd against hdll\n\n";
     out << "A pin and edge differs beyond the measurement bound when |hd - hdll| is larger than "
-        << short_number(limits.direct.percent) << " % of hd or " << short_number(limits.direct.femtofarads)
+        << text::number(limits.direct.percent, 6) << " % of hd or " << text::number(limits.direct.femtofarads, 6)
         << " fF, whichever is larger.\n\n";
     const std::vector<std::size_t> over = over_bound_rows(all_rows, limits.direct);
     if (over.empty()) {
@@ -490,41 +477,41 @@ std::string findings_markdown(const RunInfo& run, const std::vector<CornerSectio
         for (std::size_t index : over) {
             const Row& row = all_rows[index];
             out << "| " << row.corner << " | " << row.cell << " | " << row.pin << " | " << row.edge << " | "
-                << fixed(row.hd.value, 3) << " | " << fixed(row.hdll.value, 3) << " | "
-                << fixed(row.difference.femtofarads, 3) << " | "
-                << fixed(bound_femtofarads(row.hd.value, limits.direct), 3) << " |\n";
+                << text::number(row.hd.value, 3, 'f') << " | " << text::number(row.hdll.value, 3, 'f') << " | "
+                << text::number(row.difference.femtofarads, 3, 'f') << " | "
+                << text::number(bound_femtofarads(row.hd.value, limits.direct), 3, 'f') << " |\n";
         }
     }
     if (!all_rows.empty()) {
         const Row& largest = all_rows[largest_difference(all_rows)];
-        out << "\nThe largest difference is " << fixed(largest.difference.femtofarads, 3) << " fF ("
-            << fixed(largest.difference.percent, 1) << " % of hd) at " << row_name(largest) << ".\n";
+        out << "\nThe largest difference is " << text::number(largest.difference.femtofarads, 3, 'f') << " fF ("
+            << text::number(largest.difference.percent, 1, 'f') << " % of hd) at " << row_name(largest) << ".\n";
     }
 
     // judge the median error
     out << "\n## Error against the kit\n\n";
     out << "The median of |error| over every pin and edge of a library and corner must not exceed "
-        << short_number(limits.kit_median_percent) << " %.\n\n";
+        << text::number(limits.kit_median_percent, 6) << " %.\n\n";
     out << "| library | corner | rows | median abs error (%) | limit (%) | result |\n";
     out << "| --- | --- | ---: | ---: | ---: | --- |\n";
     for (const auto& gate : gates) {
         out << "| " << gate.library << " | " << gate.corner << " | " << gate.rows << " | "
-            << fixed(gate.median_percent, 1) << " | " << fixed(limits.kit_median_percent, 1) << " | "
+            << text::number(gate.median_percent, 1, 'f') << " | " << text::number(limits.kit_median_percent, 1, 'f') << " | "
             << (gate.pass ? "pass" : "FAIL") << " |\n";
     }
     if (!all_rows.empty()) {
         const ErrorPick worst = worst_error(all_rows);
         const Row& row = all_rows[worst.row];
         const Side& side = worst.hdll ? row.hdll : row.hd;
-        out << "\nThe worst error is " << fixed(side.error_percent, 1) << " % in " << (worst.hdll ? "hdll" : "hd")
-            << " at " << row_name(row) << " (" << fixed(side.value, 3) << " fF against " << kit_cell_text(side.kit)
+        out << "\nThe worst error is " << text::number(side.error_percent, 1, 'f') << " % in " << (worst.hdll ? "hdll" : "hd")
+            << " at " << row_name(row) << " (" << text::number(side.value, 3, 'f') << " fF against " << kit_cell_text(side.kit)
             << " fF).\n";
     }
 
     // link histograms
     out << "\n## Error histograms\n\n";
     out << "Each histogram counts the signed error against the kit of one library and corner in "
-        << short_number(bin_width_percent) << " % bins.\n\n";
+        << text::number(bin_width_percent, 6) << " % bins.\n\n";
     for (const auto& entry : histograms)
         out << "- [" << entry.library << " " << entry.corner << "](" << entry.link << ")\n";
     return out.str();
@@ -548,9 +535,9 @@ int run_findings(const app::CommonOptions& options, const FindingsOptions& findi
     const Limits limits = read_limits(options.config.parent_path() / "spec.toml");
     const app::LibraryConfig& hd = config.library("hd");
     const app::LibraryConfig& hdll = config.library("hdll");
-    std::cout << "findings: scenario " << findings.scenario << ", bound " << short_number(limits.direct.percent)
-              << " % or " << short_number(limits.direct.femtofarads) << " fF, median limit "
-              << short_number(limits.kit_median_percent) << " %" << std::endl;
+    std::cout << "findings: scenario " << findings.scenario << ", bound " << text::number(limits.direct.percent, 6)
+              << " % or " << text::number(limits.direct.femtofarads, 6) << " fF, median limit "
+              << text::number(limits.kit_median_percent, 6) << " %" << std::endl;
 
     // read results and kit values
     std::vector<CornerSection> sections;
@@ -652,7 +639,7 @@ int run_findings(const app::CommonOptions& options, const FindingsOptions& findi
             std::ostringstream text;
             text << "# lower upper count\n";
             for (const auto& bin : histogram(errors, bin_width_percent))
-                text << fixed(bin.lower, 1) << " " << fixed(bin.upper, 1) << " " << bin.count << "\n";
+                text << text::number(bin.lower, 1, 'f') << " " << text::number(bin.upper, 1, 'f') << " " << bin.count << "\n";
             app::write_file_atomic(data, text.str());
 
             fs::remove(plot);
@@ -686,24 +673,24 @@ int run_findings(const app::CommonOptions& options, const FindingsOptions& findi
     std::vector<Row> all_rows;
     for (const auto& section : sections) all_rows.insert(all_rows.end(), section.rows.begin(), section.rows.end());
     const Row& largest = all_rows[largest_difference(all_rows)];
-    std::cout << "findings: largest hd - hdll " << fixed(largest.difference.femtofarads, 3) << " fF ("
-              << fixed(largest.difference.percent, 1) << " % of hd) at " << row_name(largest) << "\n";
+    std::cout << "findings: largest hd - hdll " << text::number(largest.difference.femtofarads, 3, 'f') << " fF ("
+              << text::number(largest.difference.percent, 1, 'f') << " % of hd) at " << row_name(largest) << "\n";
     const ErrorPick worst = worst_error(all_rows);
     const Side& worst_side = worst.hdll ? all_rows[worst.row].hdll : all_rows[worst.row].hd;
-    std::cout << "findings: worst error " << fixed(worst_side.error_percent, 1) << " % in "
+    std::cout << "findings: worst error " << text::number(worst_side.error_percent, 1, 'f') << " % in "
               << (worst.hdll ? hdll.short_name : hd.short_name) << " at " << row_name(all_rows[worst.row]) << "\n";
     for (std::size_t index : over_bound_rows(all_rows, limits.direct))
         std::cout << "findings: beyond the bound " << row_name(all_rows[index]) << " hd - hdll "
-                  << fixed(all_rows[index].difference.femtofarads, 3) << " fF\n";
+                  << text::number(all_rows[index].difference.femtofarads, 3, 'f') << " fF\n";
 
     bool passed = true;
     for (const auto& gate : gates) {
         std::cout << "findings: " << gate.library << " " << gate.corner << " median |error| "
-                  << fixed(gate.median_percent, 1) << " % (limit " << short_number(limits.kit_median_percent)
+                  << text::number(gate.median_percent, 1, 'f') << " % (limit " << text::number(limits.kit_median_percent, 6)
                   << " %) " << (gate.pass ? "pass" : "FAIL") << "\n";
         if (!gate.pass) {
             std::cerr << "findings: median error of " << gate.library << " " << gate.corner << " is "
-                      << fixed(gate.median_percent, 1) << " %, above " << short_number(limits.kit_median_percent)
+                      << text::number(gate.median_percent, 1, 'f') << " %, above " << text::number(limits.kit_median_percent, 6)
                       << " %\n";
             passed = false;
         }

@@ -10,29 +10,16 @@
 
 #include "spice/deck.h"
 #include "spice/models.h"
+#include "util/text.h"
 
 namespace probecap::spice {
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
 const std::map<std::string, std::string>& supply_nodes() {
     static const std::map<std::string, std::string> nodes = {
         {"VPWR", "vpwr"}, {"VGND", "vgnd"}, {"VPB", "vpb"}, {"VNB", "vnb"}};
     return nodes;
-}
-
-// Write times and voltages with twelve digits, so that sums such as 0.1 ns + ramp do not
-// carry binary rounding into the deck text and its cache key.
-std::string deck_number(double value) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.12g", value);
-    return buffer;
 }
 
 }  // namespace
@@ -54,13 +41,13 @@ BenchTiming bench_timing(const kit::CornerRecord& record, const BenchSettings& s
 std::string side_waveform(const std::string& name, const BenchTiming& timing,
                           const BenchSettings& settings, double supply) {
     std::ostringstream pwl;
-    const std::string vdd = deck_number(supply);
+    const std::string vdd = text::number(supply, 12);
     if (name == "release") {
         const double start = settings.release_ns * 1e-9;
         if (!(start + timing.rise_ramp < timing.rise_start()))
             throw std::runtime_error("bench: a release must end before the measured edge");
-        pwl << "pwl(0 0 " << deck_number(start) << " 0 " << deck_number(start + timing.rise_ramp) << " " << vdd
-            << " " << deck_number(timing.stop()) << " " << vdd << ")";
+        pwl << "pwl(0 0 " << text::number(start, 12) << " 0 " << text::number(start + timing.rise_ramp, 12) << " " << vdd
+            << " " << text::number(timing.stop(), 12) << " " << vdd << ")";
     } else if (name == "pulse") {
         const double start = timing.rise_start() + timing.rise_ramp + settings.pulse_delay_ns * 1e-9;
         const double top = start + timing.rise_ramp;
@@ -68,8 +55,8 @@ std::string side_waveform(const std::string& name, const BenchTiming& timing,
         const double end = drop + timing.fall_ramp;
         if (!(end < timing.fall_start()))
             throw std::runtime_error("bench: a pulse must end before the measured falling edge");
-        pwl << "pwl(0 0 " << deck_number(start) << " 0 " << deck_number(top) << " " << vdd << " "
-            << deck_number(drop) << " " << vdd << " " << deck_number(end) << " 0 " << deck_number(timing.stop())
+        pwl << "pwl(0 0 " << text::number(start, 12) << " 0 " << text::number(top, 12) << " " << vdd << " "
+            << text::number(drop, 12) << " " << vdd << " " << text::number(end, 12) << " 0 " << text::number(timing.stop(), 12)
             << " 0)";
     } else {
         throw std::runtime_error("bench: unknown side waveform " + name);
@@ -101,11 +88,11 @@ BenchDeck build_input_charge_deck(const std::string& template_text, const kit::S
     // source waveform, the same for every case
     const double vdd = deck.supply;
     std::ostringstream pwl;
-    pwl << "pwl(0 0 " << deck_number(timing.rise_start()) << " 0 "
-        << deck_number(timing.rise_start() + timing.rise_ramp) << " " << deck_number(vdd) << " "
-        << deck_number(timing.fall_start()) << " " << deck_number(vdd) << " "
-        << deck_number(timing.fall_start() + timing.fall_ramp) << " 0 "
-        << deck_number(timing.stop()) << " 0)";
+    pwl << "pwl(0 0 " << text::number(timing.rise_start(), 12) << " 0 "
+        << text::number(timing.rise_start() + timing.rise_ramp, 12) << " " << text::number(vdd, 12) << " "
+        << text::number(timing.fall_start(), 12) << " " << text::number(vdd, 12) << " "
+        << text::number(timing.fall_start() + timing.fall_ramp, 12) << " 0 "
+        << text::number(timing.stop(), 12) << " 0)";
 
     // one instance per case
     std::ostringstream instances;
@@ -113,7 +100,7 @@ BenchDeck build_input_charge_deck(const std::string& template_text, const kit::S
     for (std::size_t index = 0; index < cases.size(); ++index) {
         const auto& bench_case = cases[index];
         const std::string prefix = "c" + std::to_string(index);
-        const std::string driven = prefix + "_" + lower(bench_case.pin);
+        const std::string driven = prefix + "_" + text::lower(bench_case.pin);
         const std::string source = "v" + prefix;
 
         instances << "* " << bench_case.label << "\n";
@@ -127,20 +114,20 @@ BenchDeck build_input_charge_deck(const std::string& template_text, const kit::S
             } else if (auto side = bench_case.side.find(port); side != bench_case.side.end()) {
                 instances << " " << (side->second ? "vpwr" : "vgnd");
             } else if (auto wave = bench_case.side_waves.find(port); wave != bench_case.side_waves.end()) {
-                instances << " " << prefix << "_" << lower(port);
+                instances << " " << prefix << "_" << text::lower(port);
             } else {
                 const auto& pin = cell.pin(port);
                 if (pin.direction == "input")
                     throw std::runtime_error("bench: input " + port + " of " + cell.name +
                                              " has no value in case " + bench_case.label);
-                instances << " " << prefix << "_" << lower(port);
+                instances << " " << prefix << "_" << text::lower(port);
             }
         }
         instances << " " << netlist.name << "\n";
 
         // side pins on their own waveforms
         for (const auto& [pin, wave] : bench_case.side_waves)
-            instances << "v" << prefix << "_" << lower(pin) << " " << prefix << "_" << lower(pin) << " 0 "
+            instances << "v" << prefix << "_" << text::lower(pin) << " " << prefix << "_" << text::lower(pin) << " 0 "
                       << side_waveform(wave, timing, settings, vdd) << "\n";
 
         BenchProbe probe{"v(" + driven + ")", "i(" + source + ")", {}};
@@ -148,7 +135,7 @@ BenchDeck build_input_charge_deck(const std::string& template_text, const kit::S
         for (const auto* expected : {&bench_case.expect_at_rise, &bench_case.expect_at_fall})
             for (const auto& [output, level] : *expected) {
                 if (probe.outputs.count(output)) continue;
-                probe.outputs[output] = "v(" + prefix + "_" + lower(output) + ")";
+                probe.outputs[output] = "v(" + prefix + "_" + text::lower(output) + ")";
                 vectors << " " << probe.outputs[output];
             }
         deck.probes.push_back(probe);
@@ -158,16 +145,16 @@ BenchDeck build_input_charge_deck(const std::string& template_text, const kit::S
         {"MODELS", models},
         {"SECTION", record.model_section},
         {"MODEL_LINES", model_section_lines(models, record.model_section)},
-        {"TEMPERATURE", deck_number(record.temperature)},
+        {"TEMPERATURE", text::number(record.temperature, 12)},
         {"NETLIST", netlist.text},
-        {"VPWR", deck_number(record.supply("VPWR"))},
-        {"VGND", deck_number(record.supply("VGND"))},
-        {"VPB", deck_number(record.supply("VPB"))},
-        {"VNB", deck_number(record.supply("VNB"))},
+        {"VPWR", text::number(record.supply("VPWR"), 12)},
+        {"VGND", text::number(record.supply("VGND"), 12)},
+        {"VPB", text::number(record.supply("VPB"), 12)},
+        {"VNB", text::number(record.supply("VNB"), 12)},
         {"INSTANCES", instances.str()},
-        {"STEP", deck_number(timing.max_step)},
-        {"STOP", deck_number(timing.stop())},
-        {"MAX_STEP", deck_number(timing.max_step)},
+        {"STEP", text::number(timing.max_step, 12)},
+        {"STOP", text::number(timing.stop(), 12)},
+        {"MAX_STEP", text::number(timing.max_step, 12)},
         {"VECTORS", vectors.str()},
     });
     return deck;

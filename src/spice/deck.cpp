@@ -73,19 +73,5 @@ std::string expand_template(const std::string& text, const std::map<std::string,
     return result;
 }
 
-std::string spice_number(double value) {
-    if (!std::isfinite(value)) throw DeckError("a deck number must be finite");
-
-    // Raise the precision until the text reads back as the same double
-    char buffer[64];
-    for (int precision = 1; precision <= 17; ++precision) {
-        auto written = std::to_chars(buffer, buffer + sizeof buffer, value, std::chars_format::general, precision);
-        if (written.ec != std::errc()) throw DeckError("cannot format a deck number");
-        double back = 0;
-        auto read = std::from_chars(buffer, written.ptr, back);
-        if (read.ec == std::errc() && back == value) return std::string(buffer, written.ptr);
-    }
-    throw DeckError("cannot format a deck number");
-}
 
 }  // namespace probecap::spice

@@ -15,7 +15,5 @@ struct DeckError : std::runtime_error {
 // that the template never uses, throws DeckError.
 std::string expand_template(const std::string& text, const std::map<std::string, std::string>& values);
 
-// Format a number for a deck: shortest round-trip form, no unit suffix.
-std::string spice_number(double value);
 
 }  // namespace probecap::spice

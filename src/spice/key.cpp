@@ -2,6 +2,7 @@
 #include "spice/key.h"
 
 #include "spice/runner.h"
+#include "util/text.h"
 
 #include <openssl/evp.h>
 
@@ -19,10 +20,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string lower(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 // Split a netlist line into words, keeping quoted paths together
 std::vector<std::string> words_of(const std::string& line) {
@@ -76,11 +73,11 @@ public:
             if (!line.empty() && line.back() == '\r') line.pop_back();
             auto words = words_of_directive(line);
             if (words.empty()) continue;
-            std::string directive = lower(words[0]);
+            std::string directive = text::lower(words[0]);
 
             if (directive == ".lib" && words.size() == 2) {
-                open_section = lower(words[1]);
-                if (open_section == lower(section)) section_found = true;
+                open_section = text::lower(words[1]);
+                if (open_section == text::lower(section)) section_found = true;
                 continue;
             }
             if (directive == ".endl") {
@@ -89,7 +86,7 @@ public:
             }
 
             // Skip section bodies other than the one asked for
-            bool active = section.empty() ? open_section.empty() : open_section == lower(section);
+            bool active = section.empty() ? open_section.empty() : open_section == text::lower(section);
             if (!active) continue;
 
             if (directive == ".lib") {
@@ -112,7 +109,7 @@ private:
         std::size_t start = line.find_first_not_of(" \t");
         if (start == std::string::npos || line[start] != '.') return {};
         std::size_t end = line.find_first_of(" \t", start);
-        std::string first = lower(line.substr(start, end == std::string::npos ? std::string::npos : end - start));
+        std::string first = text::lower(line.substr(start, end == std::string::npos ? std::string::npos : end - start));
         if (first != ".lib" && first != ".endl" && !is_include_word(first)) return {};
         return words_of(line.substr(start));
     }
@@ -129,7 +126,7 @@ private:
             throw std::runtime_error("cannot read model file " + path.string() + " (named in " + source + ")");
 
         // List each file and section once, before its own includes
-        if (!seen_.insert({real.string(), lower(section)}).second) return;
+        if (!seen_.insert({real.string(), text::lower(section)}).second) return;
         std::string contents = read_whole(real);
         files.push_back({real, section, contents});
         follow(contents, real.parent_path(), real.string(), section);

@@ -1,5 +1,6 @@
 // Model library sections
 #include "spice/models.h"
+#include "util/text.h"
 
 #include <algorithm>
 #include <cctype>
@@ -11,11 +12,6 @@ namespace probecap::spice {
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
 
 std::string unquote(std::string text) {
     if (text.size() >= 2 && (text.front() == '"' || text.front() == '\'') && text.back() == text.front())
@@ -37,10 +33,10 @@ std::string model_section_lines(const std::filesystem::path& library, const std:
         std::istringstream words(line);
         std::string keyword, argument;
         words >> keyword >> argument;
-        const std::string key = lower(keyword);
+        const std::string key = text::lower(keyword);
 
         // section bounds
-        if (key == ".lib" && lower(argument) == lower(section)) {
+        if (key == ".lib" && text::lower(argument) == text::lower(section)) {
             std::string extra;
             if (words >> extra) continue;  // a .lib call with a file, not a section start
             if (found) throw std::runtime_error("section " + section + " appears twice in " + library.string());

@@ -2,6 +2,7 @@
 #include "spice/runner.h"
 
 #include "spice/cache.h"
+#include "util/text.h"
 
 #include <fcntl.h>
 #include <sys/stat.h>
@@ -31,17 +32,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string lower(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
-std::string trim(const std::string& text) {
-    std::size_t start = text.find_first_not_of(" \t\r");
-    if (start == std::string::npos) return "";
-    std::size_t end = text.find_last_not_of(" \t\r");
-    return text.substr(start, end - start + 1);
-}
 
 bool is_executable(const fs::path& path) {
     struct stat status {};
@@ -226,19 +217,19 @@ std::vector<std::string> check_run(const Job& job, const std::string& log, int e
     if (exit_status != 0) errors.push_back("ngspice exited with status " + std::to_string(exit_status));
 
     // Scan the log
-    std::string expected_title = lower("* probecap " + job.key);
+    std::string expected_title = text::lower("* probecap " + job.key);
     bool circuit_seen = false;
     std::istringstream lines(log);
     std::string line;
     while (std::getline(lines, line)) {
         if (!line.empty() && line.back() == '\r') line.pop_back();
-        if (is_error_line(line)) errors.push_back("ngspice log: " + trim(line));
+        if (is_error_line(line)) errors.push_back("ngspice log: " + text::trim(line));
 
         // ngspice echoes the title in lower case
-        std::string text = trim(line);
+        std::string text = text::trim(line);
         if (text.rfind("Circuit:", 0) == 0) {
             circuit_seen = true;
-            if (lower(trim(text.substr(8))) != expected_title)
+            if (text::lower(text::trim(text.substr(8))) != expected_title)
                 errors.push_back("ngspice ran another deck: \"" + text + "\" does not carry key " + job.key);
         }
     }

@@ -3,14 +3,9 @@
 
 #include <gtest/gtest.h>
 
-#include <cmath>
-#include <cstdlib>
-#include <limits>
-#include <random>
 
 using probecap::spice::DeckError;
 using probecap::spice::expand_template;
-using probecap::spice::spice_number;
 
 namespace {
 
@@ -55,31 +50,4 @@ TEST(Deck, MalformedPlaceholderThrows) {
     expect_deck_error([] { expand_template("v1 a 0 {{vdd}}", {}); }, {"{{vdd"});
     expect_deck_error([] { expand_template("v1 a 0 {{VDD}", {{"VDD", "1"}}); }, {"{{VDD"});
     expect_deck_error([] { expand_template("v1 a 0 {{}}", {}); }, {"placeholder"});
-}
-
-TEST(Deck, NumbersUseShortestRoundTripForm) {
-    EXPECT_EQ(spice_number(1.8), "1.8");
-    EXPECT_EQ(spice_number(2.0412415e-10), "2.0412415e-10");
-    EXPECT_EQ(spice_number(0.1 + 0.2), "0.30000000000000004");
-    EXPECT_EQ(spice_number(-3.3), "-3.3");
-    EXPECT_EQ(spice_number(25), "25");
-    EXPECT_EQ(spice_number(0), "0");
-    EXPECT_EQ(spice_number(1e-15), "1e-15");
-}
-
-TEST(Deck, NumbersReadBackExactly) {
-    std::mt19937_64 generator(7);
-    std::uniform_real_distribution<double> mantissa(-10.0, 10.0);
-    std::uniform_int_distribution<int> exponent(-18, 6);
-    for (int i = 0; i < 2000; ++i) {
-        double value = mantissa(generator) * std::pow(10.0, exponent(generator));
-        std::string text = spice_number(value);
-        EXPECT_EQ(std::strtod(text.c_str(), nullptr), value) << text;
-        EXPECT_EQ(text.find_first_of(", "), std::string::npos) << text;
-    }
-}
-
-TEST(Deck, NonFiniteNumberThrows) {
-    expect_deck_error([] { spice_number(std::numeric_limits<double>::quiet_NaN()); }, {"finite"});
-    expect_deck_error([] { spice_number(std::numeric_limits<double>::infinity()); }, {"finite"});
 }
