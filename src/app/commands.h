@@ -26,6 +26,9 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
 int run_header(const CommonOptions& options, const std::string& scenario, const std::string& library,
                const std::string& corner, const std::filesystem::path& output);
 
+// LIB__CORNER
+std::string pair_name(const std::string& library, const std::string& corner);
+
 // build/corners/LIB__CORNER.json
 std::filesystem::path corner_file(const CommonOptions& options, const std::string& library,
                                   const std::string& corner);

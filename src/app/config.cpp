@@ -3,6 +3,7 @@
 
 #include <cstdlib>
 #include <regex>
+#include <set>
 #include <stdexcept>
 
 #include <toml++/toml.hpp>
@@ -107,13 +108,16 @@ ProjectConfig load_config(const std::filesystem::path& path) {
     // bench timing
     const toml::table* bench = root["bench"].as_table();
     if (!bench) throw std::runtime_error("config: no [bench] table");
+    const std::set<std::string> bench_keys = {"lead_ns",    "settle_ns",      "tail_ns",
+                                              "release_ns", "pulse_width_ns", "max_step_per_ramp"};
+    for (const auto& [key, value] : *bench)
+        if (!bench_keys.count(std::string(key.str())))
+            throw std::runtime_error("config: unknown key bench." + std::string(key.str()));
     config.bench.lead_ns = required_number(*bench, "lead_ns", "bench");
     config.bench.settle_ns = required_number(*bench, "settle_ns", "bench");
     config.bench.tail_ns = required_number(*bench, "tail_ns", "bench");
     config.bench.max_step_per_ramp = required_number(*bench, "max_step_per_ramp", "bench");
-    config.bench.prelude_ns = required_number(*bench, "prelude_ns", "bench");
     config.bench.release_ns = required_number(*bench, "release_ns", "bench");
-    config.bench.pulse_delay_ns = required_number(*bench, "pulse_delay_ns", "bench");
     config.bench.pulse_width_ns = required_number(*bench, "pulse_width_ns", "bench");
     return config;
 }

@@ -145,18 +145,4 @@ EdgeMeasurement measure_edge(const std::vector<double>& time, const std::vector<
     return edge;
 }
 
-EdgePair largest_per_edge(const std::vector<EdgePair>& values) {
-    if (values.empty())
-        throw MeasureError("no values to pick the largest from");
-
-    EdgePair largest = values.front();
-    for (const EdgePair& value : values) {
-        if (!std::isfinite(value.rise) || !std::isfinite(value.fall))
-            throw MeasureError("non-finite capacitance among the values");
-        largest.rise = std::max(largest.rise, value.rise);
-        largest.fall = std::max(largest.fall, value.fall);
-    }
-    return largest;
-}
-
 }  // namespace probecap::measure

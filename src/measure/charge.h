@@ -37,13 +37,4 @@ EdgeMeasurement measure_edge(const std::vector<double>& time, const std::vector<
                              double lower_level, double upper_level, bool rising,
                              double t_from = 0.0);
 
-struct EdgePair {
-    double rise = 0;
-    double fall = 0;
-};
-
-// Largest rise and largest fall over the values, each edge picked on its own.
-// Throws MeasureError on an empty list.
-EdgePair largest_per_edge(const std::vector<EdgePair>& values);
-
 }  // namespace probecap::measure

@@ -2,6 +2,7 @@
 #include "measure/states.h"
 
 #include <algorithm>
+#include <cmath>
 #include <set>
 #include <stdexcept>
 
@@ -132,23 +133,8 @@ std::vector<BenchCase> cases_for_cell(const StateTable& table, const std::string
     return found->second;
 }
 
-std::map<std::string, std::optional<EdgeValues>> miller_parts(
-    const std::vector<BenchCase>& cases, const std::vector<EdgeValues>& values,
-    const std::map<std::string, EdgeValues>& written) {
-    if (cases.size() != values.size()) throw std::invalid_argument("miller_parts: one value per case is needed");
-
-    std::map<std::string, std::optional<EdgeValues>> parts;
-    for (const auto& [pin, value] : written) parts[pin] = std::nullopt;
-    for (std::size_t k = 0; k < cases.size(); ++k) {
-        const auto& bench_case = cases[k];
-        if (bench_case.mode != CaseMode::held) continue;
-        auto part = parts.find(bench_case.pin);
-        if (part == parts.end()) throw std::runtime_error("miller_parts: held case of unwritten pin " + bench_case.pin);
-        if (part->second) continue;
-        const EdgeValues& top = written.at(bench_case.pin);
-        part->second = EdgeValues{top.rise - values[k].rise, top.fall - values[k].fall};
-    }
-    return parts;
+bool level_holds(double volts, bool high, double supply) {
+    return std::abs(volts - (high ? supply : 0.0)) <= level_tolerance * supply;
 }
 
 }  // namespace probecap::measure

@@ -3,7 +3,6 @@
 
 #include <filesystem>
 #include <map>
-#include <optional>
 #include <string>
 #include <vector>
 
@@ -26,15 +25,8 @@ StateTable read_state_table(const std::filesystem::path& path);
 std::vector<BenchCase> cases_for_cell(const StateTable& table, const std::string& short_name,
                                       const kit::KitCell& cell);
 
-struct EdgeValues {
-    double rise = 0;
-    double fall = 0;
-};
-
-// Miller part of each pin: its written value minus the value of its first held case,
-// edge by edge; nothing for a pin without a held case.
-std::map<std::string, std::optional<EdgeValues>> miller_parts(
-    const std::vector<BenchCase>& cases, const std::vector<EdgeValues>& values,
-    const std::map<std::string, EdgeValues>& written);
+// A level holds while the output lies within this share of the supply of its rail.
+constexpr double level_tolerance = 0.1;
+bool level_holds(double volts, bool high, double supply);
 
 }  // namespace probecap::measure

@@ -12,39 +12,64 @@
 
 namespace probecap::spice {
 
+// [bench] of config/probecap.toml
+struct BenchSettings {
+    double lead_ns = 0.1;            // ahead of an edge that starts from its DC point
+    double settle_ns = 1.5;          // after each ramp of a sequence
+    double tail_ns = 1.0;            // after the last ramp
+    double max_step_per_ramp = 0.01;
+    double release_ns = 0.3;         // a release waveform starts rising here
+    double pulse_width_ns = 0.5;     // high time of a pulse
+};
+
+// Event times in seconds. A sequence is laid out in slots of the slowest ramp of the
+// run, so that a slower library or corner stretches it instead of overlapping it.
 struct BenchTiming {
-    double lead = 0;        // s, before the rising edge
-    double rise_ramp = 0;   // s, full swing
-    double settle = 0;      // s, high between the edges
+    double rise_ramp = 0;     // this library's full-swing ramps
     double fall_ramp = 0;
-    double tail = 0;        // s, low after the falling edge
+    double slowest_ramp = 0;  // slowest full-swing ramp of the run, either edge
+    double lead = 0;
+    double settle = 0;
+    double tail = 0;
+    double release = 0;
+    double pulse_width = 0;
     double max_step = 0;
 
-    double rise_start() const { return lead; }
-    double fall_start() const { return lead + rise_ramp + settle; }
-    double stop() const { return fall_start() + fall_ramp + tail; }
+    // edges from their own DC point
+    double edge_start() const { return lead; }
+    double single_stop() const { return lead + slowest_ramp + tail; }
+
+    // a sequence: release, rise, pulse, fall
+    double release_end() const { return release + slowest_ramp; }
+    double rise_start() const { return release_end() + settle; }
+    double pulse_start() const { return rise_start() + slowest_ramp + settle; }
+    double pulse_end() const { return pulse_start() + 2 * slowest_ramp + pulse_width; }
+    double fall_start() const { return pulse_end() + settle; }
+    double sequence_stop() const { return fall_start() + slowest_ramp + tail; }
 };
 
-struct BenchSettings {
-    double lead_ns = 0.1;
-    double settle_ns = 1.5;
-    double tail_ns = 1.0;
-    double max_step_per_ramp = 0.01;
-    // decks with side waveforms
-    double prelude_ns = 1.0;      // lead before the measured rising edge
-    double release_ns = 0.3;      // a release waveform starts rising here
-    double pulse_delay_ns = 0.3;  // a pulse starts this long after the rising edge ends
-    double pulse_width_ns = 0.5;
-};
+// Slowest full-swing ramp over the records, either edge; throws on an empty list.
+double slowest_ramp(const std::vector<kit::CornerRecord>& records);
 
-// With side waveforms, the lead is the prelude, so that a release settles before the edge.
-BenchTiming bench_timing(const kit::CornerRecord& record, const BenchSettings& settings,
-                         bool with_side_waveforms = false);
+// Throws std::invalid_argument naming the [bench] key of a value that is not positive,
+// or when the slowest ramp is shorter than this record's own.
+BenchTiming bench_timing(const kit::CornerRecord& record, const BenchSettings& settings, double slowest);
+
+// A case runs as a sequence when its cell stores state or a side pin follows a waveform.
+// Every other case has one instance per edge, each starting from its DC point.
+bool runs_as_sequence(const measure::BenchCase& bench_case, const kit::KitCell& cell);
+
+// Vectors of one measured edge
+struct EdgeProbe {
+    std::string voltage;   // v(c0r_a)
+    std::string current;   // i(vc0r)
+    double start = 0;      // s, the source leaves its rail
+    std::map<std::string, std::string> outputs;  // output pin to its vector, where a level is expected
+};
 
 struct BenchProbe {
-    std::string voltage;    // v(c0_a)
-    std::string current;    // i(vc0)
-    std::map<std::string, std::string> outputs;  // output pin to its vector, where a level is expected
+    EdgeProbe rise;
+    EdgeProbe fall;
 };
 
 struct BenchDeck {
@@ -54,18 +79,14 @@ struct BenchDeck {
     double supply = 0;                // V, swing of every driven pin
 };
 
-// PWL of a side pin's named waveform (release or pulse); throws on another name or
-// when a pulse does not end before the falling edge.
-std::string side_waveform(const std::string& name, const BenchTiming& timing,
-                          const BenchSettings& settings, double supply);
+// PWL of a side pin's named waveform (release or pulse); throws on another name.
+std::string side_waveform(const std::string& name, const BenchTiming& timing, double supply);
 
-// One instance of the cell per case, each driven pin by its own PWL source that rises,
-// holds, falls and holds again. Side inputs are tied to the supply nets and outputs are
-// left open.
+// Instances of the cell with side inputs tied to the supply nets and outputs left open,
+// each driven pin by its own PWL source.
 BenchDeck build_input_charge_deck(const std::string& template_text, const kit::Subcircuit& netlist,
                                   const kit::KitCell& cell, const kit::CornerRecord& record,
                                   const std::vector<measure::BenchCase>& cases,
-                                  const BenchTiming& timing, const BenchSettings& settings,
-                                  const std::string& models);
+                                  const BenchTiming& timing, const std::string& models);
 
 }  // namespace probecap::spice

@@ -78,7 +78,10 @@ kit::KitCell shaped_cell(const std::string& name, const std::vector<std::string>
     return cell;
 }
 
-spice::BenchSettings settings() { return spice::BenchSettings{0.1, 1.5, 1.0, 0.01, 1.0, 0.3, 0.3, 0.5}; }
+spice::BenchSettings settings() { return spice::BenchSettings{0.1, 1.5, 1.0, 0.01, 0.3, 0.5}; }
+
+// hd tt ramp, 0.1224745 ns x 1.0 / 0.6
+constexpr double hd_ramp = 0.1224745e-9 / 0.6;
 
 std::size_t count(const std::string& text, const std::string& what) {
     std::size_t found = 0;
@@ -90,26 +93,43 @@ std::size_t count(const std::string& text, const std::string& what) {
 
 TEST(BenchTiming, RampFromReferenceSlewAndDerate) {
     auto record = hd_tt_record();
-    auto timing = spice::bench_timing(record, settings());
+    auto timing = spice::bench_timing(record, settings(), hd_ramp);
     // 0.1224745 ns x 1.0 / 0.6
     EXPECT_NEAR(timing.rise_ramp, 0.2041242e-9, 1e-15);
     EXPECT_NEAR(timing.fall_ramp, 0.2041242e-9, 1e-15);
 
-    // hdll: derate 0.75 at 0.122474 ns
+    // hdll: derate 0.75 at 0.122474 ns, laid out in slots of the slower hd ramp
     record.slew_derate = 0.75;
     record.reference_slew = 0.122474;
-    timing = spice::bench_timing(record, settings());
+    timing = spice::bench_timing(record, settings(), hd_ramp);
     EXPECT_NEAR(timing.rise_ramp, 0.1530925e-9, 1e-15);
-    EXPECT_NEAR(timing.fall_start(), 0.1e-9 + 0.1530925e-9 + 1.5e-9, 1e-15);
+    EXPECT_NEAR(timing.rise_start(), 0.3e-9 + hd_ramp + 1.5e-9, 1e-18);
+    EXPECT_NEAR(timing.fall_start(), timing.rise_start() + hd_ramp + 1.5e-9 + 2 * hd_ramp + 0.5e-9 + 1.5e-9, 1e-18);
+    EXPECT_NEAR(timing.single_stop(), 0.1e-9 + hd_ramp + 1e-9, 1e-18);
+    EXPECT_NEAR(timing.max_step, 0.01 * 0.1530925e-9, 1e-18);
 }
 
-TEST(BenchTiming, NonPositiveSettleFails) {
+TEST(BenchTiming, SlowestRampOfTheRunInBothOrders) {
+    auto hd = hd_tt_record();
+    auto slow = hd_tt_record();
+    slow.reference_slew = 0.2236068;  // the ss index entry
+    slow.slew.upper_fall = 70;         // a fall window of 50 % makes the fall the slowest edge
+    const double expected = 0.2236068e-9 / 0.5;
+    EXPECT_NEAR(spice::slowest_ramp({hd, slow}), expected, 1e-18);
+    EXPECT_NEAR(spice::slowest_ramp({slow, hd}), expected, 1e-18);
+    EXPECT_THROW(spice::slowest_ramp({}), std::invalid_argument);
+}
+
+TEST(BenchTiming, SlowestBelowOwnRampOrStepOutsideRangeFails) {
+    EXPECT_THROW(spice::bench_timing(hd_tt_record(), settings(), 0.99 * hd_ramp), std::invalid_argument);
     auto bad = settings();
-    bad.settle_ns = 0;
-    EXPECT_THROW(spice::bench_timing(hd_tt_record(), bad), std::invalid_argument);
+    bad.max_step_per_ramp = 0;
+    EXPECT_THROW(spice::bench_timing(hd_tt_record(), bad, hd_ramp), std::invalid_argument);
+    bad.max_step_per_ramp = 1;
+    EXPECT_THROW(spice::bench_timing(hd_tt_record(), bad, hd_ramp), std::invalid_argument);
 }
 
-TEST(BenchDeck, Nand3TiesSideInputsPerCase) {
+TEST(BenchDeck, Nand3EdgesStartFromTheirOwnDcPoints) {
     const auto cell = shaped_cell("sky130_fd_sc_hd__nand3_2", {"A", "B", "C"}, "!((A&B)&C)");
     kit::Subcircuit netlist;
     netlist.name = cell.name;
@@ -119,27 +139,38 @@ TEST(BenchDeck, Nand3TiesSideInputsPerCase) {
     ASSERT_EQ(cases.size(), 12u);
 
     const std::string templ = read(fs::path(PROBECAP_SOURCE_DIR) / "decks/input_charge.sp.in");
-    const auto timing = spice::bench_timing(hd_tt_record(), settings());
+    const auto timing = spice::bench_timing(hd_tt_record(), settings(), hd_ramp);
     const std::string models = (fs::path(PROBECAP_SOURCE_DIR) / "tests/cases/models_small.lib").string();
-    const auto deck = spice::build_input_charge_deck(templ, netlist, cell, hd_tt_record(), cases, timing, settings(), models);
+    const auto deck = spice::build_input_charge_deck(templ, netlist, cell, hd_tt_record(), cases, timing, models);
 
+    // two instances a case, one for each edge
     EXPECT_EQ(deck.probes.size(), 12u);
-    EXPECT_EQ(count(deck.body, " sky130_fd_sc_hd__nand3_2\n"), 12u);
+    EXPECT_EQ(count(deck.body, " sky130_fd_sc_hd__nand3_2\n"), 24u);
     EXPECT_NE(deck.body.find(".param probecap_section = 1"), std::string::npos);
     EXPECT_EQ(deck.body.find("probecap_other"), std::string::npos);
     EXPECT_NE(deck.body.find("/tests/cases/devices_small.spice\""), std::string::npos);
     EXPECT_NE(deck.body.find(".temp 25"), std::string::npos);
 
-    // A switching with B = C = 1 is the last A case: both side pins on vpwr
+    // A switching with B = C = 1 is the last A case: both side pins on vpwr in both instances
     std::size_t switching = 0;
     for (std::size_t k = 0; k < cases.size(); ++k)
         if (cases[k].pin == "A" && cases[k].mode == measure::CaseMode::switching) switching = k;
-    const std::string line = "xc" + std::to_string(switching) + " c" + std::to_string(switching) +
-                             "_a vpwr vpwr vgnd vnb vpb vpwr c" + std::to_string(switching) + "_y";
-    EXPECT_NE(deck.body.find(line), std::string::npos) << line;
+    for (const char* edge : {"r", "f"}) {
+        const std::string prefix = "c" + std::to_string(switching) + edge;
+        const std::string line = "x" + prefix + " " + prefix + "_a vpwr vpwr vgnd vnb vpb vpwr " + prefix + "_y";
+        EXPECT_NE(deck.body.find(line), std::string::npos) << line;
+    }
 
-    // one rise and one fall of the full ramp
-    EXPECT_NE(deck.body.find("pwl(0 0 1e-10 0 3.0412416"), std::string::npos);
+    // the rising source starts at 0 and the falling one at VDD, both leaving the rail at the lead
+    EXPECT_NE(deck.body.find("vc0r c0r_a 0 pwl(0 0 1e-10 0 3.0412416"), std::string::npos) << deck.body;
+    EXPECT_NE(deck.body.find("vc0f c0f_a 0 pwl(0 1.8 1e-10 1.8 3.0412416"), std::string::npos);
+    EXPECT_EQ(deck.probes[0].rise.voltage, "v(c0r_a)");
+    EXPECT_EQ(deck.probes[0].fall.current, "i(vc0f)");
+    EXPECT_DOUBLE_EQ(deck.probes[0].rise.start, 1e-10);
+    EXPECT_DOUBLE_EQ(deck.probes[0].fall.start, 1e-10);
+    // with no sequence the transient stops one tail after the slowest ramp
+    EXPECT_NE(deck.body.find("tran " + std::string("2.04124166667e-12 1.30412416667e-09")), std::string::npos)
+        << deck.body.substr(deck.body.find("tran"), 60);
 }
 
 TEST(BenchDeck, UntiedInputFails) {
@@ -149,8 +180,8 @@ TEST(BenchDeck, UntiedInputFails) {
     lonely.pin = "A";
     lonely.label = "A alone";
     const std::string templ = read(fs::path(PROBECAP_SOURCE_DIR) / "decks/input_charge.sp.in");
-    const auto timing = spice::bench_timing(hd_tt_record(), settings());
-    EXPECT_THROW(spice::build_input_charge_deck(templ, netlist, cell, hd_tt_record(), {lonely}, timing, settings(), "m"),
+    const auto timing = spice::bench_timing(hd_tt_record(), settings(), hd_ramp);
+    EXPECT_THROW(spice::build_input_charge_deck(templ, netlist, cell, hd_tt_record(), {lonely}, timing, "m"),
                  std::runtime_error);
 }
 
@@ -167,9 +198,9 @@ TEST(BenchDeck, LinearCapacitorGivesFiveFemtofarad) {
     ASSERT_EQ(cases.size(), 1u);
 
     const std::string templ = read(fs::path(PROBECAP_SOURCE_DIR) / "decks/input_charge.sp.in");
-    const auto timing = spice::bench_timing(record, settings());
+    const auto timing = spice::bench_timing(record, settings(), hd_ramp);
     const std::string models = std::string(pdk) + "/sky130A/libs.tech/combined/sky130.lib.spice";
-    const auto deck = spice::build_input_charge_deck(templ, netlist, cell, record, cases, timing, settings(), models);
+    const auto deck = spice::build_input_charge_deck(templ, netlist, cell, record, cases, timing, models);
 
     spice::Job job;
     job.label = "linear 5 fF";
@@ -182,10 +213,11 @@ TEST(BenchDeck, LinearCapacitorGivesFiveFemtofarad) {
     ASSERT_TRUE(result.ok) << (result.errors.empty() ? result.log : result.errors.front());
 
     const auto waveform = measure::parse_wrdata(result.outputs.at("bench.txt"));
-    const auto& voltage = waveform.column(deck.probes[0].voltage);
-    const auto& current = waveform.column(deck.probes[0].current);
-    const auto rise = measure::measure_edge(waveform.time, voltage, current, 0.36, 1.44, true, 0.0);
-    const auto fall = measure::measure_edge(waveform.time, voltage, current, 0.36, 1.44, false, timing.fall_start());
+    const auto& probe = deck.probes[0];
+    const auto rise = measure::measure_edge(waveform.time, waveform.column(probe.rise.voltage),
+                                            waveform.column(probe.rise.current), 0.36, 1.44, true, probe.rise.start);
+    const auto fall = measure::measure_edge(waveform.time, waveform.column(probe.fall.voltage),
+                                            waveform.column(probe.fall.current), 0.36, 1.44, false, probe.fall.start);
     std::cout << "5 fF load: rise " << rise.capacitance * 1e15 << " fF, fall " << fall.capacitance * 1e15 << " fF\n";
 
     EXPECT_NEAR(rise.capacitance, 5e-15, 0.005 * 5e-15);
@@ -194,6 +226,6 @@ TEST(BenchDeck, LinearCapacitorGivesFiveFemtofarad) {
     EXPECT_NEAR(rise.charge, 5.4e-15, 0.005 * 5.4e-15);
     EXPECT_NEAR(fall.charge, -5.4e-15, 0.005 * 5.4e-15);
     // the windows lie on the ramps
-    EXPECT_NEAR(rise.t_start, timing.rise_start() + 0.2 * timing.rise_ramp, 1e-13);
-    EXPECT_NEAR(fall.t_start, timing.fall_start() + 0.2 * timing.fall_ramp, 1e-13);
+    EXPECT_NEAR(rise.t_start, timing.edge_start() + 0.2 * timing.rise_ramp, 1e-13);
+    EXPECT_NEAR(fall.t_start, timing.edge_start() + 0.2 * timing.fall_ramp, 1e-13);
 }

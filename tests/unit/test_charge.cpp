@@ -8,9 +8,7 @@
 
 using probecap::measure::crossing_time;
 using probecap::measure::EdgeMeasurement;
-using probecap::measure::EdgePair;
 using probecap::measure::integrate;
-using probecap::measure::largest_per_edge;
 using probecap::measure::measure_edge;
 using probecap::measure::MeasureError;
 
@@ -303,25 +301,7 @@ TEST(Edge, BadLevelsAndArraysThrow) {
                  MeasureError);
 }
 
-TEST(Largest, EachEdgeOnItsOwn) {
-    EdgePair largest = largest_per_edge({{2, 5}, {3, 4}});
-    EXPECT_EQ(largest.rise, 3);
-    EXPECT_EQ(largest.fall, 5);
 
-    largest = largest_per_edge({{3, 4}, {2, 5}});
-    EXPECT_EQ(largest.rise, 3);
-    EXPECT_EQ(largest.fall, 5);
-
-    largest = largest_per_edge({{1.5e-15, 1.25e-15}});
-    EXPECT_EQ(largest.rise, 1.5e-15);
-    EXPECT_EQ(largest.fall, 1.25e-15);
-}
-
-TEST(Largest, EmptyOrNonFiniteThrows) {
-    EXPECT_THROW(largest_per_edge({}), MeasureError);
-    EXPECT_THROW(largest_per_edge({{1, 2}, {NAN, 1}}), MeasureError);
-    EXPECT_THROW(largest_per_edge({{1, INFINITY}}), MeasureError);
-}
 
 TEST(Sample, OffGridAndLastInterval) {
     const std::vector<double> time = {0.0, 1.0, 2.0, 4.0};

@@ -1,6 +1,7 @@
 // Cases of cells with enable or storage states
 #include <gtest/gtest.h>
 
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -65,7 +66,10 @@ kit::CornerRecord record() {
     return out;
 }
 
-spice::BenchSettings settings() { return spice::BenchSettings{0.1, 1.5, 1.0, 0.01, 1.0, 0.3, 0.3, 0.5}; }
+spice::BenchSettings settings() { return spice::BenchSettings{0.1, 1.5, 1.0, 0.01, 0.3, 0.5}; }
+
+// hd tt ramp, 0.1224745 ns x 1.0 / 0.6
+constexpr double ramp = 0.1224745e-9 / 0.6;
 
 std::string read(const fs::path& path) {
     std::ifstream in(path);
@@ -103,49 +107,75 @@ TEST(States, EbufnDataPinIsWrittenWithDriverOff) {
 
     // the generated deck ties TE_B of the written A instance to VPWR
     kit::Subcircuit netlist{ebufn().name, {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"}, ".subckt x\n.ends\n"};
-    const auto timing = spice::bench_timing(record(), settings(), false);
+    const auto timing = spice::bench_timing(record(), settings(), ramp);
     const auto deck = spice::build_input_charge_deck(read(source_dir / "decks/input_charge.sp.in"), netlist, ebufn(),
-                                                     record(), cases, timing, settings(),
+                                                     record(), cases, timing,
                                                      (source_dir / "tests/cases/models_small.lib").string());
-    EXPECT_NE(deck.body.find("xc0 c0_a vpwr vgnd vnb vpb vpwr c0_z sky130_fd_sc_hd__ebufn_4"), std::string::npos)
+    EXPECT_NE(deck.body.find("xc0r c0r_a vpwr vgnd vnb vpb vpwr c0r_z sky130_fd_sc_hd__ebufn_4"), std::string::npos)
         << deck.body;
+    EXPECT_NE(deck.body.find("xc0f c0f_a vpwr vgnd vnb vpb vpwr c0f_z sky130_fd_sc_hd__ebufn_4"), std::string::npos);
     // Z is driven by its own source with the driver off
-    EXPECT_NE(deck.body.find("xc4 vgnd vpwr vgnd vnb vpb vpwr c4_z"), std::string::npos);
+    EXPECT_NE(deck.body.find("xc4r vgnd vpwr vgnd vnb vpb vpwr c4r_z"), std::string::npos);
+    EXPECT_NE(deck.body.find("xc4f vgnd vpwr vgnd vnb vpb vpwr c4f_z"), std::string::npos);
 }
 
 TEST(States, FlopDeckDrivesReleaseAndPulse) {
     const auto table = measure::read_state_table(source_dir / "config/cells.toml");
     const auto cases = measure::cases_for_cell(table, "dfrtp_1", flop());
     kit::Subcircuit netlist{flop().name, {"CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"}, ".subckt x\n.ends\n"};
-    const auto timing = spice::bench_timing(record(), settings(), true);
-    EXPECT_DOUBLE_EQ(timing.lead, 1e-9);
+    // a slower corner's ramp of 0.3 ns stretches every slot of the sequence
+    const double slowest = 0.3e-9;
+    const auto timing = spice::bench_timing(record(), settings(), slowest);
     const auto deck = spice::build_input_charge_deck(read(source_dir / "decks/input_charge.sp.in"), netlist, flop(),
-                                                     record(), cases, timing, settings(),
+                                                     record(), cases, timing,
                                                      (source_dir / "tests/cases/models_small.lib").string());
-    // case 0: D with RESET_B released at 0.3 ns
+    // a flop keeps one instance per case, rising then falling
+    EXPECT_EQ(deck.body.find("xc0r"), std::string::npos);
+    EXPECT_NE(deck.body.find("xc0 "), std::string::npos);
+
+    // case 0: D with RESET_B released at 0.3 ns, and the measured rise one settle after it
     EXPECT_NE(deck.body.find("vc0_reset_b c0_reset_b 0 pwl(0 0 3e-10 0 "), std::string::npos) << deck.body;
-    // case 5: CLK pulse 0.3 ns after the rising edge ends
-    const double start = 1e-9 + timing.rise_ramp + 0.3e-9;
+    EXPECT_NEAR(deck.probes[0].rise.start, 0.3e-9 + slowest + 1.5e-9, 1e-18);
+
+    // case 5: CLK pulse one settle after the rising slot, the fall one settle after the pulse slot
+    const double pulse = deck.probes[0].rise.start + slowest + 1.5e-9;
     char expected[64];
-    std::snprintf(expected, sizeof expected, "vc5_clk c5_clk 0 pwl(0 0 %.12g 0 ", start);
+    std::snprintf(expected, sizeof expected, "vc5_clk c5_clk 0 pwl(0 0 %.12g 0 ", pulse);
     EXPECT_NE(deck.body.find(expected), std::string::npos) << expected;
+    EXPECT_NEAR(deck.probes[5].fall.start, pulse + 2 * slowest + 0.5e-9 + 1.5e-9, 1e-18);
+    EXPECT_EQ(deck.probes[5].rise.outputs.at("Q"), "v(c5_q)");
 }
 
-TEST(States, PulseJustPastTheFallingEdgeFails) {
-    auto tight = settings();
-    const auto timing = spice::bench_timing(record(), tight, true);
-    // room left between the rising edge and the falling edge for the pulse and its ramps
-    const double room = tight.settle_ns - tight.pulse_delay_ns - 1e9 * (timing.rise_ramp + timing.fall_ramp);
-    tight.pulse_width_ns = room - 0.001;
-    EXPECT_NO_THROW(spice::side_waveform("pulse", timing, tight, 1.8));
-    tight.pulse_width_ns = room + 0.001;
-    EXPECT_THROW(spice::side_waveform("pulse", timing, tight, 1.8), std::runtime_error);
-    EXPECT_THROW(spice::side_waveform("glitch", timing, settings(), 1.8), std::runtime_error);
-
-    // a release that would end after the measured edge
+// The old fixed layout failed once a release started later than 0.796 ns before a 1 ns
+// prelude, or a pulse outgrew the settle time. The derived layout places each event after
+// the one before, so only a value that is not positive can fail, naming its key.
+TEST(States, LateReleaseAndWidePulseStayInOrder) {
     auto late = settings();
-    late.release_ns = 1.0;
-    EXPECT_THROW(spice::side_waveform("release", timing, late, 1.8), std::runtime_error);
+    late.release_ns = 0.797;
+    late.pulse_width_ns = 5.0;
+    const auto timing = spice::bench_timing(record(), late, ramp);
+    EXPECT_GT(timing.rise_start(), timing.release + timing.rise_ramp);
+    EXPECT_GT(timing.pulse_start(), timing.rise_start() + timing.rise_ramp);
+    EXPECT_GT(timing.fall_start(), timing.pulse_start() + timing.rise_ramp + 5e-9 + timing.fall_ramp);
+    EXPECT_NE(spice::side_waveform("release", timing, 1.8).find("pwl(0 0 7.97e-10 0 "), std::string::npos);
+    EXPECT_THROW(spice::side_waveform("glitch", timing, 1.8), std::runtime_error);
+
+    const std::pair<const char*, double spice::BenchSettings::*> keys[] = {
+        {"lead_ns", &spice::BenchSettings::lead_ns},       {"settle_ns", &spice::BenchSettings::settle_ns},
+        {"tail_ns", &spice::BenchSettings::tail_ns},       {"release_ns", &spice::BenchSettings::release_ns},
+        {"pulse_width_ns", &spice::BenchSettings::pulse_width_ns}};
+    for (const auto& [key, field] : keys) {
+        auto bad = settings();
+        bad.*field = 0.001;
+        EXPECT_NO_THROW(spice::bench_timing(record(), bad, ramp)) << key;
+        bad.*field = 0;
+        try {
+            spice::bench_timing(record(), bad, ramp);
+            ADD_FAILURE() << key << " = 0 was accepted";
+        } catch (const std::invalid_argument& error) {
+            EXPECT_NE(std::string(error.what()).find(std::string("bench.") + key), std::string::npos) << error.what();
+        }
+    }
 }
 
 TEST(States, GarbledTablesFail) {
@@ -176,27 +206,17 @@ TEST(States, UntiedInputOrUnwrittenPinFails) {
     EXPECT_EQ(measure::cases_for_cell(table, "inv_2", inverter).size(), 1u);
 }
 
-TEST(States, MillerPartUsesFirstHeldCase) {
-    // nand3 A: switching 4.4/4.1 fF, held cases 3.0/2.9 then 3.1/3.0
-    std::vector<measure::BenchCase> cases(3);
-    cases[0].pin = cases[1].pin = cases[2].pin = "A";
-    cases[0].mode = measure::CaseMode::held;
-    cases[1].mode = measure::CaseMode::held;
-    cases[2].mode = measure::CaseMode::switching;
-    const std::vector<measure::EdgeValues> values = {{3.0, 2.9}, {3.1, 3.0}, {4.4, 4.1}};
-    const auto parts = measure::miller_parts(cases, values, {{"A", {4.4, 4.1}}, {"B", {4.0, 3.9}}});
-    ASSERT_TRUE(parts.at("A").has_value());
-    EXPECT_NEAR(parts.at("A")->rise, 1.4, 1e-12);
-    EXPECT_NEAR(parts.at("A")->fall, 1.2, 1e-12);
-    EXPECT_FALSE(parts.at("B").has_value());
-
-    // the other order of the held cases gives the other held value
-    std::swap(cases[0], cases[1]);
-    const std::vector<measure::EdgeValues> swapped = {{3.1, 3.0}, {3.0, 2.9}, {4.4, 4.1}};
-    const auto other = measure::miller_parts(cases, swapped, {{"A", {4.4, 4.1}}});
-    EXPECT_NEAR(other.at("A")->rise, 1.3, 1e-12);
-
-    EXPECT_THROW(measure::miller_parts(cases, {{1, 1}}, {{"A", {1, 1}}}), std::invalid_argument);
+TEST(States, LevelGuardJustInsideAndJustPast) {
+    // 0.1 x 1.8 V = 0.18 V from either rail
+    EXPECT_TRUE(measure::level_holds(0.1799, false, 1.8));
+    EXPECT_FALSE(measure::level_holds(0.1801, false, 1.8));
+    EXPECT_TRUE(measure::level_holds(1.6201, true, 1.8));
+    EXPECT_FALSE(measure::level_holds(1.6199, true, 1.8));
+    EXPECT_TRUE(measure::level_holds(-0.1799, false, 1.8));
+    EXPECT_FALSE(measure::level_holds(1.9801, true, 1.8));
+    // a level at the wrong rail
+    EXPECT_FALSE(measure::level_holds(1.8, false, 1.8));
+    EXPECT_FALSE(measure::level_holds(0.0, true, 1.8));
 }
 
 TEST(States, ExpectedLevelsRead) {
@@ -249,5 +269,31 @@ TEST(States, WrongExpectedLevelFailsTheCell) {
     EXPECT_NE(output.find("Q is 1."), std::string::npos);
     EXPECT_NE(output.find("as the fall begins, not 0"), std::string::npos);
     EXPECT_FALSE(fs::exists(scratch / "build/cells/fresh/sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.lib"));
+    fs::remove_all(scratch);
+}
+
+// A bench timing value that can't be laid out stops the run, naming library, corner, cell and key.
+TEST(States, TimingErrorNamesLibraryCornerCellAndKey) {
+    const fs::path scratch = fs::temp_directory_path() / ("probecap-timing-" + std::to_string(::getpid()));
+    fs::remove_all(scratch);
+    fs::create_directories(scratch / "config");
+    std::string config = read(source_dir / "config/probecap.toml");
+    const std::string settle = "settle_ns = 1.5";
+    ASSERT_NE(config.find(settle), std::string::npos);
+    config.replace(config.find(settle), settle.size(), "settle_ns = 0");
+    std::ofstream(scratch / "config/probecap.toml") << config;
+    fs::copy_file(source_dir / "config/cells.toml", scratch / "config/cells.toml");
+
+    const std::string base = "cd '" + source_dir.string() + "' && '" + std::string(PROBECAP_BINARY) +
+                             "' --config '" + (scratch / "config/probecap.toml").string() + "' --build '" +
+                             (scratch / "build").string() + "' ";
+    const std::string log = (scratch / "log.txt").string();
+    ASSERT_EQ(std::system((base + "prepare > '" + log + "' 2>&1").c_str()), 0);
+    const int status = std::system(
+        (base + "characterise --library hd --corner tt_025C_1v80 --cell inv_2 > '" + log + "' 2>&1").c_str());
+    const std::string output = read(log);
+    std::cout << output << std::endl;
+    EXPECT_NE(status, 0);
+    EXPECT_NE(output.find("sky130_fd_sc_hd tt_025C_1v80 inv_2: bench.settle_ns is 0"), std::string::npos);
     fs::remove_all(scratch);
 }
