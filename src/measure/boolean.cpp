@@ -141,34 +141,38 @@ private:
     }
 
     NodePointer parse_disjunction() {
-        NodePointer left = parse_exclusive();
+        NodePointer left = parse_conjunction();
         while (peek().kind == TokenKind::disjunction) {
             take();
-            left = make_binary(Node::Kind::disjunction, left, parse_exclusive());
+            left = make_binary(Node::Kind::disjunction, left, parse_conjunction());
+        }
+        return left;
+    }
+
+    NodePointer parse_conjunction() {
+        NodePointer left = parse_exclusive();
+        while (peek().kind == TokenKind::conjunction) {
+            take();
+            left = make_binary(Node::Kind::conjunction, left, parse_exclusive());
         }
         return left;
     }
 
     NodePointer parse_exclusive() {
-        NodePointer left = parse_conjunction();
+        NodePointer left = parse_juxtaposition();
         while (peek().kind == TokenKind::exclusive) {
             take();
-            left = make_binary(Node::Kind::exclusive, left, parse_conjunction());
+            left = make_binary(Node::Kind::exclusive, left, parse_juxtaposition());
         }
         return left;
     }
 
-    // Treat two operands in a row as an implicit AND, as Liberty does for "A B"
-    NodePointer parse_conjunction() {
+    // Bind two operands in a row tighter than any written operator, as OpenSTA does, so
+    // "A B^C" is (A B)^C and "A^B C" is A^(B C)
+    NodePointer parse_juxtaposition() {
         NodePointer left = parse_unary();
-        while (true) {
-            if (peek().kind == TokenKind::conjunction) {
-                take();
-            } else if (!starts_operand()) {
-                break;
-            }
+        while (starts_operand())
             left = make_binary(Node::Kind::conjunction, left, parse_unary());
-        }
         return left;
     }
 

@@ -13,8 +13,10 @@ struct BooleanError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// Operators: ! and postfix ' (not), & * and space (and), | + (or), ^ (xor),
-// parentheses, constants 0 and 1. Precedence: not, and, xor, or.
+// Operators: ! and postfix ' (not), & * (and), ^ (xor), | + (or), a space between
+// two operands (and), parentheses, constants 0 and 1. Binding follows OpenSTA's
+// Liberty reader, tightest first: not, space, ^, & *, | +. So A^B&C is (A^B)&C.
+// A doubled negation (A'', !!A) is accepted here although OpenSTA rejects it.
 class BooleanExpression {
 public:
     static BooleanExpression parse(const std::string& text);  // throws BooleanError
