@@ -10,7 +10,7 @@ SITE unitcase
 END unitcase
 
 # longer name first, so a prefix match would pick the wrong macro
-MACRO probecap_cases__inv_2x
+MACRO nokit__inv_2x
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   SIZE 2.300 BY 2.720 ;
@@ -22,9 +22,9 @@ MACRO probecap_cases__inv_2x
         RECT 0.100 0.100 0.400 0.600 ;
     END
   END A
-END probecap_cases__inv_2x
+END nokit__inv_2x
 
-MACRO probecap_cases__inv_2
+MACRO nokit__inv_2
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   # SIZE 9.999 BY 9.999 ; is a comment and must be ignored
@@ -37,12 +37,12 @@ MACRO probecap_cases__inv_2
         RECT 0.100 0.100 0.400 0.600 ;
     END
   END A
-END probecap_cases__inv_2
+END nokit__inv_2
 
-MACRO probecap_cases__nosize_1
+MACRO nokit__nosize_1
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   SITE unitcase ;
-END probecap_cases__nosize_1
+END nokit__nosize_1
 
 END LIBRARY

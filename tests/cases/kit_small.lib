@@ -1,6 +1,6 @@
 /* Cut-down library for the kit reader tests. The values are made up and
    do not describe any real cell. */
-library ("probecap_cases__tt_025C_1v80") {
+library ("nokit__tt_025C_1v80") {
     define(driver_model,library,string);
     technology("cmos");
     delay_model : "table_lookup";
@@ -43,7 +43,7 @@ library ("probecap_cases__tt_025C_1v80") {
     slew_upper_threshold_pct_fall : 70.000000000;
     slew_upper_threshold_pct_rise : 90.000000000;
 
-    cell ("probecap_cases__tiel_1") {
+    cell ("nokit__tiel_1") {
         area : 2.0;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -59,7 +59,7 @@ library ("probecap_cases__tt_025C_1v80") {
         }
     }
 
-    cell ("probecap_cases__inv_1") {
+    cell ("nokit__inv_1") {
         area : 3.0;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -104,7 +104,7 @@ library ("probecap_cases__tt_025C_1v80") {
         }
     }
 
-    cell ("probecap_cases__dff_1") {
+    cell ("nokit__dff_1") {
         area : 20.0;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
@@ -162,7 +162,7 @@ library ("probecap_cases__tt_025C_1v80") {
         }
     }
 
-    cell ("probecap_cases__dlat_1") {
+    cell ("nokit__dlat_1") {
         area : 15.0;
         latch ("IQ","IQ_N") {
             data_in : "D";
@@ -181,7 +181,7 @@ library ("probecap_cases__tt_025C_1v80") {
         }
     }
 
-    cell ("probecap_cases__ebuf_1") {
+    cell ("nokit__ebuf_1") {
         area : 6.0;
         pin ("A", "B") {
             capacitance : 0.0012000000;
@@ -203,7 +203,7 @@ library ("probecap_cases__tt_025C_1v80") {
         }
     }
 
-    cell ("probecap_cases__mux4_1") {
+    cell ("nokit__mux4_1") {
         area : 12.0;
         bus ("S") {
             bus_type : "bus2";

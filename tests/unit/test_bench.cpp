@@ -159,9 +159,9 @@ TEST(BenchDeck, UntiedInputFails) {
 TEST(BenchDeck, LinearCapacitorGivesFiveFemtofarad) {
     const char* pdk = std::getenv("PDK_ROOT");
     ASSERT_NE(pdk, nullptr) << "PDK_ROOT is not set";
-    const auto cell = shaped_cell("probecap_cap5f", {"A"}, "A");
+    const auto cell = shaped_cell("nokit__cap5f", {"A"}, "A");
     const std::string netlist_text = read(fs::path(PROBECAP_SOURCE_DIR) / "tests/cases/cap_5f.sp");
-    const auto netlist = kit::extract_spice_subckt(netlist_text, "probecap_cap5f");
+    const auto netlist = kit::extract_spice_subckt(netlist_text, "nokit__cap5f");
     const auto record = hd_tt_record();
     const auto cases = measure::combinational_cases(cell);
     ASSERT_EQ(cases.size(), 1u);

@@ -195,7 +195,7 @@ TEST(Cache, RefusedRunIsNeverStored) {
 TEST(Cache, FailedRunIsNeverStored) {
     Scratch scratch;
     ResultCache cache(scratch.path() / "cache");
-    const Job job = job_for("v1 1 0 1\nm1 1 1 0 0 nosuchmodel\n.control\nop\nwrdata out.txt v(1)\nquit\n.endc\n.end\n",
+    const Job job = job_for("v1 1 0 1\nm1 1 1 0 0 nokit_nfet\n.control\nop\nwrdata out.txt v(1)\nquit\n.endc\n.end\n",
                             ngspice_version_text(), scratch.path());
     JobPool pool(scratch.path() / "run", RunSettings{});
     pool.cache = &cache;

@@ -68,8 +68,8 @@ void expect_cell_error(const std::string& cell_body, const std::string& fragment
 
 TEST(KitCellInfo, ReadsCombinationalCell)
 {
-    const KitCell cell = read_kit_cell(case_library(), "probecap_cases__inv_1");
-    EXPECT_EQ(cell.name, "probecap_cases__inv_1");
+    const KitCell cell = read_kit_cell(case_library(), "nokit__inv_1");
+    EXPECT_EQ(cell.name, "nokit__inv_1");
     EXPECT_EQ(cell.area, 0.0);
 
     ASSERT_EQ(cell.pg_pins.size(), 4u);
@@ -103,7 +103,7 @@ TEST(KitCellInfo, ReadsCombinationalCell)
 
 TEST(KitCellInfo, ReadsFlopAndLatch)
 {
-    const KitCell flop = read_kit_cell(case_library(), "probecap_cases__dff_1");
+    const KitCell flop = read_kit_cell(case_library(), "nokit__dff_1");
     EXPECT_EQ(flop.input_pins(), (Strings{"CLK", "D", "RESET_B"}));
     EXPECT_EQ(flop.output_pins(), Strings{"Q"});
     EXPECT_TRUE(flop.pin("CLK").clock);
@@ -119,7 +119,7 @@ TEST(KitCellInfo, ReadsFlopAndLatch)
         {"clocked_on", "CLK"}, {"next_state", "D"}, {"clear", "!RESET_B"}};
     EXPECT_EQ(state.attributes, attributes);
 
-    const KitCell latch = read_kit_cell(case_library(), "probecap_cases__dlat_1");
+    const KitCell latch = read_kit_cell(case_library(), "nokit__dlat_1");
     ASSERT_EQ(latch.state_groups.size(), 1u);
     EXPECT_EQ(latch.state_groups.front().type, "latch");
     const std::vector<std::pair<std::string, std::string>> latch_attributes{{"data_in", "D"}, {"enable", "GATE"}};
@@ -130,7 +130,7 @@ TEST(KitCellInfo, ReadsFlopAndLatch)
 
 TEST(KitCellInfo, ReadsThreeStateAndSharedPinGroups)
 {
-    const KitCell cell = read_kit_cell(case_library(), "probecap_cases__ebuf_1");
+    const KitCell cell = read_kit_cell(case_library(), "nokit__ebuf_1");
     EXPECT_EQ(cell.input_pins(), (Strings{"A", "B", "TE_B"}));
     EXPECT_EQ(cell.output_pins(), (Strings{"PAD", "Z"}));
     EXPECT_DOUBLE_EQ(*cell.pin("B").kit_capacitance, 0.0012);
@@ -144,14 +144,14 @@ TEST(KitCellInfo, ReadsThreeStateAndSharedPinGroups)
 TEST(KitCellInfo, RejectsMissingOrUnsupportedCells)
 {
     try {
-        read_kit_cell(case_library(), "probecap_cases__nand9_1");
+        read_kit_cell(case_library(), "nokit__nand9_1");
         ADD_FAILURE() << "missing cell was accepted";
     } catch (const LibertyError& error) {
-        EXPECT_NE(std::string(error.what()).find("probecap_cases__nand9_1"), std::string::npos) << error.what();
+        EXPECT_NE(std::string(error.what()).find("nokit__nand9_1"), std::string::npos) << error.what();
     }
     // a prefix of a real name is not the cell
-    EXPECT_THROW(read_kit_cell(case_library(), "probecap_cases__inv"), LibertyError);
-    EXPECT_THROW(read_kit_cell(case_library(), "probecap_cases__mux4_1"), LibertyError);
+    EXPECT_THROW(read_kit_cell(case_library(), "nokit__inv"), LibertyError);
+    EXPECT_THROW(read_kit_cell(case_library(), "nokit__mux4_1"), LibertyError);
 }
 
 TEST(KitCellInfo, RejectsGarbledPins)
@@ -169,7 +169,7 @@ TEST(KitCellInfo, RejectsGarbledPins)
 
 TEST(KitCellInfo, JsonRoundTrip)
 {
-    for (const std::string name : {"probecap_cases__inv_1", "probecap_cases__dff_1", "probecap_cases__ebuf_1"}) {
+    for (const std::string name : {"nokit__inv_1", "nokit__dff_1", "nokit__ebuf_1"}) {
         KitCell cell = read_kit_cell(case_library(), name);
         cell.area = 3.7536;
         const nlohmann::json json = to_json(cell);

@@ -13,7 +13,7 @@ using namespace probecap::kit;
 
 namespace {
 
-const std::string cases_library = "probecap_cases";
+const std::string cases_library = "nokit";
 const std::string cases_corner = "tt_025C_1v80";
 
 std::filesystem::path case_path(const std::string& name)
@@ -155,9 +155,9 @@ TEST(KitCorner, UnitConversions)
 TEST(KitCorner, ReadsCaseHeader)
 {
     const CornerRecord record = read_case(case_text());
-    EXPECT_EQ(record.library, "probecap_cases");
+    EXPECT_EQ(record.library, "nokit");
     EXPECT_EQ(record.corner, "tt_025C_1v80");
-    EXPECT_EQ(record.kit_library_name, "probecap_cases__tt_025C_1v80");
+    EXPECT_EQ(record.kit_library_name, "nokit__tt_025C_1v80");
     EXPECT_EQ(record.model_section, "tt");
 
     // the default operating conditions, not the first group
@@ -207,13 +207,13 @@ TEST(KitCorner, ReadsDelayTableIndex)
     EXPECT_DOUBLE_EQ(record.reference_slew, 0.3);
 
     // with a filter, the first cell kept decides
-    const LibertyGroup filtered = parse_liberty(case_text(), "kit_small.lib", {"probecap_cases__dff_1"});
+    const LibertyGroup filtered = parse_liberty(case_text(), "kit_small.lib", {"nokit__dff_1"});
     const CornerRecord flop = read_corner_record(filtered, cases_library, cases_corner, SlewIndexSource::delay_table);
     EXPECT_EQ(flop.slew_index, (std::vector<double>{0.01, 0.1, 0.4, 4.0}));
     EXPECT_DOUBLE_EQ(flop.reference_slew, 0.1);
 
     // no cell with a delay table
-    const LibertyGroup bare = parse_liberty(case_text(), "kit_small.lib", {"probecap_cases__tiel_1"});
+    const LibertyGroup bare = parse_liberty(case_text(), "kit_small.lib", {"nokit__tiel_1"});
     EXPECT_THROW(read_corner_record(bare, cases_library, cases_corner, SlewIndexSource::delay_table), LibertyError);
 }
 
@@ -291,12 +291,12 @@ TEST(KitCorner, ThresholdAndDerateLimits)
 TEST(KitCorner, RejectsWrongLibraryOrCorner)
 {
     const LibertyGroup library = parse_liberty(case_text(), "kit_small.lib");
-    EXPECT_THROW(read_corner_record(library, "nokit", cases_corner, SlewIndexSource::driver_waveform), LibertyError);
+    EXPECT_THROW(read_corner_record(library, "sky130_fd_sc_hd", cases_corner, SlewIndexSource::driver_waveform), LibertyError);
     EXPECT_THROW(read_corner_record(library, cases_library, "ff_100C_1v95", SlewIndexSource::driver_waveform),
                  LibertyError);
     EXPECT_THROW(read_corner_record(library, cases_library, "nokit", SlewIndexSource::driver_waveform),
                  std::invalid_argument);
-    EXPECT_THROW(read_corner_record(*library.child("cell", "probecap_cases__inv_1"), cases_library, cases_corner,
+    EXPECT_THROW(read_corner_record(*library.child("cell", "nokit__inv_1"), cases_library, cases_corner,
                                     SlewIndexSource::driver_waveform),
                  LibertyError);
 }

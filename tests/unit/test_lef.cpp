@@ -28,13 +28,13 @@ std::filesystem::path pdk_root()
 
 std::string macro_text(const std::string& body)
 {
-    return "MACRO probecap_cases__buf_1\n  CLASS CORE ;\n" + body + "END probecap_cases__buf_1\nEND LIBRARY\n";
+    return "MACRO nokit__buf_1\n  CLASS CORE ;\n" + body + "END nokit__buf_1\nEND LIBRARY\n";
 }
 
 void expect_area_error(const std::string& text, const std::string& fragment)
 {
     try {
-        lef_cell_area(text, "probecap_cases__buf_1");
+        lef_cell_area(text, "nokit__buf_1");
         ADD_FAILURE() << "accepted:\n" << text;
     } catch (const std::runtime_error& error) {
         std::cout << "  rejected: " << error.what() << "\n";
@@ -46,22 +46,22 @@ void expect_area_error(const std::string& text, const std::string& fragment)
 
 TEST(KitLef, ReadsExactMacro)
 {
-    EXPECT_DOUBLE_EQ(lef_cell_area_from_file(case_lef(), "probecap_cases__inv_2"), 1.380 * 2.720);
-    EXPECT_DOUBLE_EQ(lef_cell_area_from_file(case_lef(), "probecap_cases__inv_2x"), 2.300 * 2.720);
+    EXPECT_DOUBLE_EQ(lef_cell_area_from_file(case_lef(), "nokit__inv_2"), 1.380 * 2.720);
+    EXPECT_DOUBLE_EQ(lef_cell_area_from_file(case_lef(), "nokit__inv_2x"), 2.300 * 2.720);
 }
 
 TEST(KitLef, ReadsSizeSplitOverLines)
 {
-    EXPECT_DOUBLE_EQ(lef_cell_area(macro_text("  SIZE 0.920\n    BY 2.720\n  ;\n"), "probecap_cases__buf_1"),
+    EXPECT_DOUBLE_EQ(lef_cell_area(macro_text("  SIZE 0.920\n    BY 2.720\n  ;\n"), "nokit__buf_1"),
                      0.920 * 2.720);
 }
 
 TEST(KitLef, RejectsMissingOrGarbledMacros)
 {
-    EXPECT_THROW(lef_cell_area_from_file(case_lef(), "probecap_cases__inv"), std::runtime_error);
-    EXPECT_THROW(lef_cell_area_from_file(case_lef(), "probecap_cases__inv_2xx"), std::runtime_error);
+    EXPECT_THROW(lef_cell_area_from_file(case_lef(), "nokit__inv"), std::runtime_error);
+    EXPECT_THROW(lef_cell_area_from_file(case_lef(), "nokit__inv_2xx"), std::runtime_error);
     try {
-        lef_cell_area_from_file(case_lef(), "probecap_cases__nosize_1");
+        lef_cell_area_from_file(case_lef(), "nokit__nosize_1");
         ADD_FAILURE() << "macro without SIZE was accepted";
     } catch (const std::runtime_error& error) {
         const std::string message = error.what();
@@ -76,12 +76,12 @@ TEST(KitLef, RejectsMissingOrGarbledMacros)
     expect_area_error(macro_text("  SIZE abc BY 2.720 ;\n"), "garbled SIZE");
     expect_area_error(macro_text("  SIZE 0 BY 2.720 ;\n"), "garbled SIZE");
     expect_area_error(macro_text("  SIZE 1.380 BY -2.720 ;\n"), "garbled SIZE");
-    expect_area_error("MACRO probecap_cases__buf_1\n  SIZE 1 BY 1 ;\n", "not closed");
-    expect_area_error("MACRO probecap_cases__buf_1\n  SIZE 1 BY 1 ;\nMACRO next\nEND next\n", "not closed");
+    expect_area_error("MACRO nokit__buf_1\n  SIZE 1 BY 1 ;\n", "not closed");
+    expect_area_error("MACRO nokit__buf_1\n  SIZE 1 BY 1 ;\nMACRO next\nEND next\n", "not closed");
     expect_area_error("", "no MACRO");
 
     // the smallest positive size is still an area
-    EXPECT_DOUBLE_EQ(lef_cell_area(macro_text("  SIZE 0.005 BY 2.720 ;\n"), "probecap_cases__buf_1"), 0.005 * 2.720);
+    EXPECT_DOUBLE_EQ(lef_cell_area(macro_text("  SIZE 0.005 BY 2.720 ;\n"), "nokit__buf_1"), 0.005 * 2.720);
 }
 
 TEST(KitLef, RejectsMissingFile)
@@ -89,7 +89,7 @@ TEST(KitLef, RejectsMissingFile)
     const auto missing = std::filesystem::temp_directory_path() / "probecap_absent.lef";
     std::filesystem::remove(missing);
     try {
-        lef_cell_area_from_file(missing, "probecap_cases__inv_2");
+        lef_cell_area_from_file(missing, "nokit__inv_2");
         ADD_FAILURE() << "missing file was accepted";
     } catch (const std::runtime_error& error) {
         EXPECT_NE(std::string(error.what()).find("probecap_absent.lef"), std::string::npos) << error.what();

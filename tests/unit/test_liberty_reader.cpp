@@ -237,13 +237,13 @@ TEST(KitLiberty, ReadsPlainAndGzipFiles)
 {
     const auto plain = case_path("kit_small.lib");
     const LibertyGroup library = read_liberty(plain);
-    EXPECT_EQ(library.name(), "probecap_cases__tt_025C_1v80");
+    EXPECT_EQ(library.name(), "nokit__tt_025C_1v80");
 
     const std::string text = read_text_maybe_gz(plain);
     const auto packed = scratch_dir() / "kit_small.lib.gz";
     write_gzip(packed, text);
     EXPECT_EQ(read_text_maybe_gz(packed), text);
-    const LibertyGroup unpacked = read_liberty(packed, {"probecap_cases__inv_1"});
+    const LibertyGroup unpacked = read_liberty(packed, {"nokit__inv_1"});
     EXPECT_EQ(unpacked.name(), library.name());
     EXPECT_EQ(unpacked.children("cell").size(), 1u);
 }
