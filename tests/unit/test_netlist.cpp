@@ -163,6 +163,33 @@ TEST(Netlist, RemapsNfetJustBelowBinLimit) {
     EXPECT_EQ(rewrites[0].change, "nfet_01v8 w=0.419 mapped to special_nfet_01v8");
 }
 
+TEST(Netlist, KeepsNfetAtBinLimit) {
+    std::vector<Rewrite> rewrites;
+    const auto line = convert_cdl_device("MN1 d g s b nfet_01v8 w=0.42 l=0.15", "cell", rewrites);
+    EXPECT_EQ(line, "XN1 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15");
+    EXPECT_TRUE(rewrites.empty());
+}
+
+// Both sides of the 0.42 um limit in one cell: only the narrower nfet is moved and listed
+TEST(Netlist, MovesOnlyNfetBelowBinLimitInCell) {
+    const std::string cdl = ".SUBCKT nokit__pass_1 A B G VGND VNB\n"
+                            "MN1 A G B VNB nfet_01v8 w=0.419 l=0.15\n"
+                            "MN2 A G VGND VNB nfet_01v8 w=0.42 l=0.15\n"
+                            ".ENDS nokit__pass_1\n";
+    std::vector<Rewrite> rewrites;
+    const auto subckt = convert_cdl_subckt(cdl, "nokit__pass_1", rewrites);
+    std::cout << subckt.text;
+
+    EXPECT_EQ(subckt.text, ".subckt nokit__pass_1 A B G VGND VNB\n"
+                           "XN1 A G B VNB sky130_fd_pr__special_nfet_01v8 w=0.419 l=0.15\n"
+                           "XN2 A G VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                           ".ends nokit__pass_1\n");
+    ASSERT_EQ(rewrites.size(), 1u);
+    EXPECT_EQ(rewrites[0].cell, "nokit__pass_1");
+    EXPECT_EQ(rewrites[0].device, "MN1");
+    EXPECT_EQ(rewrites[0].change, "nfet_01v8 w=0.419 mapped to special_nfet_01v8");
+}
+
 TEST(Netlist, LeavesNarrowPfetAlone) {
     std::vector<Rewrite> rewrites;
     const auto line =
