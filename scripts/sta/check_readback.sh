@@ -60,36 +60,7 @@ fi
 # Compare one pin per cell
 for index in "${!written[@]}"; do
   name=$(basename "${readable[$index]}" .lib)
-  awk -v name="$name" '
-      function within(read, wrote) {
-        difference = read - wrote
-        if (difference < 0) difference = -difference
-        limit = 1e-3 * (wrote < 0 ? -wrote : wrote) + 1e-6
-        return difference <= limit
-      }
-      FILENAME == ARGV[1] {
-        if ($4 != "rise" || $6 != "fall" || NF != 7) { print "FAIL " name ": unparsed read-back line: " $0; unparsed++; next }
-        key = $1 " " $2 " " $3
-        read_rise[key] = $5
-        read_fall[key] = $7
-        next
-      }
-      {
-        key = $1 " " $2 " " $3
-        pins++
-        if (!(key in read_rise)) { print "FAIL " name ": " $2 "/" $3 " missing from the read-back"; bad++; next }
-        outcome = "ok  "
-        if (!within(read_rise[key], $5) || !within(read_fall[key], $7)) { outcome = "FAIL"; bad++ }
-        cell = $2
-        sub(/.*__/, "", cell)
-        printf "%s %s %s %s rise %s fall %s fF, written %s %s\n", outcome, name, cell, $3, read_rise[key], read_fall[key], $5, $7
-      }
-      END {
-        if (pins == 0) { print "FAIL " name ": no pins to compare"; exit 1 }
-        if (unparsed > 0) { print "FAIL " name ": " unparsed " unparsed read-back lines"; exit 1 }
-        if (bad > 0) { print "FAIL " name ": " bad " of " pins " pins missing or off"; exit 1 }
-        print "ok   " name ": " pins " pins within 0.1 % + 1e-6 fF"
-      }' <(grep -E '^\S+ \S+ \S+ rise ' "$scratch/readback.txt") "${written[$index]}" || failed=$((failed + 1))
+  awk -v name="$name" -f scripts/sta/compare_caps.awk <(grep -E '^\S+ \S+ \S+ rise ' "$scratch/readback.txt") "${written[$index]}" || failed=$((failed + 1))
 done
 
 echo "check_readback: $((${#libraries[@]} - failed)) of ${#libraries[@]} libraries read back"

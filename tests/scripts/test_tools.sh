@@ -28,6 +28,39 @@ expect() {
   fi
 }
 
+cases=$source_dir/tests/cases
+compare=$source_dir/scripts/sta/compare_caps.awk
+
+# Compare a hand-made read-back with the written table
+compare_caps() {
+  awk -v name=nokit__tt_025C_1v80 -f "$compare" "$cases/readback/$1.txt" "$cases/readback/${2:-written}.txt"
+}
+
+# Limit is 0.1 % of 4.591 fF plus 1e-6 fF, so 0.004592 fF either way
+expect pass compare-inside-above '' compare_caps inside_above
+expect pass compare-inside-below '' compare_caps inside_below
+expect pass compare-edge-inside '' compare_caps edge_inside
+expect fail compare-rise-past-above 'FAIL \S+ inv_1 A rise 4.5960' compare_caps rise_past_above
+expect fail compare-rise-past-below 'FAIL \S+ inv_1 A rise 4.5860' compare_caps rise_past_below
+expect fail compare-fall-past-above 'FAIL \S+ inv_1 A rise 4.591 fall 4.5960' compare_caps fall_past_above
+expect fail compare-fall-past-below 'FAIL \S+ inv_1 A rise 4.591 fall 4.5860' compare_caps fall_past_below
+expect fail compare-edge-past-above 'FAIL \S+ inv_1 A rise 4.5955925' compare_caps edge_past_above
+expect fail compare-edge-past-below 'FAIL \S+ inv_1 A rise 4.591 fall 4.5864075' compare_caps edge_past_below
+expect fail compare-unparsed '1 unparsed read-back lines' compare_caps unparsed
+expect fail compare-garbled-value '1 unparsed read-back lines' compare_caps garbled_value
+expect fail compare-missing-pin 'nand2_1/B missing from the read-back' compare_caps missing_pin
+expect fail compare-written-unparsed '1 unparsed written lines' compare_caps inside_above written_unparsed
+expect fail compare-written-empty 'no pins to compare' compare_caps inside_above written_empty
+expect fail compare-no-name 'usage' awk -f "$compare" "$cases/readback/inside_above.txt" "$cases/readback/written.txt"
+
+# Check OpenSTA's grouping of mixed operators against the evaluator's
+grouping() {
+  command -v sta >/dev/null || { echo "sta is not on PATH"; return 1; }
+  sta -no_init -no_splash -exit "$cases/boolean_mix.tcl" >"$scratch/grouping.txt" 2>&1 || return 1
+  grep -v '^#' "$cases/boolean_mix.expected" | diff - "$scratch/grouping.txt"
+}
+expect pass sta-function-grouping '' grouping
+
 # Find a library with all seven cells
 has_every_cell() {
   local cell
