@@ -99,3 +99,8 @@ map: $(LIBS)
 
 readback: $(LIBS)
 	scripts/sta/check_readback.sh $(LIBS)
+
+# ProbeCap's bench against one ngspice run per case and edge; not part of make check
+.PHONY: benchmark
+benchmark: $(PROBECAP)
+	$(PROBECAP) benchmark --output reports/benchmark.md

@@ -4,6 +4,7 @@
 
 #include <CLI/CLI.hpp>
 
+#include "app/benchmark.h"
 #include "app/commands.h"
 #include "check/direct.h"
 #include "report/findings.h"
@@ -48,6 +49,11 @@ int main(int argc, char** argv) {
     findings->add_option("--scenario", findings_options.scenario, "fresh or a scenario name")->capture_default_str();
     findings->add_option("--output-dir", findings_options.output_dir, "report folder")->capture_default_str();
 
+    // benchmark
+    probecap::app::BenchmarkOptions benchmark_options;
+    auto* benchmark = app.add_subcommand("benchmark", "time the bench against one ngspice run per case and edge");
+    benchmark->add_option("--output", benchmark_options.output, "report file")->capture_default_str();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -56,6 +62,7 @@ int main(int argc, char** argv) {
         if (*header) return probecap::app::run_header(options, scenario, library, corner, output);
         if (*check_direct) return probecap::check::run_check_direct(options, scenario);
         if (*findings) return probecap::report::run_findings(options, findings_options);
+        if (*benchmark) return probecap::app::run_benchmark(options, benchmark_options);
     } catch (const std::exception& error) {
         std::cerr << "probecap: " << error.what() << "\n";
         return 1;

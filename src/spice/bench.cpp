@@ -96,7 +96,8 @@ std::string side_waveform(const std::string& name, const BenchTiming& timing, do
 BenchDeck build_input_charge_deck(const std::string& template_text, const kit::Subcircuit& netlist,
                                   const kit::KitCell& cell, const kit::CornerRecord& record,
                                   const std::vector<measure::BenchCase>& cases,
-                                  const BenchTiming& timing, const std::string& models) {
+                                  const BenchTiming& timing, const std::string& models, ModelLoading loading,
+                                  EdgeSet edges) {
     if (cases.empty()) throw std::invalid_argument("bench: no case for " + cell.name);
 
     BenchDeck deck;
@@ -186,8 +187,10 @@ BenchDeck build_input_charge_deck(const std::string& template_text, const kit::S
             probe.fall.start = timing.fall_start();
             any_sequence = true;
         } else {
-            probe.rise = add_instance(bench_case, prefix + "r", rising, ", rise from DC", bench_case.expect_at_rise);
-            probe.fall = add_instance(bench_case, prefix + "f", falling, ", fall from DC", bench_case.expect_at_fall);
+            if (edges != EdgeSet::fall)
+                probe.rise = add_instance(bench_case, prefix + "r", rising, ", rise from DC", bench_case.expect_at_rise);
+            if (edges != EdgeSet::rise)
+                probe.fall = add_instance(bench_case, prefix + "f", falling, ", fall from DC", bench_case.expect_at_fall);
             probe.rise.start = edge;
             probe.fall.start = edge;
         }
@@ -195,10 +198,15 @@ BenchDeck build_input_charge_deck(const std::string& template_text, const kit::S
     }
 
     const double stop = any_sequence ? timing.sequence_stop() : single_stop;
+    // Write the section's lines out, because ngspice took 12 s to load it through .lib
+    // and 1.3 s through its own lines.
+    const std::string model_lines = loading == ModelLoading::lib_call
+                                        ? ".lib \"" + models + "\" " + record.model_section + "\n"
+                                        : model_section_lines(models, record.model_section);
     deck.body = expand_template(template_text, {
         {"MODELS", models},
         {"SECTION", record.model_section},
-        {"MODEL_LINES", model_section_lines(models, record.model_section)},
+        {"MODEL_LINES", model_lines},
         {"TEMPERATURE", deck_number(record.temperature)},
         {"NETLIST", netlist.text},
         {"VPWR", deck_number(record.supply("VPWR"))},

@@ -82,11 +82,19 @@ struct BenchDeck {
 // PWL of a side pin's named waveform (release or pulse); throws on another name.
 std::string side_waveform(const std::string& name, const BenchTiming& timing, double supply);
 
+// How a deck reads the model section: its lines written out, or a .lib call
+enum class ModelLoading { section_lines, lib_call };
+
+// Edges that get an instance of their own; a sequence always has its one instance
+enum class EdgeSet { both, rise, fall };
+
 // Instances of the cell with side inputs tied to the supply nets and outputs left open,
 // each driven pin by its own PWL source.
 BenchDeck build_input_charge_deck(const std::string& template_text, const kit::Subcircuit& netlist,
                                   const kit::KitCell& cell, const kit::CornerRecord& record,
                                   const std::vector<measure::BenchCase>& cases,
-                                  const BenchTiming& timing, const std::string& models);
+                                  const BenchTiming& timing, const std::string& models,
+                                  ModelLoading loading = ModelLoading::section_lines,
+                                  EdgeSet edges = EdgeSet::both);
 
 }  // namespace probecap::spice
