@@ -51,8 +51,73 @@ std::string string_field(const json& object, const std::string& key, const std::
     return value.get<std::string>();
 }
 
-EdgeValues edge_values(const json& object, const std::string& where) {
-    return {number_field(object, "rise_ff", where), number_field(object, "fall_ff", where)};
+using Vector = std::vector<std::pair<std::string, char>>;
+
+Vector parse_vector(const std::string& text, const std::string& where) {
+    Vector vector;
+    for (const auto& word : text::words(text)) {
+        const std::size_t equals = word.find('=');
+        const std::string name = word.substr(0, equals);
+        const std::string level = equals == std::string::npos ? "" : word.substr(equals + 1);
+        if (name.empty() || (level != "0" && level != "1"))
+            throw FindingsError(where + " holds '" + word + "', not NAME=0 or NAME=1");
+        for (const auto& [other, value] : vector)
+            if (other == name) throw FindingsError(where + " names " + name + " twice");
+        vector.emplace_back(name, level[0]);
+    }
+    if (vector.empty()) throw FindingsError(where + " names no side input");
+    return vector;
+}
+
+std::string vector_text(const Vector& vector) {
+    std::string joined;
+    for (const auto& [name, level] : vector) joined += (joined.empty() ? "" : " ") + name + "=" + level;
+    return joined;
+}
+
+// Count the side inputs in which a held vector differs from the written one.
+long vector_distance(const Vector& written, const Vector& held, const std::string& where) {
+    if (written.size() != held.size()) throw FindingsError(where + " names other side inputs than 'written'");
+    long count = 0;
+    for (std::size_t index = 0; index < written.size(); ++index) {
+        if (written[index].first != held[index].first)
+            throw FindingsError(where + " names other side inputs than 'written', or in another order");
+        if (written[index].second != held[index].second) ++count;
+    }
+    return count;
+}
+
+MillerEdge miller_edge(const json& object, const std::string& where) {
+    MillerEdge edge;
+    const Vector written = parse_vector(string_field(object, "written", where), where + ": 'written'");
+    edge.written = vector_text(written);
+
+    const json& distance = field(object, "distance", where);
+    if (!distance.is_number_integer() || distance.get<long>() < 1)
+        throw FindingsError(where + ": 'distance' is not a positive integer (" + distance.dump() + ")");
+    edge.distance = distance.get<long>();
+
+    edge.least_ff = number_field(object, "least_ff", where);
+    edge.greatest_ff = number_field(object, "greatest_ff", where);
+    const Vector least = parse_vector(string_field(object, "least_held", where), where + ": 'least_held'");
+    const Vector greatest = parse_vector(string_field(object, "greatest_held", where), where + ": 'greatest_held'");
+    edge.least_held = vector_text(least);
+    edge.greatest_held = vector_text(greatest);
+
+    // check the parts against the vectors
+    for (const auto& [name, held] : {std::make_pair("least_held", &least), std::make_pair("greatest_held", &greatest)}) {
+        const std::string held_where = where + ": '" + name + "'";
+        const long count = vector_distance(written, *held, held_where);
+        if (count != edge.distance)
+            throw FindingsError(held_where + " differs from 'written' in " + std::to_string(count) +
+                                " side inputs, 'distance' is " + std::to_string(edge.distance));
+    }
+    if (edge.least_ff > edge.greatest_ff)
+        throw FindingsError(where + ": 'least_ff' " + text::number(edge.least_ff, 6) + " is above 'greatest_ff' " +
+                            text::number(edge.greatest_ff, 6));
+    if (edge.least_held == edge.greatest_held && edge.least_ff != edge.greatest_ff)
+        throw FindingsError(where + ": 'least_held' and 'greatest_held' are one vector with two parts");
+    return edge;
 }
 
 json parse_json(const std::string& text, const std::string& source) {
@@ -68,9 +133,23 @@ std::string read_text(const fs::path& path) {
     return app::read_file(path);
 }
 
+// Check that a vector names side inputs of the cell in Liberty pin order.
+void check_side_inputs(const kit::KitCell& cell, const std::string& pin, const std::string& vector,
+                       const std::string& where) {
+    const std::vector<std::string> inputs = cell.input_pins();
+    std::size_t next = 0;
+    for (const auto& [name, level] : parse_vector(vector, where)) {
+        const auto found = std::find(inputs.begin(), inputs.end(), name);
+        if (found == inputs.end() || name == pin) throw FindingsError(where + ": " + name + " is not a side input");
+        const auto index = static_cast<std::size_t>(found - inputs.begin());
+        if (index < next) throw FindingsError(where + ": " + name + " is out of Liberty pin order");
+        next = index + 1;
+    }
+}
+
 Side make_side(const CellSource& source, const std::string& where, const std::string& pin, bool rising) {
     Side side;
-    const EdgeValues& written = source.result.written.at(pin);
+    const EdgeValues& written = source.written.at(pin);
     side.value = rising ? written.rise : written.fall;
 
     try {
@@ -86,7 +165,11 @@ Side make_side(const CellSource& source, const std::string& where, const std::st
 
     const auto miller = source.result.miller.find(pin);
     if (miller == source.result.miller.end()) throw FindingsError(where + " pin " + pin + ": no Miller entry");
-    if (miller->second) side.miller = rising ? miller->second->rise : miller->second->fall;
+    if (miller->second) {
+        side.miller = rising ? miller->second->rise : miller->second->fall;
+        check_side_inputs(source.kit, pin, side.miller->written,
+                          where + " pin " + pin + " Miller " + (rising ? "rise" : "fall") + " 'written'");
+    }
     return side;
 }
 
@@ -114,7 +197,16 @@ std::string kit_cell_text(const KitReference& kit) {
     return text::number(kit.femtofarads, 3, 'f') + (kit.from_capacitance ? " (capacitance)" : "");
 }
 
-std::string miller_text(const std::optional<double>& miller) { return miller ? text::number(*miller, 3, 'f') : "none"; }
+std::string xml_escaped(const std::string& text) {
+    std::string escaped;
+    for (const char character : text) {
+        if (character == '&') escaped += "&amp;";
+        else if (character == '<') escaped += "&lt;";
+        else if (character == '>') escaped += "&gt;";
+        else escaped += character;
+    }
+    return escaped;
+}
 
 std::string row_name(const Row& row) { return row.corner + " " + row.cell + " " + row.pin + " " + row.edge; }
 
@@ -288,28 +380,62 @@ CellResult parse_cell_result(const std::string& text, const std::string& source)
     if (!positive_finite(result.ramp_seconds.rise) || !positive_finite(result.ramp_seconds.fall))
         throw FindingsError(source + ": ramp_s is not positive");
 
-    // read written values
-    const json& written = field(root, "written", source);
-    if (!written.is_object() || written.empty()) throw FindingsError(source + ": 'written' holds no pin");
-    for (const auto& [pin, values] : written.items())
-        result.written[pin] = edge_values(values, source + " written " + pin);
-
     // read Miller parts
     const json& miller = field(root, "miller", source);
-    if (!miller.is_object()) throw FindingsError(source + ": 'miller' is not an object");
+    if (!miller.is_object() || miller.empty()) throw FindingsError(source + ": 'miller' holds no pin");
     for (const auto& [pin, part] : miller.items()) {
+        const std::string where = source + " miller " + pin;
         if (part.is_string() && part.get<std::string>() == "none") {
             result.miller[pin] = std::nullopt;
         } else if (part.is_object()) {
-            result.miller[pin] = edge_values(part, source + " miller " + pin);
+            result.miller[pin] = MillerPart{miller_edge(field(part, "rise", where), where + " rise"),
+                                            miller_edge(field(part, "fall", where), where + " fall")};
         } else {
-            throw FindingsError(source + ": miller " + pin + " is neither \"none\" nor a part (" + part.dump() + ")");
+            throw FindingsError(where + " is neither \"none\" nor a part per edge (" + part.dump() + ")");
         }
     }
     return result;
 }
 
 CellResult read_cell_result(const fs::path& path) { return parse_cell_result(read_text(path), path.string()); }
+
+kit::LibertyGroup read_written_library(const fs::path& path, const std::set<std::string>& cells) {
+    if (!fs::is_regular_file(path)) throw FindingsError("missing written library " + path.string());
+    try {
+        return kit::read_liberty(path, cells);
+    } catch (const std::exception& error) {
+        throw FindingsError(path.string() + ": " + error.what());
+    }
+}
+
+std::map<std::string, EdgeValues> written_cell_values(const kit::LibertyGroup& library, const kit::KitCell& kit_cell,
+                                                      const std::string& source) {
+    const kit::LibertyGroup* cell = library.child("cell", kit_cell.name);
+    if (!cell) throw FindingsError(source + " has no cell " + kit_cell.name);
+
+    std::map<std::string, check::EdgeValues> written;
+    try {
+        written = check::written_inputs(*cell, check::load_unit_femtofarads(library));
+    } catch (const std::exception& error) {
+        throw FindingsError(source + ": " + error.what());
+    }
+
+    // match the pins the kit cell measures
+    std::map<std::string, EdgeValues> values;
+    for (const auto& pin : kit_cell.pins) {
+        if (pin.direction != "input" && pin.three_state.empty()) continue;
+        const std::string where = source + " cell " + kit_cell.name + " pin " + pin.name;
+        if (!cell->child("pin", pin.name)) throw FindingsError(source + " cell " + kit_cell.name + " has no pin " + pin.name);
+        const auto found = written.find(pin.name);
+        if (found == written.end()) throw FindingsError(where + " is written as neither input nor three-state");
+        values[pin.name] = {found->second.rise, found->second.fall};
+    }
+    for (const auto& [pin, edges] : written)
+        if (!values.count(pin))
+            throw FindingsError(source + " cell " + kit_cell.name + " pin " + pin +
+                                " carries a capacitance, but the kit cell does not measure it");
+    return values;
+}
 
 CornerKit parse_corner_kit(const std::string& text, const std::string& source) {
     const json root = parse_json(text, source);
@@ -336,18 +462,27 @@ std::vector<Row> cell_rows(const std::string& cell, const CellSource& hd, const 
     const std::string hdll_where = hdll.result.library + " " + hdll.result.corner + " " + cell;
 
     // match written pins
-    for (const auto& [pin, values] : hd.result.written)
-        if (!hdll.result.written.count(pin))
+    for (const auto& [pin, values] : hd.written)
+        if (!hdll.written.count(pin))
             throw FindingsError(hdll_where + " pin " + pin + ": written in hd but not in hdll");
-    for (const auto& [pin, values] : hdll.result.written)
-        if (!hd.result.written.count(pin))
+    for (const auto& [pin, values] : hdll.written)
+        if (!hd.written.count(pin))
             throw FindingsError(hd_where + " pin " + pin + ": written in hdll but not in hd");
+
+    // match Miller entries
+    for (const auto* source : {&hd, &hdll}) {
+        const std::string& where = source == &hd ? hd_where : hdll_where;
+        for (const auto& [pin, values] : source->written)
+            if (!source->result.miller.count(pin)) throw FindingsError(where + " pin " + pin + ": no Miller entry");
+        for (const auto& [pin, part] : source->result.miller)
+            if (!source->written.count(pin)) throw FindingsError(where + " pin " + pin + ": Miller entry of a pin that is not written");
+    }
 
     // order pins as the hd kit cell
     std::vector<std::string> pins;
     for (const auto& kit_pin : hd.kit.pins)
-        if (hd.result.written.count(kit_pin.name)) pins.push_back(kit_pin.name);
-    for (const auto& [pin, values] : hd.result.written)
+        if (hd.written.count(kit_pin.name)) pins.push_back(kit_pin.name);
+    for (const auto& [pin, values] : hd.written)
         if (std::find(pins.begin(), pins.end(), pin) == pins.end())
             throw FindingsError(hd_where + " pin " + pin + ": not in the kit cell");
 
@@ -416,32 +551,66 @@ std::vector<Bin> histogram(const std::vector<double>& values, double width) {
     for (double value : values)
         if (!std::isfinite(value)) throw FindingsError("histogram over a value that is not finite");
 
+    // Count a value a hair below an edge in the bin above it, because an error that is exactly
+    // on an edge by hand (-5 %) can come out of the division a few ulps below it.
+    const auto bin_of = [width](double value) { return static_cast<long>(std::floor(value / width + 1e-9)); };
     const auto [lowest, highest] = std::minmax_element(values.begin(), values.end());
-    const long first = static_cast<long>(std::floor(*lowest / width));
-    const long last = static_cast<long>(std::floor(*highest / width));
+    const long first = bin_of(*lowest);
+    const long last = bin_of(*highest);
     std::vector<Bin> bins;
     for (long index = first; index <= last; ++index) bins.push_back({index * width, (index + 1) * width, 0});
-    for (double value : values) {
-        const long index = static_cast<long>(std::floor(value / width)) - first;
-        ++bins[static_cast<std::size_t>(index)].count;
-    }
+    for (double value : values) ++bins[static_cast<std::size_t>(bin_of(value) - first)].count;
     return bins;
+}
+
+std::string miller_range(const std::optional<MillerEdge>& miller) {
+    if (!miller) return "none";
+    const std::string least = text::number(miller->least_ff, 3, 'f');
+    const std::string greatest = text::number(miller->greatest_ff, 3, 'f');
+    return least == greatest ? least : least + " to " + greatest;
+}
+
+std::string generator_command(const std::string& scenario) { return "probecap findings --scenario " + scenario; }
+
+std::string name_generator(const std::string& svg, const std::string& scenario, const std::string& sources) {
+    const std::size_t start = svg.find("<svg");
+    const std::size_t start_end = start == std::string::npos ? start : svg.find('>', start);
+    if (start_end == std::string::npos) throw FindingsError("the histogram has no <svg> start tag");
+
+    // replace gnuplot's own description, keeping its version line
+    const std::string description =
+        xml_escaped("Generated by make findings (" + generator_command(scenario) + ") from " + sources + ".");
+    const std::size_t body = start_end + 1;
+    const std::size_t open = svg.find("<desc>", body);
+    if (open != std::string::npos && open < svg.find("<g", body)) {
+        const std::size_t close = svg.find("</desc>", open);
+        if (close == std::string::npos) throw FindingsError("the histogram has an unclosed <desc>");
+        const std::string gnuplot = text::trim(svg.substr(open + 6, close - open - 6));
+        return svg.substr(0, open) + "<desc>" + description + (gnuplot.empty() ? "" : " " + gnuplot + ".") +
+               "</desc>" + svg.substr(close + 7);
+    }
+    return svg.substr(0, body) + "\n<desc>" + description + "</desc>" + svg.substr(body);
 }
 
 std::string findings_markdown(const RunInfo& run, const std::vector<CornerSection>& sections, const Limits& limits,
                               const std::vector<Gate>& gates, const std::vector<Histogram>& histograms) {
     std::ostringstream out;
-    out << "This file is generated by `make findings` (`probecap findings --scenario " << run.scenario
+    out << "This file is generated by `make findings` (`" << generator_command(run.scenario)
         << "`) and must not be edited by hand.\n\n";
     out << "# ProbeCap findings\n\n";
     const std::string commit = run.commit == "no git checkout" ? "with no git checkout" : "`" + run.commit + "`";
     out << "This report was made by probecap " << commit << " from results of " << run.ngspice
         << ". The SHA-256 over the sorted cache keys of the " << run.result_files << " result files is `" << run.digest << "`.\n\n";
-    out << "Each row gives the written value of one pin and edge in hd and hdll and compares each with the kit's "
-           "shipped value. The error against the kit is (ProbeCap - kit) / kit. A kit value marked (capacitance) "
-           "comes from a pin that has only `capacitance`, and both edges are compared with it. The Miller part is "
-           "the written value minus the value with the output held, and none means the pin has no held case. It is "
-           "not written into the Liberty.\n";
+    out << "Each row gives the written value of one pin and edge in hd and hdll, read back from the libraries in `"
+        << run.library_folder << "`, and compares each with the kit's shipped value. The error against the kit is "
+           "(ProbeCap - kit) / kit. A kit value marked (capacitance) comes from a pin that has only `capacitance`, "
+           "and both edges are compared with it.\n\n";
+    out << "The Miller part of an edge is its written value minus the value measured with the output held by a "
+           "holding side vector. The references are the holding vectors nearest to the switching vector that gave "
+           "the written value, those that differ from it in the fewest side inputs. The tables give the least and "
+           "the greatest part over them, or one number when both agree, and a negative part is reported as "
+           "measured. none means the pin has no holding vector. Vectors list the side inputs in Liberty pin order. "
+           "The Miller part comes from the results files and is not written into the Liberty.\n";
 
     // write corner tables
     for (const auto& section : sections) {
@@ -456,8 +625,30 @@ std::string findings_markdown(const RunInfo& run, const std::vector<CornerSectio
                 << " | " << text::number(row.hdll.value, 3, 'f') << " | " << text::number(row.difference.femtofarads, 3, 'f') << " | "
                 << text::number(row.difference.percent, 1, 'f') << " | " << kit_cell_text(row.hd.kit) << " | "
                 << kit_cell_text(row.hdll.kit) << " | " << text::number(row.hd.error_percent, 1, 'f') << " | "
-                << text::number(row.hdll.error_percent, 1, 'f') << " | " << miller_text(row.hd.miller) << " | "
-                << miller_text(row.hdll.miller) << " |\n";
+                << text::number(row.hdll.error_percent, 1, 'f') << " | " << miller_range(row.hd.miller) << " | "
+                << miller_range(row.hdll.miller) << " |\n";
+        }
+
+        // list the Miller references
+        out << "\n### Miller parts at " << section.corner << "\n\n";
+        std::ostringstream parts;
+        for (const auto& row : section.rows) {
+            for (const bool is_hdll : {false, true}) {
+                const std::optional<MillerEdge>& miller = is_hdll ? row.hdll.miller : row.hd.miller;
+                if (!miller) continue;
+                parts << "| " << row.cell << " | " << row.pin << " | " << row.edge << " | " << (is_hdll ? "hdll" : "hd")
+                      << " | " << miller->written << " | " << miller->distance << " | "
+                      << text::number(miller->least_ff, 3, 'f') << " | " << miller->least_held << " | "
+                      << text::number(miller->greatest_ff, 3, 'f') << " | " << miller->greatest_held << " |\n";
+            }
+        }
+        if (parts.str().empty()) {
+            out << "No pin at this corner has a holding vector.\n";
+        } else {
+            out << "| cell | pin | edge | library | written vector | distance | least (fF) | held for least | "
+                   "greatest (fF) | held for greatest |\n";
+            out << "| --- | --- | --- | --- | --- | ---: | ---: | --- | ---: | --- |\n";
+            out << parts.str();
         }
     }
 
@@ -539,7 +730,8 @@ int run_findings(const app::CommonOptions& options, const FindingsOptions& findi
               << " % or " << text::number(limits.direct.femtofarads, 6) << " fF, median limit "
               << text::number(limits.kit_median_percent, 6) << " %" << std::endl;
 
-    // read results and kit values
+    // read results, written values and kit values
+    const fs::path library_folder = options.build / "lib" / findings.scenario;
     std::vector<CornerSection> sections;
     std::vector<std::string> keys;
     std::set<std::string> versions;
@@ -553,6 +745,18 @@ int run_findings(const app::CommonOptions& options, const FindingsOptions& findi
             const CornerKit hdll_kit = read_corner_kit(app::corner_file(options, hdll.name, corner));
             hd_ramp.slew = hd_kit.record.slew;
             hdll_ramp.slew = hdll_kit.record.slew;
+
+            // read the written libraries back
+            fs::path library_paths[2];
+            kit::LibertyGroup written_libraries[2];
+            const app::LibraryConfig* configured[2] = {&hd, &hdll};
+            for (int side = 0; side < 2; ++side) {
+                std::set<std::string> cell_names;
+                for (const auto& cell : config.cells) cell_names.insert(configured[side]->cell_name(cell));
+                library_paths[side] = library_folder / (configured[side]->name + "__" + corner + ".lib");
+                std::cout << "findings: reading " << library_paths[side].string() << std::endl;
+                written_libraries[side] = read_written_library(library_paths[side], cell_names);
+            }
 
             for (const auto& cell : config.cells) {
                 try {
@@ -576,7 +780,10 @@ int run_findings(const app::CommonOptions& options, const FindingsOptions& findi
                         note_ramp(*ramps[side], result, path.string());
                         keys.push_back(result.key);
                         versions.insert(result.ngspice);
-                        sources[side] = {std::move(result), kit_cell->second, kits[side]->unit_femtofarads};
+                        auto written = written_cell_values(written_libraries[side], kit_cell->second,
+                                                           library_paths[side].string());
+                        sources[side] = {std::move(result), std::move(written), kit_cell->second,
+                                         kits[side]->unit_femtofarads};
                     }
                     const std::vector<Row> rows = cell_rows(cell, sources[0], sources[1]);
                     section.rows.insert(section.rows.end(), rows.begin(), rows.end());
@@ -653,6 +860,16 @@ int run_findings(const app::CommonOptions& options, const FindingsOptions& findi
             if (!fs::is_regular_file(plot) || fs::file_size(plot) == 0)
                 throw FindingsError("histogram " + plot.string() + ": gnuplot wrote nothing");
             fs::remove(data);
+
+            // name the command in the plot
+            const std::string sources = (library_folder / (pair + ".lib")).string() + " and " +
+                                        app::corner_file(options, library.name, section.corner).string();
+            try {
+                app::write_file_atomic(plot, name_generator(read_text(plot), findings.scenario, sources));
+            } catch (const FindingsError& error) {
+                fs::remove(plot);
+                throw FindingsError("histogram " + plot.string() + ": " + error.what());
+            }
             histograms.push_back({library.short_name, section.corner, "findings/" + plot.filename().string()});
             std::cout << "findings: histogram " << plot.string() << std::endl;
         }
@@ -665,6 +882,7 @@ int run_findings(const app::CommonOptions& options, const FindingsOptions& findi
     run.ngspice = *versions.begin();
     run.digest = keys_digest(keys);
     run.result_files = keys.size();
+    run.library_folder = library_folder.string();
     const fs::path report = findings.output_dir / "findings.md";
     app::write_file_atomic(report, findings_markdown(run, sections, limits, gates, histograms));
     std::cout << "findings: report " << report.string() << std::endl;

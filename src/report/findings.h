@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <map>
 #include <optional>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -13,6 +14,7 @@
 #include "check/direct.h"
 #include "kit/cell_info.h"
 #include "kit/corner.h"
+#include "kit/liberty_reader.h"
 
 namespace probecap::report {
 
@@ -72,7 +74,23 @@ struct EdgeValues {
     double fall = 0;
 };
 
-// One build/results/SCENARIO/LIB__CORNER/CELL.json
+// Miller part of one edge over the holding vectors nearest to the written switching vector.
+// Vectors name side inputs as NAME=0 or NAME=1, separated by spaces.
+struct MillerEdge {
+    std::string written;        // switching side vector of the written value
+    long distance = 0;          // side inputs in which the nearest holding vectors differ from it
+    double least_ff = 0;        // written minus held
+    std::string least_held;
+    double greatest_ff = 0;
+    std::string greatest_held;
+};
+
+struct MillerPart {
+    MillerEdge rise;
+    MillerEdge fall;
+};
+
+// One build/results/SCENARIO/LIB__CORNER/CELL.json, the parts the Liberty does not carry
 struct CellResult {
     std::string library;
     std::string corner;
@@ -80,13 +98,24 @@ struct CellResult {
     std::string key;
     std::string ngspice;   // ngspice-45
     EdgeValues ramp_seconds;                                  // full swing
-    std::map<std::string, EdgeValues> written;                // fF
-    std::map<std::string, std::optional<EdgeValues>> miller;  // fF, empty for "none"
+    std::map<std::string, std::optional<MillerPart>> miller;  // empty for "none"
 };
 
-// Throws FindingsError naming the source and field on a missing field or garbled number.
+// Throws FindingsError naming the source and field on a missing field, a garbled number or
+// vector, a distance that is not a positive integer or does not match the vectors, and a
+// least part above the greatest.
 CellResult parse_cell_result(const std::string& text, const std::string& source);
 CellResult read_cell_result(const std::filesystem::path& path);
+
+// Written library build/lib/SCENARIO/LIB__CORNER.lib; throws FindingsError naming the file.
+kit::LibertyGroup read_written_library(const std::filesystem::path& path, const std::set<std::string>& cells);
+
+// rise_capacitance and fall_capacitance in fF of every pin of the kit cell that carries them
+// (inputs and three-state outputs), converted with the library's capacitive_load_unit.
+// Throws FindingsError naming the source, cell and pin on a missing cell, pin or edge value,
+// a garbled number or unit, and a written pin that the kit cell does not measure.
+std::map<std::string, EdgeValues> written_cell_values(const kit::LibertyGroup& library, const kit::KitCell& kit_cell,
+                                                      const std::string& source);
 
 // One build/corners/LIB__CORNER.json
 struct CornerKit {
@@ -103,8 +132,11 @@ struct Side {
     double value = 0;
     KitReference kit;
     double error_percent = 0;
-    std::optional<double> miller;  // empty for "none"
+    std::optional<MillerEdge> miller;  // empty for "none"
 };
+
+// "0.388 to 1.234", one number when both print alike at 3 decimals, or "none"
+std::string miller_range(const std::optional<MillerEdge>& miller);
 
 struct Row {
     std::string corner;
@@ -118,13 +150,14 @@ struct Row {
 
 struct CellSource {
     CellResult result;
+    std::map<std::string, EdgeValues> written;  // fF, read back from the written Liberty
     kit::KitCell kit;
-    double unit_femtofarads = 0;
+    double unit_femtofarads = 0;                // of the kit values
 };
 
 // Rows of one cell, pins in the hd kit order, rise before fall. Throws FindingsError naming
 // library, corner, cell and pin when the libraries write different pins, a pin has no kit
-// value or no Miller entry.
+// value, a written pin has no Miller entry or a Miller entry has no written pin.
 std::vector<Row> cell_rows(const std::string& cell, const CellSource& hd, const CellSource& hdll);
 
 // Index of the row with the largest |hd - hdll|; the first on a tie. Throws on an empty list.
@@ -152,7 +185,8 @@ struct Bin {
 };
 
 // Bins of the given width on multiples of it, from the lowest value to the highest,
-// empty bins included. Throws FindingsError on an empty list or a width that is not positive.
+// empty bins included. A value on an edge, or within 1e-9 bin widths below it, counts in the
+// bin above. Throws FindingsError on an empty list or a width that is not positive.
 std::vector<Bin> histogram(const std::vector<double>& values, double width);
 
 struct CornerSection {
@@ -181,6 +215,7 @@ struct RunInfo {
     std::string ngspice;
     std::string digest;
     std::size_t result_files = 0;
+    std::string library_folder;  // build/lib/SCENARIO
 };
 
 struct Histogram {
@@ -188,6 +223,13 @@ struct Histogram {
     std::string corner;
     std::string link;     // relative to the report
 };
+
+// Command line named in the report and the histograms
+std::string generator_command(const std::string& scenario);
+
+// SVG text with a <desc> naming the command and its sources, in place of gnuplot's own.
+// Throws FindingsError when the text has no <svg> start tag.
+std::string name_generator(const std::string& svg, const std::string& scenario, const std::string& sources);
 
 std::string findings_markdown(const RunInfo& run, const std::vector<CornerSection>& sections,
                               const Limits& limits, const std::vector<Gate>& gates,
