@@ -20,15 +20,20 @@ export LC_CTYPE := C
 export LC_MESSAGES := C
 LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
 
-# pairs written by the flow; a unit test holds these lists to config/probecap.toml
-LIBRARIES := sky130_fd_sc_hd sky130_fd_sc_hdll
-CORNERS := tt_025C_1v80 ff_100C_1v95
-SCENARIOS := fresh
+# LIBRARIES, CORNERS, SCENARIOS and CELLS come from config/probecap.toml through
+# build/lists.mk, written by the binary. make builds the binary and remakes the list before
+# it reads the rest, then starts again. Goals that need no list skip the include, so that
+# make clean builds nothing and make check compiles in its own timed build step.
+LISTS := $(BUILD)/lists.mk
+NO_LISTS := clean check test signoff-config $(PROBECAP)
+ifneq ($(filter-out $(NO_LISTS),$(or $(MAKECMDGOALS),all)),)
+include $(LISTS)
+endif
 
 PAIRS := $(foreach library,$(LIBRARIES),$(foreach corner,$(CORNERS),$(library)__$(corner)))
 LIBS := $(foreach scenario,$(SCENARIOS),$(foreach pair,$(PAIRS),$(BUILD)/lib/$(scenario)/$(pair).lib))
 
-.PHONY: all test signoff check samples clean FORCE
+.PHONY: all test signoff signoff-config check samples clean FORCE
 
 all: $(LIBS)
 
@@ -36,6 +41,10 @@ all: $(LIBS)
 $(PROBECAP): FORCE
 	@test -f $(CMAKE_BUILD)/CMakeCache.txt || cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo $(LAUNCHER)
 	@cmake --build $(CMAKE_BUILD) -j $(JOBS) --target probecap
+
+$(LISTS): $(PROBECAP) config/probecap.toml
+	@mkdir -p $(@D)
+	$(PROBECAP) list --make > $@.tmp && mv $@.tmp $@
 
 # kit reading and netlists
 $(BUILD)/prepare.stamp: $(PROBECAP) config/probecap.toml
@@ -69,8 +78,14 @@ test: $(PROBECAP)
 	@cmake --build $(CMAKE_BUILD) -j $(JOBS) --target probecap_tests
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
+# The fresh copy goes outside build/signoff/, which signoff empties on each run.
 signoff: $(LIBS)
+	$(PROBECAP) signoff-config --output $(BUILD)/signoff-config/probecap.toml
 	signoff run signoff/probecap.toml
+
+# committed sign-off configuration, written from the lists and signoff/faults.toml
+signoff-config: $(PROBECAP)
+	$(PROBECAP) signoff-config
 
 # the README's test command
 check:

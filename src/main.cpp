@@ -5,6 +5,9 @@
 #include <CLI/CLI.hpp>
 
 #include "app/commands.h"
+#include "app/config.h"
+#include "app/lists.h"
+#include "app/signoff_config.h"
 #include "check/direct.h"
 #include "report/findings.h"
 
@@ -48,6 +51,16 @@ int main(int argc, char** argv) {
     findings->add_option("--scenario", findings_options.scenario, "fresh or a scenario name")->capture_default_str();
     findings->add_option("--output-dir", findings_options.output_dir, "report folder")->capture_default_str();
 
+    // list
+    bool make_form = false;
+    auto* list = app.add_subcommand("list", "print the libraries, corners, scenarios and cells of the configuration");
+    list->add_flag("--make", make_form, "as make assignments, for build/lists.mk");
+
+    // signoff-config
+    std::filesystem::path signoff_output;
+    auto* signoff_config = app.add_subcommand("signoff-config", "write the sign-off configuration of the fresh libraries");
+    signoff_config->add_option("--output", signoff_output, "output file (default: signoff/probecap.toml)");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -56,6 +69,12 @@ int main(int argc, char** argv) {
         if (*header) return probecap::app::run_header(options, scenario, library, corner, output);
         if (*check_direct) return probecap::check::run_check_direct(options, scenario);
         if (*findings) return probecap::report::run_findings(options, findings_options);
+        if (*list) {
+            const auto config = probecap::app::load_config(options.config);
+            std::cout << probecap::app::list_text(config, options.config.generic_string(), make_form);
+            return 0;
+        }
+        if (*signoff_config) return probecap::app::run_signoff_config(options, signoff_output);
     } catch (const std::exception& error) {
         std::cerr << "probecap: " << error.what() << "\n";
         return 1;

@@ -1,13 +1,18 @@
 // Flow configuration
 #include <gtest/gtest.h>
 
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <sstream>
 #include <string>
 #include <vector>
 
+#include <unistd.h>
+
 #include "app/config.h"
+#include "app/lists.h"
 
 namespace fs = std::filesystem;
 using namespace probecap;
@@ -16,11 +21,18 @@ namespace {
 
 const fs::path source_dir = PROBECAP_SOURCE_DIR;
 
-// words of a "NAME := a b c" line of the Makefile
-std::vector<std::string> makefile_list(const std::string& name) {
-    std::ifstream in(source_dir / "Makefile");
+std::string read(const fs::path& path) {
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// words of a "NAME := a b c" line
+std::vector<std::string> make_list(const std::string& text, const std::string& name) {
+    std::istringstream lines(text);
     std::string line;
-    while (std::getline(in, line)) {
+    while (std::getline(lines, line)) {
         if (line.rfind(name + " :=", 0) != 0) continue;
         std::istringstream words(line.substr(name.size() + 3));
         std::vector<std::string> out;
@@ -41,13 +53,54 @@ TEST(Config, ProjectConfigurationLoads) {
     EXPECT_THROW(config.library("nokit"), std::runtime_error);
 }
 
-TEST(Config, MakefileListsMatchConfiguration) {
+// The Makefile writes no list of its own and includes the one that probecap list writes.
+TEST(Config, MakefileTakesListsFromConfiguration) {
+    const std::string makefile = read(source_dir / "Makefile");
+    for (const std::string name : {"LIBRARIES", "CORNERS", "SCENARIOS", "CELLS"})
+        EXPECT_TRUE(make_list(makefile, name).empty()) << "the Makefile sets " << name << " by hand";
+    EXPECT_NE(makefile.find("include $(LISTS)"), std::string::npos);
+    EXPECT_NE(makefile.find("$(PROBECAP) list --make > $@.tmp"), std::string::npos);
+
     const auto config = app::load_config(source_dir / "config/probecap.toml");
+    const std::string lists = app::list_text(config, "config/probecap.toml", true);
     std::vector<std::string> libraries;
     for (const auto& library : config.libraries) libraries.push_back(library.name);
-    EXPECT_EQ(makefile_list("LIBRARIES"), libraries);
-    EXPECT_EQ(makefile_list("CORNERS"), config.corners);
-    EXPECT_EQ(makefile_list("SCENARIOS"), config.scenarios);
+    EXPECT_EQ(make_list(lists, "LIBRARIES"), libraries);
+    EXPECT_EQ(make_list(lists, "CORNERS"), config.corners);
+    EXPECT_EQ(make_list(lists, "SCENARIOS"), config.scenarios);
+    EXPECT_EQ(make_list(lists, "CELLS"), config.cells);
+}
+
+TEST(Config, ListCommandPrintsMakeLists) {
+    const fs::path output = fs::temp_directory_path() / ("probecap_lists_" + std::to_string(::getpid()) + ".mk");
+    const std::string command = "cd '" + source_dir.string() + "' && '" + std::string(PROBECAP_BINARY) +
+                                "' list --make > '" + output.string() + "'";
+    std::cout << "running " << command << std::endl;
+    ASSERT_EQ(std::system(command.c_str()), 0);
+    const auto config = app::load_config(source_dir / "config/probecap.toml");
+    EXPECT_EQ(read(output), app::list_text(config, "config/probecap.toml", true));
+    fs::remove(output);
+}
+
+TEST(Config, ListRefusesNamesThatMakeSplits) {
+    auto config = app::load_config(source_dir / "config/probecap.toml");
+    EXPECT_NO_THROW(app::list_text(config, "probecap.toml", false));
+
+    auto spaced = config;
+    spaced.corners.push_back("tt_025C 1v80");
+    EXPECT_THROW(app::list_text(spaced, "probecap.toml", true), std::runtime_error);
+
+    auto variable = config;
+    variable.cells.push_back("$(inv_2)");
+    EXPECT_THROW(app::list_text(variable, "probecap.toml", true), std::runtime_error);
+
+    auto twice = config;
+    twice.cells.push_back(config.cells.front());
+    EXPECT_THROW(app::list_text(twice, "probecap.toml", true), std::runtime_error);
+
+    auto empty = config;
+    empty.scenarios.clear();
+    EXPECT_THROW(app::list_text(empty, "probecap.toml", true), std::runtime_error);
 }
 
 TEST(Config, MissingBenchTableFails) {

@@ -1,0 +1,7 @@
+# Faults of the signoff-config test flow
+
+[[fault]]
+name = "one"
+patch = "tests/faults/one.patch"
+command = "make check-direct"
+says = "MISS"

@@ -1,0 +1,1 @@
+# Faults file with no fault in it

@@ -1,0 +1,5 @@
+# Faults file with a table header left open
+
+[[fault]
+name = "one"
+patch = "tests/faults/one.patch"
