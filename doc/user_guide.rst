@@ -125,8 +125,12 @@ You need ``PDK_ROOT`` pointing at the folder that holds ``sky130A`` and ``sky130
      - reads each written library in OpenSTA and compares one pin a cell with the written value
    * - ``make samples``
      - copies the fresh libraries to ``liberty/``
+   * - ``make signoff-config``
+     - rewrites ``signoff/probecap.toml`` from the lists of ``config/probecap.toml`` and from ``signoff/faults.toml``
+   * - ``make signoff``
+     - writes a fresh copy of the sign-off configuration to ``build/signoff-config/probecap.toml`` and runs ``signoff run signoff/probecap.toml``
    * - ``make check``
-     - all of the above but samples, the unit tests and ``signoff run signoff/probecap.toml``, each step timed
+     - all of the above but ``make samples`` and ``make signoff-config``, and the unit tests, each step timed
 
 The pool prints one line a finished job, such as ``[12/36] hd tt nand3_2 bench 4.9 s miss``, and a summary of cache hits and misses. A run that exits non-zero, prints an ngspice error, leaves a measure failed, writes no waveform or echoes another deck's key in its ``Circuit:`` line gets no value and is never cached. Its cell is left out of the written library, and ``probecap characterise`` exits non-zero with the failures listed.
 
@@ -142,7 +146,7 @@ Outputs
      - contents
    * - ``build/lib/fresh/LIB__CORNER.lib``
      - merged Liberty of one library and corner, named ``KITNAME__probecap``
-   * - ``build/results/fresh/LIB__CORNER/CELL.json``
+   * - ``build/results/fresh/LIB__CORNER/LIB__CELL.json``
      - every case with its windows, the written values and the Miller parts in fF
    * - ``build/reports/direct_fresh.md``
      - every written value against the direct run, with its error and margin
@@ -154,7 +158,7 @@ Outputs
 What is checked
 ---------------
 
-``signoff run signoff/probecap.toml`` reads each library with OpenSTA and Yosys, checks each cell's function against its transistors in ngspice, and compares each pin capacitance with its own ngspice run within a factor of 1.35. For hdll it simulates the converted netlists that ProbeCap characterised. It also plants the four faults of ``tests/faults`` in copies of the project and requires the project's own check to catch each one, and holds the committed samples to the built libraries. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that everything that failed stands in ``signoff/pending``.
+``signoff run signoff/probecap.toml`` reads each library with OpenSTA and Yosys, checks each cell's function against its transistors in ngspice, and compares each pin capacitance with its own ngspice run within a factor of 1.35. For hdll it simulates the converted netlists that ProbeCap characterised. It also plants the four faults of ``tests/faults`` in copies of the project and requires the project's own check to catch each one, and holds the committed samples to the built libraries and ``signoff/probecap.toml`` to a fresh copy written from ``config/probecap.toml``. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that everything that failed stands in ``signoff/pending``.
 
 The project's own gates are below. Each fails ``make check`` when missed and can never stand in ``signoff/pending``.
 
@@ -196,6 +200,51 @@ The planted faults and what catches them:
    * - ebufn_4 Z measured with the driver on
      - ``config/cells.toml``
      - direct check
+
+Adding a cell or a corner
+-------------------------
+
+The libraries, corners, scenarios and cells are listed once, in ``config/probecap.toml``. The Makefile includes ``build/lists.mk``, which ``probecap list --make`` writes again whenever the configuration or the binary changes, so a new corner or cell is prepared, characterised and merged by ``make`` with no edit of the Makefile. ``probecap signoff-config`` writes ``signoff/probecap.toml`` from the same lists. Signoff reads only the libraries of its own ``[[corner]]`` entries and fails a library that holds a cell outside ``[library] cells``, so the committed configuration must follow the lists. A ``[[rebuilt]]`` entry holds it to the fresh copy that ``make signoff`` writes before every run.
+
+A new cell must exist in every listed library. A new corner needs a kit Liberty file in every library, and its name must start with a process code of ``tt``, ``ff``, ``ss``, ``sf`` or ``fs``, which selects the model section. The hdll kit ships ``tt_025C_1v80``, ``ss_n40C_1v44`` and ``ff_100C_1v95`` only, so ``ss_n40C_1v44`` is the one further corner that both libraries have.
+
+You edit these files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - when
+     - what
+   * - ``config/probecap.toml``
+     - always
+     - the cell's short name (``nor2_1``) in ``cells``, or the kit's corner name (``ss_n40C_1v44``) in ``corners``
+   * - ``check/conditions.toml``
+     - a new cell
+     - the side inputs of every input pin for the direct check, written by hand from the cell's Verilog behaviour and never generated from its Liberty function, so that the check stays independent
+   * - ``config/cells.toml``
+     - a new cell whose states are enable or storage conditions (such as ebufn_4 or dfrtp_1)
+     - its cases, as for the cells already listed there
+
+Then run ``make``, which builds the new libraries, and ``make signoff-config``, which rewrites ``signoff/probecap.toml``. A corner that the locked ``signoff/probecap.limits.toml`` does not define gets its ``process`` from the corner name and its ``vdd`` and ``temp`` from the kit Liberty header of that corner, read by ProbeCap's own kit reader. Every library's header must give the same values. Run ``make samples`` to copy the new libraries to ``liberty/``, and ``make check`` before you commit.
+
+You commit ``config/probecap.toml``, the edited ``check/conditions.toml`` or ``config/cells.toml``, ``signoff/probecap.toml``, the new and changed files in ``liberty/``, and ``reports/findings.md`` with ``reports/findings/*.svg`` as ``make findings`` rewrote them. The planted faults are kept in ``signoff/faults.toml``, which holds only ``[[fault]]`` tables, and ``make signoff-config`` copies them into the configuration. Never edit ``signoff/probecap.toml`` by hand, because the next ``make signoff-config`` overwrites it and the rebuilt check fails until then.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step left out
+     - what fails
+   * - ``make signoff-config``
+     - the ``rebuilt`` item of ``signoff/probecap.toml`` in ``signoff run``, because the committed file differs from ``build/signoff-config/probecap.toml``
+   * - ``make samples``
+     - the ``rebuilt`` item of ``liberty/*.lib``, because a built library has no committed sample or differs from it
+   * - the entry in ``check/conditions.toml``
+     - ``make check-direct``, which stops with ``no conditions for CELL in check/conditions.toml``
+   * - the entry in ``config/cells.toml``
+     - ``probecap characterise``, which stops when an output function names a state rather than pins (``IQ`` of a flop), and leaves out a three-state cell, whose output then has no written case, and exits non-zero
+   * - a kit Liberty file of the corner
+     - ``probecap prepare`` and ``probecap signoff-config``, which name the missing file
 
 What is not judged
 ------------------

@@ -11,6 +11,7 @@ On a fresh machine, from the project's root:
 | command | what it does |
 | --- | --- |
 | `make` | builds `probecap`, reads the kit, runs the input-charge benches in ngspice and writes the libraries |
+| `make signoff-config` | rewrites `signoff/probecap.toml` from the lists of `config/probecap.toml` and from `signoff/faults.toml` |
 | `make check` | builds the project and passes every unit test, the flow, the direct-run check, the findings with their kit-median gate, the Yosys mapping, the OpenSTA read-back and `signoff run signoff/probecap.toml` |
 
 `scripts/install-deps.sh` installs the Debian packages that the build needs (run it as root once; `.ci/run` calls it). `PDK_ROOT` must point at the kit folder that holds `sky130A` and `sky130_fd_sc_hdll`.
@@ -20,13 +21,15 @@ On a fresh machine, from the project's root:
 | path | contents |
 | --- | --- |
 | `build/lib/fresh/LIB__CORNER.lib` | merged Liberty of one library and corner |
-| `build/cells/fresh/LIB__CORNER/CELL.lib` | one cell group |
-| `build/results/fresh/LIB__CORNER/CELL.json` | every measured case, with its windows and the written values in fF |
-| `build/netlists/LIB/CELL.sp` | the netlist that was characterised; hdll rewrites are listed in `build/netlists/sky130_fd_sc_hdll/REWRITES.md` |
+| `build/cells/fresh/LIB__CORNER/LIB__CELL.lib` | one cell group |
+| `build/results/fresh/LIB__CORNER/LIB__CELL.json` | every measured case, with its windows and the written values in fF |
+| `build/netlists/LIB/LIB__CELL.sp` | the netlist that was characterised; hdll rewrites are listed in `build/netlists/sky130_fd_sc_hdll/REWRITES.md` |
 | `build/corners/LIB__CORNER.json` | header values and cell views read from the kit |
 | `reports/findings.md` | hd against hdll and each against the kit's shipped values, with histograms in `reports/findings/` (committed, made by `make findings`) |
 | `build/reports/direct_fresh.md` | every written value against an independent direct ngspice run (`make check-direct`) |
 | `build/cache/` | raw ngspice outputs keyed by the SHA-256 of the expanded deck, the model files it reads and the `ngspice -v` text |
+| `build/lists.mk` | libraries, corners, scenarios and cells of `config/probecap.toml` for the Makefile, written by `probecap list --make` |
+| `build/signoff-config/probecap.toml` | the sign-off configuration written fresh by `make signoff`, which the committed `signoff/probecap.toml` must equal |
 | `build/signoff/probecap/report.json` | the sign-off report |
 | `liberty/` | committed sample libraries, copied from `build/lib/fresh` by `make samples` |
 
@@ -34,4 +37,4 @@ On a fresh machine, from the project's root:
 
 The project needs ngspice 45, a C++17 compiler with CMake, and the `signoff` command, which judges the written libraries with OpenSTA, Yosys and its own ngspice runs. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of items not built or not met yet, which CI prints.
 
-The user guide is `doc/user_guide.rst`, and the design review table is `doc/design_review.rst`.
+To add a cell or a corner, you edit `config/probecap.toml` and run `make`, `make signoff-config` and `make samples`. The user guide explains the other files that a new cell needs and what fails when a step is left out. The user guide is `doc/user_guide.rst`, and the design review table is `doc/design_review.rst`.
