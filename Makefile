@@ -21,8 +21,8 @@ export LC_MESSAGES := C
 LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
 
 # LIBRARIES, CORNERS, SCENARIOS and CELLS come from config/probecap.toml through
-# build/lists.mk, written by the binary. make builds the binary and remakes the list before
-# it reads the rest, then starts again. Goals that need no list skip the include, so that
+# build/lists.mk, which the binary writes. On a clean clone make builds the binary, writes
+# the list and reads the Makefile again. Goals that need no list skip the include, so that
 # make clean builds nothing and make check compiles in its own timed build step.
 LISTS := $(BUILD)/lists.mk
 NO_LISTS := clean check test signoff-config $(PROBECAP)
@@ -30,6 +30,7 @@ ifneq ($(filter-out $(NO_LISTS),$(or $(MAKECMDGOALS),all)),)
 include $(LISTS)
 endif
 
+# pairs written by the flow
 PAIRS := $(foreach library,$(LIBRARIES),$(foreach corner,$(CORNERS),$(library)__$(corner)))
 LIBS := $(foreach scenario,$(SCENARIOS),$(foreach pair,$(PAIRS),$(BUILD)/lib/$(scenario)/$(pair).lib))
 

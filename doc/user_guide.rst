@@ -228,7 +228,7 @@ You edit these files:
 
 Then run ``make``, which builds the new libraries, and ``make signoff-config``, which rewrites ``signoff/probecap.toml``. A corner that the locked ``signoff/probecap.limits.toml`` does not define gets its ``process`` from the corner name and its ``vdd`` and ``temp`` from the kit Liberty header of that corner, read by ProbeCap's own kit reader. Every library's header must give the same values. Run ``make samples`` to copy the new libraries to ``liberty/``, and ``make check`` before you commit.
 
-You commit ``config/probecap.toml``, the edited ``check/conditions.toml`` or ``config/cells.toml``, ``signoff/probecap.toml``, the new and changed files in ``liberty/``, and ``reports/findings.md`` with ``reports/findings/*.svg`` as ``make findings`` rewrote them. The planted faults are kept in ``signoff/faults.toml``, which holds only ``[[fault]]`` tables, and ``make signoff-config`` copies them into the configuration. Never edit ``signoff/probecap.toml`` by hand, because the next ``make signoff-config`` overwrites it and the rebuilt check fails until then.
+You commit ``config/probecap.toml``, the edited ``check/conditions.toml`` or ``config/cells.toml``, ``signoff/probecap.toml``, the new and changed files in ``liberty/``, and ``reports/findings.md`` with ``reports/findings/*.svg`` as ``make findings`` rewrote them. The planted faults are kept in ``signoff/faults.toml``, which holds only ``[[fault]]`` tables, and ``make signoff-config`` copies them into the configuration. Never edit ``signoff/probecap.toml`` by hand, because the next ``make signoff-config`` overwrites it and the rebuilt check fails until then. A corner taken out of the list leaves its libraries in ``build/lib/fresh/`` and ``liberty/``, where the rebuilt check counts them, so remove its samples with ``git rm`` and run ``make clean``.
 
 .. list-table::
    :header-rows: 1
