@@ -6,6 +6,9 @@
 
 #include "app/benchmark.h"
 #include "app/commands.h"
+#include "app/config.h"
+#include "app/lists.h"
+#include "app/signoff_config.h"
 #include "check/direct.h"
 #include "report/findings.h"
 
@@ -54,6 +57,16 @@ int main(int argc, char** argv) {
     auto* benchmark = app.add_subcommand("benchmark", "time the bench against one ngspice run per case and edge");
     benchmark->add_option("--output", benchmark_options.output, "report file")->capture_default_str();
 
+    // list
+    bool make_form = false;
+    auto* list = app.add_subcommand("list", "print the libraries, corners, scenarios and cells of the configuration");
+    list->add_flag("--make", make_form, "as make assignments, for build/lists.mk");
+
+    // signoff-config
+    std::filesystem::path signoff_output;
+    auto* signoff_config = app.add_subcommand("signoff-config", "write the sign-off configuration of the fresh libraries");
+    signoff_config->add_option("--output", signoff_output, "output file (default: signoff/probecap.toml)");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -63,6 +76,12 @@ int main(int argc, char** argv) {
         if (*check_direct) return probecap::check::run_check_direct(options, scenario);
         if (*findings) return probecap::report::run_findings(options, findings_options);
         if (*benchmark) return probecap::app::run_benchmark(options, benchmark_options);
+        if (*list) {
+            const auto config = probecap::app::load_config(options.config);
+            std::cout << probecap::app::list_text(config, options.config.generic_string(), make_form);
+            return 0;
+        }
+        if (*signoff_config) return probecap::app::run_signoff_config(options, signoff_output);
     } catch (const std::exception& error) {
         std::cerr << "probecap: " << error.what() << "\n";
         return 1;
