@@ -27,7 +27,5 @@ lead_ns = 0.1
 settle_ns = 1.5
 tail_ns = 1.0
 max_step_per_ramp = 0.01
-prelude_ns = 1.0
 release_ns = 0.3
-pulse_delay_ns = 0.3
 pulse_width_ns = 0.5
