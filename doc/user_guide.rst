@@ -27,7 +27,9 @@ The first seven cells are the specification's. nand2_1 and buf_1 were added beca
 Method
 ------
 
-One testbench deck is written for each library, corner and cell. It holds one instance of the cell for every measured case, each driven pin by its own ideal PWL source. Side inputs are tied to VPWR or VGND, and outputs are left open. The source rises from 0 to VDD over the full-swing ramp, stays high for 1.5 ns, falls back and stays low, so one transient gives both edges.
+One testbench deck is written for each library, corner and cell. Each driven pin has its own ideal PWL source, side inputs are tied to VPWR or VGND, and outputs are left open. A combinational case has two instances of the cell, one for each edge, and each edge starts from its own DC operating point: the rising source starts at 0 V and the falling one at VDD, and both leave their rail 0.1 ns after time zero (``lead_ns``). An edge measured after the opposite edge in the same transient would start from another state wherever an internal node floats. In hd xor2_1 B with A = 1 at tt, the node between the two off PMOS devices keeps the charge of the rise. The design review measured the fall after a rise at 3.149 fF, and the fall from the DC point is written as 3.244 fF in ``liberty/sky130_fd_sc_hd__tt_025C_1v80.lib``.
+
+A cell that stores state (dfrtp_1) and a case whose side pin follows a waveform run as a sequence in one instance instead: a reset release, the measured rise, an optional clock pulse and the measured fall. Its slots are laid out with the slowest full-swing ramp of all configured libraries and corners, with ``settle_ns`` (1.5 ns) after each ramp, so a slower corner stretches the sequence and never makes two events overlap. ``release_ns`` and ``pulse_width_ns`` set the start of the release and the high time of the pulse. A value of ``[bench]`` that is not positive stops ``probecap characterise`` with a message that names the library, corner, cell and key.
 
 The rise capacitance is the charge delivered into the pin between the lower and the upper rising slew threshold, divided by the voltage between them (0.6 x VDD for 20 % and 80 %). The fall capacitance uses the falling thresholds in the same way. The crossings are found by linear interpolation of the sampled pin voltage, and the charge by the trapezoidal rule over ngspice's own time points with the crossings inserted. ngspice reports ``i(Vsrc)`` as the current into the source's positive terminal, so the measurement negates it once. ``capacitance`` is the mean of the rise and fall values.
 
@@ -75,12 +77,12 @@ ebufn_4 and dfrtp_1 are measured in the states listed in ``config/cells.toml``, 
      - release with Q = 0, and assertion with Q = 0 and with Q = 1 loaded by a clock pulse with D = 1 between the edges
      - the larger
 
-A deck whose cases use side waveforms starts its measured edge 1.0 ns after time zero, so that a released reset settles first. The Q = 1 case of RESET_B can only be measured on the falling edge, because the source starts low and holds the flop in reset.
+The Q = 1 case of RESET_B can only be measured on the falling edge, because the source starts low and holds the flop in reset. Each case of ``config/cells.toml`` gives its pin, its side pins (0, 1, ``release`` or ``pulse``), whether it counts toward the written value, a label, and the output levels that it relies on as each measured edge begins (``expect_rise``, ``expect_fall``). A case whose output is more than 0.1 x VDD away from the expected rail at that moment fails its cell.
 
 Miller part
 ~~~~~~~~~~~
 
-The Miller part of a pin is its written value minus its value with the output held by the first holding vector in the order of the cell's Liberty pins, for each edge. Pins with no holding vector report "none" (inv_2, xor2_1, buf_1 and every pin of ebufn_4 and dfrtp_1). It is given in the results and the findings and never written into the Liberty.
+The Miller part of a pin is its written value minus its value with the output held by a side input, for each edge. The held references of the written switching vector are the holding vectors nearest to it, those that differ from it in the fewest side inputs, and the results and the findings give the least and the greatest part over them with both vectors and the distance. The part depends on the reference, because a stack's internal nodes charge differently. In ``reports/findings.md`` the rise part of hd nand3_2 B at tt is 0.389 fF against A = 0, C = 1 and 1.234 fF against A = 1, C = 0. The nearest holding vector is not always one input away: hd a21oi_2 B1 writes its fall from A1 = A2 = 0, and its only holding vector, A1 = A2 = 1, is two inputs away (0.989 fF in the same report). A negative part is reported as measured. Pins with no holding vector report "none" (inv_2, xor2_1, buf_1 and every pin of ebufn_4 and dfrtp_1, whose cases are states). The part is measured with the output open and is never written into the Liberty.
 
 Netlists
 --------
