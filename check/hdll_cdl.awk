@@ -1,11 +1,5 @@
 # CDL subcircuit for ngspice
-#
-# Usage: awk -v cell=NAME -f check/hdll_cdl.awk CDLFILE
-#
-# Each M device becomes a call of the sky130_fd_pr__ model subcircuit with only w, l
-# and m. The sa, sb and sd values are dropped because .option scale does not apply to
-# them, and the hd netlists never pass them either. An nfet_01v8 narrower than
-# 0.42 um is moved to special_nfet_01v8, because nfet_01v8 has no model bin below it.
+# usage: awk -v cell=NAME -f check/hdll_cdl.awk CDLFILE
 
 function fail(message) {
     print "hdll_cdl.awk: " message > "/dev/stderr"
@@ -31,7 +25,8 @@ function convert(text,    fields, count, i, key, value, width, gate_length, mult
     if (count < 6 || fields[6] ~ /=/)
         fail("cell " cell ": device " fields[1] " has no model")
 
-    # keep w, l and m
+    # Keep only w, l and m. .option scale does not apply to sa, sb and sd, and the hd
+    # netlists never pass them either.
     width = ""
     gate_length = ""
     multiplier = ""
@@ -51,7 +46,8 @@ function convert(text,    fields, count, i, key, value, width, gate_length, mult
     if (width == "" || gate_length == "")
         fail("cell " cell ": device " fields[1] " lacks w or l")
 
-    # move narrow nfets to the special model
+    # Move an nfet_01v8 narrower than 0.42 um to special_nfet_01v8, because nfet_01v8
+    # has no model bin below that width.
     model = fields[6]
     if (model == "nfet_01v8" && width + 0 < 0.42)
         model = "special_nfet_01v8"

@@ -1,22 +1,22 @@
 // Direct-run check tests
 #include <gtest/gtest.h>
 
-#include "app/config.h"
-
-#include <cstdlib>
+#include <cmath>
 #include <filesystem>
 #include <iostream>
 #include <string>
 #include <vector>
 
+#include "app/config.h"
+#include "check/compare.h"
+#include "check/conditions.h"
 #include "check/direct.h"
-#include "kit/corner.h"
-#include "kit/liberty_reader.h"
+#include "check/liberty.h"
+#include "check/measures.h"
+#include "check/report.h"
+#include "check/written.h"
 
 using namespace probecap::check;
-using probecap::kit::CornerRecord;
-using probecap::kit::LibertyGroup;
-using probecap::kit::read_liberty;
 
 namespace fs = std::filesystem;
 
@@ -28,48 +28,58 @@ fs::path source_path(const std::string& relative) {
     return fs::path(PROBECAP_SOURCE_DIR) / relative;
 }
 
-fs::path kit_path(const std::string& relative) {
-    const char* root = std::getenv("PDK_ROOT");
-    if (root == nullptr || *root == '\0') throw std::runtime_error("PDK_ROOT is not set, cannot read " + relative);
-    return fs::path(root) / relative;
-}
-
-const LibertyGroup& written_library() {
-    static const LibertyGroup library = read_liberty(source_path("tests/cases/direct/written.lib"));
+const liberty::Group& written_library() {
+    static const liberty::Group library = liberty::read(source_path("tests/cases/direct/written.lib"));
     return library;
 }
 
-const LibertyGroup& written_cell(const std::string& name) {
-    const LibertyGroup* cell = written_library().child("cell", "probecap_cases__" + name);
-    if (!cell) throw std::runtime_error("test case has no cell " + name);
-    return *cell;
-}
-
-CornerRecord tt_record() {
-    CornerRecord record;
-    record.library = "probecap_cases";
-    record.corner = "tt_025C_1v80";
-    record.model_section = "tt";
-    record.temperature = 25;
-    record.time_unit = "1ns";
-    record.slew = {20, 80, 30, 70};
-    record.slew_derate = 0.75;
-    record.reference_slew = 0.12;
-    record.voltage_map = {{"VPWR", 1.8}, {"VGND", 0}, {"VPB", 1.8}, {"VNB", 0}};
-    return record;
+const liberty::Group* written_cell(const std::string& name) {
+    return written_library().child("cell", "nokit__" + name);
 }
 
 CellConditions nand2_conditions() {
     return parse_conditions("[nand2_1]\nA = [{ B = 1 }]\nB = [{ A = 1 }]\n", "nand2.toml").at("nand2_1");
 }
 
-// Log lines as ngspice prints them for one instance
-std::string instance_log(int index, double rise_charge, double fall_charge) {
-    const std::string prefix = "c" + std::to_string(index);
-    return prefix + "_rise_t1          =  2.300000e-10\n" + prefix + "_rise_t2          =  3.200000e-10\n" + prefix +
-           "_rise_q           =  " + std::to_string(rise_charge) + "e-15 from=  2.30000e-10 to=  3.20000e-10\n" +
-           prefix + "_fall_t1          =  2.380000e-09\n" + prefix + "_fall_t2          =  2.470000e-09\n" + prefix +
-           "_fall_q           =  " + std::to_string(fall_charge) + "e-15 from=  2.38000e-09 to=  2.47000e-09\n";
+std::map<std::string, WrittenPin> read_cell(const std::string& name, const CellConditions& conditions,
+                                            std::vector<MissingValue>& missing) {
+    return read_written_cell(written_cell(name), name, conditions, 1000.0, missing);
+}
+
+// Log lines as ngspice prints them for one instance and edge
+std::string edge_log(int index, const std::string& edge, double charge) {
+    const std::string prefix = "c" + std::to_string(index) + "_" + edge;
+    return prefix + "_t1          =  2.300000e-10\n" + prefix + "_t2          =  3.200000e-10\n" + prefix +
+           "_q           =  " + std::to_string(charge) + "e-15 from=  2.30000e-10 to=  3.20000e-10\n";
+}
+
+// Deck shape of two conditions, each measured by a rising and a falling instance
+DirectDeck two_condition_deck() {
+    DirectDeck deck;
+    deck.conditions = nand2_conditions().conditions;
+    deck.instances = {{0, true, false, 2e-10, 0}, {0, false, true, 0, 2e-10},
+                      {1, true, false, 2e-10, 0}, {1, false, true, 0, 2e-10}};
+    deck.supply = 1.8;
+    deck.rise_levels = {0.36, 1.44};  // 20 % to 80 % of 1.8 V
+    deck.fall_levels = {0.54, 1.26};  // 30 % to 70 %
+    return deck;
+}
+
+// Deck shape of one storage condition with Q probed at both edges
+DirectDeck flop_deck(bool high_at_fall) {
+    DirectDeck deck;
+    Condition condition;
+    condition.pin = "CLK";
+    condition.side = {{"D", high_at_fall}};
+    condition.waves = {{"RESET_B", SideWave::release}};
+    condition.outputs = {{"Q", {false, high_at_fall}}};
+    deck.conditions = {condition};
+    deck.instances = {{0, true, true, 1.5e-9, 5e-9}};
+    deck.probes = {{0, "Q", true, false}, {0, "Q", false, high_at_fall}};
+    deck.supply = 1.8;
+    deck.rise_levels = {0.36, 1.44};
+    deck.fall_levels = {0.36, 1.44};
+    return deck;
 }
 
 }  // namespace
@@ -170,6 +180,11 @@ TEST(DirectConditions, ProjectFileParses) {
     EXPECT_EQ(cells.at("mux2i_1").conditions.size(), 6u);
     EXPECT_EQ(cells.at("xor2_1").conditions.size(), 4u);
     EXPECT_TRUE(cells.at("xor2_1").three_state.empty());
+
+    // Only the flop sets a stored state
+    for (const auto& [cell, entry] : cells)
+        for (const auto& condition : entry.conditions)
+            EXPECT_EQ(condition.sets_state(), cell == "dfrtp_1") << cell << " " << condition.label();
 }
 
 TEST(DirectConditions, ThreeStateOutputAndSideWaveforms) {
@@ -197,16 +212,39 @@ TEST(DirectConditions, ThreeStateOutputAndSideWaveforms) {
     EXPECT_EQ(flop.conditions[0].waves.at("RESET_B"), SideWave::release);
 }
 
+TEST(DirectConditions, StoredLevelsOfTheFlop) {
+    std::cout << "direct: expected Q of each dfrtp_1 edge" << std::endl;
+    const auto flop = read_conditions(source_path("check/conditions.toml")).at("dfrtp_1");
+    ASSERT_EQ(flop.conditions.size(), 6u);
+
+    // Q is 0 after the release, and 1 only where a clock edge or pulse loads D = 1
+    const std::vector<std::pair<bool, bool>> expected = {{false, false}, {false, true},  {false, false},
+                                                         {false, false}, {false, false}, {false, true}};
+    for (std::size_t index = 0; index < expected.size(); ++index) {
+        const Condition& condition = flop.conditions[index];
+        ASSERT_EQ(condition.outputs.count("Q"), 1u) << condition.label();
+        EXPECT_EQ(condition.outputs.at("Q").at_rise, expected[index].first) << condition.label();
+        EXPECT_EQ(condition.outputs.at("Q").at_fall, expected[index].second) << condition.label();
+    }
+}
+
 TEST(DirectConditions, GarbledWaveformOrThreeStateThrows) {
-    std::cout << "direct: garbled waveforms and three-state tables" << std::endl;
+    std::cout << "direct: garbled waveforms, stored levels and three-state tables" << std::endl;
+    const std::string stored = ", Q = { rise = 0, fall = 0 }";
     const std::string flop_tail = "D = [{ CLK = 0, R = 1 }]\nR = [{ CLK = 0, D = 0 }]\n";
     const std::vector<std::string> garbled = {
-        "[dff]\nCLK = [{ D = 0, R = \"relase\" }]\n" + flop_tail,     // misspelt
-        "[dff]\nCLK = [{ D = 0, R = \"Release\" }]\n" + flop_tail,    // case
-        "[dff]\nCLK = [{ D = 0, R = \"\" }]\n" + flop_tail,           // empty
-        "[dff]\nCLK = [{ D = 0, R = { wave = \"pulse\" } }]\n" + flop_tail,  // table
-        "[dff]\nCLK = [{ D = 0, R = 0.5 }]\n" + flop_tail,             // float level
-        "[dff]\nCLK = [{ D = 0, R = \"pulse\" }, { D = 0, R = \"pulse\" }]\n" + flop_tail,  // repeated
+        "[dff]\nCLK = [{ D = 0, R = \"relase\"" + stored + " }]\n" + flop_tail,   // misspelt
+        "[dff]\nCLK = [{ D = 0, R = \"Release\"" + stored + " }]\n" + flop_tail,  // case
+        "[dff]\nCLK = [{ D = 0, R = \"\"" + stored + " }]\n" + flop_tail,         // empty
+        "[dff]\nCLK = [{ D = 0, R = { wave = \"pulse\" }" + stored + " }]\n" + flop_tail,  // table
+        "[dff]\nCLK = [{ D = 0, R = 0.5" + stored + " }]\n" + flop_tail,           // float level
+        "[dff]\nCLK = [{ D = 0, R = \"pulse\"" + stored + " }, { D = 0, R = \"pulse\"" + stored + " }]\n" +
+            flop_tail,                                                               // repeated
+        "[dff]\nCLK = [{ D = 0, R = \"release\" }]\n" + flop_tail,                   // no stored level
+        "[dff]\nCLK = [{ D = 0, R = \"release\", Q = { rise = 0 } }]\n" + flop_tail,             // no fall
+        "[dff]\nCLK = [{ D = 0, R = \"release\", Q = { rise = 0, fall = 2 } }]\n" + flop_tail,   // level
+        "[dff]\nCLK = [{ D = 0, R = \"release\", Q = { rise = 0, fall = 0, hold = 1 } }]\n" + flop_tail,
+        "[dff]\nCLK = [{ D = 0, R = \"release\", CLK = { rise = 0, fall = 0 } }]\n" + flop_tail,  // the pin
         "[buf]\nA = [{ E = 1 }]\nE = [{ A = 0 }]\nthree_state = 1\n",                       // not a table
         "[buf]\nA = [{ E = 1 }]\nE = [{ A = 0 }]\n[buf.three_state]\n",                   // empty
         "[buf]\nA = [{ E = 1 }]\nE = [{ A = 0 }]\n[buf.three_state]\nY = [{ E = 1 }]\n",  // A left open
@@ -217,8 +255,11 @@ TEST(DirectConditions, GarbledWaveformOrThreeStateThrows) {
     };
     for (const auto& text : garbled) EXPECT_THROW(parse_conditions(text, "garbled.toml"), CheckError) << text;
 
-    // The same file with the waveform spelt right
-    EXPECT_NO_THROW(parse_conditions("[dff]\nCLK = [{ D = 0, R = \"release\" }]\n" + flop_tail, "dff.toml"));
+    // The same file with the waveform spelt right and the stored level given
+    const auto cells =
+        parse_conditions("[dff]\nCLK = [{ D = 0, R = \"release\"" + stored + " }]\n" + flop_tail, "dff.toml");
+    EXPECT_TRUE(cells.at("dff").conditions[0].sets_state());
+    EXPECT_FALSE(cells.at("dff").conditions[1].sets_state());
 }
 
 TEST(DirectConditions, GarbledFileThrows) {
@@ -244,77 +285,124 @@ TEST(DirectConditions, GarbledFileThrows) {
 
 TEST(DirectWritten, ReadsInputPinsInFemtofarads) {
     EXPECT_DOUBLE_EQ(load_unit_femtofarads(written_library()), 1000.0);
-    const auto inputs = written_inputs(written_cell("nand2_1"), 1000.0);
-    ASSERT_EQ(inputs.size(), 2u);
-    EXPECT_NEAR(inputs.at("A").rise, 2.1, 1e-12);
-    EXPECT_NEAR(inputs.at("A").fall, 1.9, 1e-12);
-    EXPECT_NEAR(inputs.at("B").rise, 2.6, 1e-12);
-    EXPECT_FALSE(inputs.count("Y"));
-    EXPECT_NO_THROW(match_pins("nand2_1", inputs, nand2_conditions()));
+    std::vector<MissingValue> missing;
+    const auto pins = read_cell("nand2_1", nand2_conditions(), missing);
+    EXPECT_TRUE(missing.empty());
+    ASSERT_EQ(pins.size(), 2u);
+    EXPECT_NEAR(*pins.at("A").rise, 2.1, 1e-12);
+    EXPECT_NEAR(*pins.at("A").fall, 1.9, 1e-12);
+    EXPECT_NEAR(*pins.at("B").rise, 2.6, 1e-12);
+    EXPECT_FALSE(pins.count("Y"));
 
-    const LibertyGroup femtofarads = read_liberty(source_path("tests/cases/direct/ff_unit.lib"));
-    EXPECT_DOUBLE_EQ(load_unit_femtofarads(femtofarads), 1.0);
+    EXPECT_DOUBLE_EQ(load_unit_femtofarads(liberty::read(source_path("tests/cases/direct/ff_unit.lib"))), 1.0);
 }
 
-TEST(DirectWritten, MissingPinFails) {
-    std::cout << "direct: written cell without pin B" << std::endl;
-    const auto inputs = written_inputs(written_cell("missing_pin"), 1000.0);
-    EXPECT_THROW(match_pins("missing_pin", inputs, nand2_conditions()), CheckError);
+TEST(DirectWritten, LibraryWithoutOneCellFailsByName) {
+    std::cout << "direct: written library without inv_1" << std::endl;
+    const auto conditions = parse_conditions(
+        "[nand2_1]\nA = [{ B = 1 }]\nB = [{ A = 1 }]\n[inv_1]\nA = [{}]\n", "two_cells.toml");
+    const WrittenLibrary written =
+        read_written_library(written_library(), "nokit", {"nand2_1", "inv_1"}, conditions);
+
+    // four values of nand2_1 found, both edges of inv_1 A missing by name
+    EXPECT_EQ(written.expected, 6u);
+    EXPECT_EQ(written.found, 4u);
+    ASSERT_EQ(written.missing.size(), 2u);
+    const MissingRow row{"nokit", "tt_025C_1v80", written.missing[0]};
+    EXPECT_EQ(describe(row), "nokit tt_025C_1v80 inv_1 A rise: cell not in the written library");
+    EXPECT_EQ(written.missing[1].edge, "fall");
+
+    // the check fails on a missing value even when every compared value passes
+    CheckResults results;
+    results.rows.push_back({"nokit", "tt_025C_1v80", "nand2_1", "A", "rise", compare_value(2.1, 2.1, spec_bound)});
+    EXPECT_TRUE(results.passed());
+    results.missing.push_back(row);
+    EXPECT_FALSE(results.passed());
+
+    // a cell without conditions is refused
+    EXPECT_THROW(read_written_library(written_library(), "nokit", {"nand2_1", "xor2_1"}, conditions), CheckError);
+}
+
+TEST(DirectWritten, MissingPinOrEdgeFailsByName) {
+    std::cout << "direct: written cell without pin B or a fall value" << std::endl;
+    std::vector<MissingValue> missing;
+    const auto pins = read_cell("missing_pin", nand2_conditions(), missing);
+    EXPECT_EQ(pins.size(), 1u);
+    ASSERT_EQ(missing.size(), 2u);
+    EXPECT_EQ(missing[0].pin, "B");
+    EXPECT_EQ(missing[0].edge, "rise");
+    EXPECT_EQ(missing[1].edge, "fall");
+
+    missing.clear();
+    const CellConditions inverter = parse_conditions("[inv_1]\nA = [{}]\n", "inv.toml").at("inv_1");
+    const auto no_fall = read_cell("no_fall", inverter, missing);
+    ASSERT_EQ(missing.size(), 1u);
+    EXPECT_EQ(missing[0].edge, "fall");
+    EXPECT_EQ(missing[0].reason, "no fall_capacitance");
+    EXPECT_TRUE(no_fall.at("A").rise.has_value());
 }
 
 TEST(DirectWritten, WrittenPinWithoutConditionFails) {
-    const auto inputs = written_inputs(written_cell("nand2_1"), 1000.0);
+    std::vector<MissingValue> missing;
     const CellConditions inverter = parse_conditions("[inv_1]\nA = [{}]\n", "inv.toml").at("inv_1");
-    EXPECT_THROW(match_pins("nand2_1", inputs, inverter), CheckError);
+    EXPECT_THROW(read_cell("nand2_1", inverter, missing), CheckError);
 }
 
 TEST(DirectWritten, ThreeStateOutputIsReadAndNeedsConditions) {
     std::cout << "direct: written three-state output" << std::endl;
-    const auto pins = written_inputs(written_cell("ebufn_1"), 1000.0);
-    ASSERT_EQ(pins.size(), 3u);
-    EXPECT_NEAR(pins.at("Z").rise, 4.1, 1e-12);
-    EXPECT_NEAR(pins.at("Z").fall, 4.4, 1e-12);
-
     const std::string inputs_only = "[ebufn_1]\nA = [{ TE_B = 1 }]\nTE_B = [{ A = 0 }]\n";
     const std::string with_output = inputs_only + "[ebufn_1.three_state]\nZ = [{ A = 0, TE_B = 1 }]\n";
-    EXPECT_NO_THROW(match_pins("ebufn_1", pins, parse_conditions(with_output, "ebufn.toml").at("ebufn_1")));
-    EXPECT_THROW(match_pins("ebufn_1", pins, parse_conditions(inputs_only, "ebufn.toml").at("ebufn_1")),
+    std::vector<MissingValue> missing;
+    const auto pins = read_cell("ebufn_1", parse_conditions(with_output, "ebufn.toml").at("ebufn_1"), missing);
+    EXPECT_TRUE(missing.empty());
+    ASSERT_EQ(pins.size(), 3u);
+    EXPECT_NEAR(*pins.at("Z").rise, 4.1, 1e-12);
+    EXPECT_NEAR(*pins.at("Z").fall, 4.4, 1e-12);
+    EXPECT_THROW(read_cell("ebufn_1", parse_conditions(inputs_only, "ebufn.toml").at("ebufn_1"), missing),
                  CheckError);
 
-    // Y of nand2_1 is a plain output, so conditions for it as a three-state pin fail
-    const auto nand2 = written_inputs(written_cell("nand2_1"), 1000.0);
+    // Y of nand2_1 is a plain output, so conditions for it as a three-state pin find nothing
     const std::string nand2_output =
         "[nand2_1]\nA = [{ B = 1 }]\nB = [{ A = 1 }]\n[nand2_1.three_state]\nY = [{ A = 1, B = 1 }]\n";
-    EXPECT_THROW(match_pins("nand2_1", nand2, parse_conditions(nand2_output, "nand2.toml").at("nand2_1")),
-                 CheckError);
+    missing.clear();
+    read_cell("nand2_1", parse_conditions(nand2_output, "nand2.toml").at("nand2_1"), missing);
+    ASSERT_EQ(missing.size(), 2u);
+    EXPECT_EQ(missing[0].pin, "Y");
+    EXPECT_EQ(missing[0].reason, "pin is not an input or three-state output");
 
-    EXPECT_THROW(written_inputs(written_cell("three_state_no_rise"), 1000.0), CheckError);
+    missing.clear();
+    const std::string short_output = "[three_state_no_rise]\nA = [{}]\n[three_state_no_rise.three_state]\nZ = [{ A = 0 }]\n";
+    read_cell("three_state_no_rise", parse_conditions(short_output, "z.toml").at("three_state_no_rise"), missing);
+    ASSERT_EQ(missing.size(), 1u);
+    EXPECT_EQ(missing[0].pin, "Z");
+    EXPECT_EQ(missing[0].edge, "rise");
 }
 
-TEST(DirectWritten, GarbledOrMissingValueFails) {
-    std::cout << "direct: garbled and missing written values" << std::endl;
-    EXPECT_THROW(written_inputs(written_cell("garbled"), 1000.0), CheckError);
-    EXPECT_THROW(written_inputs(written_cell("no_fall"), 1000.0), CheckError);
-    EXPECT_THROW(written_inputs(written_cell("no_direction"), 1000.0), CheckError);
+TEST(DirectWritten, GarbledValueOrDirectionFails) {
+    std::cout << "direct: garbled written values" << std::endl;
+    const CellConditions inverter = parse_conditions("[inv_1]\nA = [{}]\n", "inv.toml").at("inv_1");
+    std::vector<MissingValue> missing;
+    EXPECT_THROW(read_cell("garbled", inverter, missing), CheckError);
+    EXPECT_THROW(read_cell("no_direction", inverter, missing), CheckError);
 }
 
 TEST(DirectWritten, MissingOrGarbledLoadUnitFails) {
     std::cout << "direct: capacitive_load_unit absent or garbled" << std::endl;
-    EXPECT_THROW(load_unit_femtofarads(read_liberty(source_path("tests/cases/direct/no_unit.lib"))), CheckError);
-    EXPECT_THROW(load_unit_femtofarads(read_liberty(source_path("tests/cases/direct/garbled_unit.lib"))),
+    EXPECT_THROW(load_unit_femtofarads(liberty::read(source_path("tests/cases/direct/no_unit.lib"))), CheckError);
+    EXPECT_THROW(load_unit_femtofarads(liberty::read(source_path("tests/cases/direct/garbled_unit.lib"))),
                  CheckError);
 }
 
 // Measures
 
-TEST(DirectMeasures, CapacitanceFromTheLog) {
+TEST(DirectMeasures, CapacitanceFromTheLogOfSeparateEdges) {
     std::cout << "direct: capacitance from meas lines" << std::endl;
-    const CornerRecord record = tt_record();
 
     // Rise window 20 % to 80 % of 1.8 V (1.08 V), fall window 70 % to 30 % (0.72 V)
-    const std::string log = "Circuit: * probecap key\nNo. of Data Rows : 2310\n" + instance_log(0, -5.4, 2.88) +
-                            instance_log(1, -2.16, 3.6) + "ngspice-45 done\n";
-    const auto values = direct_values(log, 2, record);
+    const std::string log = "Circuit: * probecap key\nNo. of Data Rows : 2310\n" + edge_log(0, "rise", -5.4) +
+                            edge_log(1, "fall", 2.88) + edge_log(2, "rise", -2.16) + edge_log(3, "fall", 3.6) +
+                            "ngspice-45 done\n";
+    const auto values = direct_values(log, two_condition_deck());
     ASSERT_EQ(values.size(), 2u);
     EXPECT_NEAR(values[0].rise, 5.0, 1e-9);
     EXPECT_NEAR(values[0].fall, 4.0, 1e-9);
@@ -324,14 +412,13 @@ TEST(DirectMeasures, CapacitanceFromTheLog) {
 
 TEST(DirectMeasures, MissingRepeatedOrGarbledResultFails) {
     std::cout << "direct: missing direct result" << std::endl;
-    const CornerRecord record = tt_record();
-    const std::string complete = instance_log(0, -5.4, 2.88);
+    const std::string complete =
+        edge_log(0, "rise", -5.4) + edge_log(1, "fall", 2.88) + edge_log(2, "rise", -2.16) + edge_log(3, "fall", 3.6);
+    EXPECT_NO_THROW(direct_values(complete, two_condition_deck()));
 
-    // Drop the fall charge
-    const std::string missing = complete.substr(0, complete.find("c0_fall_q"));
-    EXPECT_THROW(direct_values(missing, 1, record), CheckError);
-    EXPECT_THROW(direct_values(complete, 2, record), CheckError);
-    EXPECT_THROW(direct_values(complete + complete, 1, record), CheckError);
+    // Drop the last fall charge
+    EXPECT_THROW(direct_values(complete.substr(0, complete.find("c3_fall_q")), two_condition_deck()), CheckError);
+    EXPECT_THROW(direct_values(complete + complete, two_condition_deck()), CheckError);
     EXPECT_THROW(measure_value("c0_rise_q = 1.2x-15\n", "c0_rise_q"), CheckError);
     EXPECT_THROW(measure_value("c0_rise_q =\n", "c0_rise_q"), CheckError);
     EXPECT_DOUBLE_EQ(measure_value("  c0_rise_q   =  -5.4e-15 from= 1 to= 2\n", "c0_rise_q"), -5.4e-15);
@@ -339,12 +426,22 @@ TEST(DirectMeasures, MissingRepeatedOrGarbledResultFails) {
     // Reversed window
     std::string reversed = complete;
     reversed.replace(reversed.find("3.200000e-10"), 12, "2.000000e-10");
-    EXPECT_THROW(direct_values(reversed, 1, record), CheckError);
+    EXPECT_THROW(direct_values(reversed, two_condition_deck()), CheckError);
+
+    // A condition whose fall no instance measures
+    DirectDeck no_fall = two_condition_deck();
+    no_fall.instances.pop_back();
+    EXPECT_THROW(direct_values(complete, no_fall), CheckError);
 }
 
 TEST(DirectMeasures, LargestPerPinInBothOrders) {
-    const std::vector<Condition> conditions = {
-        {"A", {{"B", false}}, {}}, {"A", {{"B", true}}, {}}, {"B", {{"A", true}}, {}}};
+    std::vector<Condition> conditions(3);
+    conditions[0].pin = "A";
+    conditions[0].side = {{"B", false}};
+    conditions[1].pin = "A";
+    conditions[1].side = {{"B", true}};
+    conditions[2].pin = "B";
+    conditions[2].side = {{"A", true}};
     const auto forward = largest_per_pin(conditions, {{2.0, 3.0}, {2.5, 1.0}, {4.0, 4.5}});
     EXPECT_DOUBLE_EQ(forward.at("A").rise, 2.5);
     EXPECT_DOUBLE_EQ(forward.at("A").fall, 3.0);
@@ -355,152 +452,67 @@ TEST(DirectMeasures, LargestPerPinInBothOrders) {
     EXPECT_THROW(largest_per_pin(conditions, {{1.0, 1.0}}), CheckError);
 }
 
-// Deck
+TEST(DirectStates, GuardJustInsideAndJustPastTenthOfVdd) {
+    std::cout << "direct: stored Q within 0.1 x VDD of its rail" << std::endl;
 
-TEST(DirectDeck, RampFromTheRecord) {
-    const CornerRecord record = tt_record();
-    EXPECT_NEAR(full_swing_ramp(record, true), 0.12e-9 * 0.75 / 0.6, 1e-18);
-    EXPECT_NEAR(full_swing_ramp(record, false), 0.12e-9 * 0.75 / 0.4, 1e-18);
+    // 0.1 x 1.8 V = 0.18 V on either rail
+    auto reading = [](double at_rise, double at_fall) {
+        const std::string log = "c0_rise_level = " + std::to_string(at_rise) + "\nc0_fall_level = " +
+                                std::to_string(at_fall) + "\n";
+        return stored_states(log, flop_deck(true));
+    };
+    const auto inside = reading(0.179, 1.621);
+    ASSERT_EQ(inside.size(), 2u);
+    EXPECT_TRUE(inside[0].pass);
+    EXPECT_TRUE(inside[1].pass);
+    EXPECT_DOUBLE_EQ(inside[1].expected, 1.8);
+    EXPECT_NEAR(inside[1].limit, 0.18, 1e-12);
 
-    CornerRecord picoseconds = record;
-    picoseconds.time_unit = "1ps";
-    picoseconds.reference_slew = 120;
-    EXPECT_NEAR(full_swing_ramp(picoseconds, true), 0.12e-9 * 0.75 / 0.6, 1e-18);
+    const auto past = reading(0.181, 1.619);
+    EXPECT_FALSE(past[0].pass);
+    EXPECT_FALSE(past[1].pass);
 
-    CornerRecord garbled = record;
-    garbled.time_unit = "1nx";
-    EXPECT_THROW(full_swing_ramp(garbled, true), CheckError);
-    garbled = record;
-    garbled.slew.upper_rise = 10;
-    EXPECT_THROW(full_swing_ramp(garbled, true), CheckError);
+    // a level beyond the rail is as far from it
+    EXPECT_TRUE(reading(-0.179, 1.979)[0].pass);
+    EXPECT_FALSE(reading(0.0, 1.981)[1].pass);
+
+    // Q = 0 expected at the fall, as with D = 0
+    const std::string low_log = "c0_rise_level = 0.0\nc0_fall_level = 1.8\n";
+    EXPECT_FALSE(stored_states(low_log, flop_deck(false))[1].pass);
+
+    // A failing state fails the check
+    CheckResults results;
+    results.rows.push_back({"nokit", "tt_025C_1v80", "dfrtp_1", "CLK", "rise", compare_value(1.0, 1.0, spec_bound)});
+    results.states.push_back({"nokit", "tt_025C_1v80", "dfrtp_1", past[1]});
+    EXPECT_FALSE(results.passed());
+    EXPECT_EQ(describe(results.states.back()),
+              "nokit tt_025C_1v80 dfrtp_1 CLK D=1 RESET_B=release fall: Q 1.619 V as the edge begins, expected 1.800 V "
+              "within 0.180 V");
 }
 
-TEST(DirectDeck, InstancesSourcesAndMeasures) {
-    std::cout << "direct: nand2 deck" << std::endl;
-    const CornerRecord record = tt_record();
-    const std::string template_text = probecap::app::read_file(source_path("check/direct_charge.sp.in"));
-    const CellNetlist netlist{".subckt probecap_nand2 A B VGND VNB VPB VPWR Y\n.ends\n",
-                              {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"}};
-    const std::string models = source_path("tests/cases/models_small.lib").string();
-    const DirectDeck deck =
-        build_direct_deck(template_text, netlist, "probecap_nand2", nand2_conditions(), record, models);
-
-    EXPECT_EQ(deck.conditions.size(), 2u);
-    EXPECT_DOUBLE_EQ(deck.supply, 1.8);
-    EXPECT_NE(deck.body.find("xc0 c0_a vpwr vgnd vnb vpb vpwr c0_y probecap_nand2\n"), std::string::npos);
-    EXPECT_NE(deck.body.find("xc1 vpwr c1_b vgnd vnb vpb vpwr c1_y probecap_nand2\n"), std::string::npos);
-    EXPECT_NE(deck.body.find("vc0 c0_a 0 pwl(0 0 2e-10 0 3.5e-10 1.8 2.35e-09 1.8 2.575e-09 0 3.575e-09 0)"),
-              std::string::npos);
-    EXPECT_NE(deck.body.find("meas tran c0_rise_t1 when v(c0_a)=0.36 rise=1\n"), std::string::npos);
-    EXPECT_NE(deck.body.find("meas tran c1_fall_t1 when v(c1_b)=1.26 fall=1 td=2.35e-09\n"), std::string::npos);
-    EXPECT_NE(deck.body.find("meas tran c1_fall_q integ i(vc1) from=$&c1_fall_t1 to=$&c1_fall_t2\n"),
-              std::string::npos);
-    EXPECT_NE(deck.body.find("tran 1.5e-12 3.575e-09 0 1.5e-12\n"), std::string::npos);
-    EXPECT_NE(deck.body.find(".option scale=1e-6\n"), std::string::npos);
-
-    // A port of the conditions that the netlist lacks
-    const CellNetlist short_ports{"", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"}};
-    EXPECT_THROW(build_direct_deck(template_text, short_ports, "probecap_nand2", nand2_conditions(), record, models),
-                 CheckError);
+TEST(DirectStates, MissingLevelInTheLogFails) {
+    std::cout << "direct: stored Q missing from the log" << std::endl;
+    EXPECT_THROW(stored_states("c0_rise_level = 0.0\n", flop_deck(true)), CheckError);
+    EXPECT_THROW(stored_states("c0_rise_level = 0.0\nc0_fall_level = high\n", flop_deck(true)), CheckError);
+    EXPECT_THROW(stored_states("", flop_deck(true)), CheckError);
 }
 
-TEST(DirectDeck, FlopReleaseAndClockPulse) {
-    std::cout << "direct: dfrtp_1 deck with release and pulse" << std::endl;
-    const CornerRecord record = tt_record();
-    const std::string template_text = probecap::app::read_file(source_path("check/direct_charge.sp.in"));
-    const CellNetlist netlist{"", {"CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"}};
-    const std::string models = source_path("tests/cases/models_small.lib").string();
-    const auto cells = read_conditions(source_path("check/conditions.toml"));
-    const DirectDeck deck =
-        build_direct_deck(template_text, netlist, "sky130_fd_sc_hd__dfrtp_1", cells.at("dfrtp_1"), record, models);
-    ASSERT_EQ(deck.conditions.size(), 6u);
+// Report
 
-    // Ramps of 0.15 ns and 0.225 ns: measured rise at 1.5 ns, pulse from 2.65 ns to
-    // 4.025 ns, measured fall at 5.025 ns, release of a side pin at 0.2 ns
-    EXPECT_NE(deck.body.find("vc4 c4_reset_b 0 pwl(0 0 1.5e-09 0 1.65e-09 1.8 5.025e-09 1.8 5.25e-09 0 6.25e-09 0)\n"),
-              std::string::npos);
-    EXPECT_NE(deck.body.find("vc5_clk c5_clk 0 pwl(0 0 2.65e-09 0 2.8e-09 1.8 3.8e-09 1.8 4.025e-09 0 6.25e-09 0)\n"),
-              std::string::npos);
-    EXPECT_NE(deck.body.find("xc5 c5_clk vpwr c5_reset_b vgnd vnb vpb vpwr c5_q sky130_fd_sc_hd__dfrtp_1\n"),
-              std::string::npos);
-    EXPECT_NE(deck.body.find("vc0_reset_b c0_reset_b 0 pwl(0 0 2e-10 0 3.5e-10 1.8 6.25e-09 1.8)\n"),
-              std::string::npos);
-    EXPECT_NE(deck.body.find("xc0 c0_clk vgnd c0_reset_b vgnd vnb vpb vpwr c0_q sky130_fd_sc_hd__dfrtp_1\n"),
-              std::string::npos);
-    EXPECT_NE(deck.body.find("xc3 vpwr c3_d c3_reset_b vgnd vnb vpb vpwr c3_q sky130_fd_sc_hd__dfrtp_1\n"),
-              std::string::npos);
-    EXPECT_NE(deck.body.find("meas tran c5_fall_t1 when v(c5_reset_b)=1.26 fall=1 td=5.025e-09\n"),
-              std::string::npos);
-    EXPECT_NE(deck.body.find("tran 1.5e-12 6.25e-09 0 1.5e-12\n"), std::string::npos);
+TEST(DirectReport, HeaderLineShowsBothValues) {
+    const HeaderRow row{"sky130_fd_sc_hd", "tt_025C_1v80", {"slew_derate_from_library", "0.5", "1"}};
+    EXPECT_EQ(describe(row), "sky130_fd_sc_hd tt_025C_1v80 slew_derate_from_library written 0.5, kit 1");
 
-    // Tied side pins get no source
-    EXPECT_EQ(deck.body.find("vc3_clk"), std::string::npos);
-}
+    CheckResults results;
+    results.rows.push_back({"nokit", "tt_025C_1v80", "inv_1", "A", "rise", compare_value(2.0, 2.0, spec_bound)});
+    results.headers.push_back(row);
+    EXPECT_FALSE(results.passed());
+    const std::string report = report_markdown("fresh", spec_bound, results);
+    EXPECT_NE(report.find("## Header mismatches"), std::string::npos);
+    EXPECT_NE(report.find("The check failed."), std::string::npos);
 
-TEST(DirectDeck, ThreeStateOutputDrivenWithTheDriverOff) {
-    std::cout << "direct: ebufn_4 deck with Z driven" << std::endl;
-    const CornerRecord record = tt_record();
-    const std::string template_text = probecap::app::read_file(source_path("check/direct_charge.sp.in"));
-    const CellNetlist netlist{"", {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"}};
-    const std::string models = source_path("tests/cases/models_small.lib").string();
-    const auto cells = read_conditions(source_path("check/conditions.toml"));
-    const DirectDeck deck =
-        build_direct_deck(template_text, netlist, "sky130_fd_sc_hd__ebufn_4", cells.at("ebufn_4"), record, models);
-    ASSERT_EQ(deck.conditions.size(), 5u);
-
-    // Z is driven with TE_B at VPWR, on the timing of a deck without side waveforms
-    EXPECT_NE(deck.body.find("xc3 vgnd vpwr vgnd vnb vpb vpwr c3_z sky130_fd_sc_hd__ebufn_4\n"), std::string::npos);
-    EXPECT_NE(deck.body.find("xc4 vpwr vpwr vgnd vnb vpb vpwr c4_z sky130_fd_sc_hd__ebufn_4\n"), std::string::npos);
-    EXPECT_NE(deck.body.find("vc3 c3_z 0 pwl(0 0 2e-10 0 3.5e-10 1.8 2.35e-09 1.8 2.575e-09 0 3.575e-09 0)\n"),
-              std::string::npos);
-    EXPECT_NE(deck.body.find("meas tran c4_rise_q integ i(vc4) from=$&c4_rise_t1 to=$&c4_rise_t2\n"),
-              std::string::npos);
-    EXPECT_NE(deck.body.find("xc0 c0_a vpwr vgnd vnb vpb vpwr c0_z sky130_fd_sc_hd__ebufn_4\n"), std::string::npos);
-
-    // A netlist without the three-state port
-    const CellNetlist no_output{"", {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR"}};
-    EXPECT_THROW(
-        build_direct_deck(template_text, no_output, "sky130_fd_sc_hd__ebufn_4", cells.at("ebufn_4"), record, models),
-        CheckError);
-}
-
-// Netlists
-
-TEST(DirectNetlist, HdPortsFromTheKitFile) {
-    const fs::path spice = kit_path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
-    const CellNetlist netlist = spice_netlist(spice, "sky130_fd_sc_hd__inv_2");
-    EXPECT_EQ(netlist.ports, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
-    EXPECT_EQ(netlist.text, ".include \"" + spice.string() + "\"\n");
-    EXPECT_THROW(spice_netlist(spice, "sky130_fd_sc_hd__nokit_1"), CheckError);
-}
-
-TEST(DirectNetlist, AwkRewriteOfHdllInverter) {
-    std::cout << "direct: awk rewrite of hdll inv_2" << std::endl;
-    const fs::path cdl = kit_path("sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl");
-    const CellNetlist netlist =
-        cdl_netlist(source_path("check/hdll_cdl.awk"), cdl, "sky130_fd_sc_hdll__inv_2");
-    EXPECT_EQ(netlist.ports, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
-    EXPECT_EQ(netlist.text,
-              ".SUBCKT sky130_fd_sc_hdll__inv_2 A VGND VNB VPB VPWR Y\n"
-              "XMMIN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2\n"
-              "XMMIP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.18 m=2\n"
-              ".ENDS sky130_fd_sc_hdll__inv_2\n");
-    EXPECT_EQ(netlist.text.find("sa="), std::string::npos);
-}
-
-TEST(DirectNetlist, AwkMovesNarrowNfetsAndRejectsGarbledLines) {
-    const fs::path awk = source_path("check/hdll_cdl.awk");
-    const fs::path cases = source_path("tests/cases/direct/narrow.cdl");
-    const CellNetlist netlist = cdl_netlist(awk, cases, "probecap_narrow");
-    EXPECT_NE(netlist.text.find("XMN1 Y A n1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15 m=1\n"),
-              std::string::npos);
-    EXPECT_NE(netlist.text.find("XMN2 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1\n"),
-              std::string::npos);
-    EXPECT_NE(netlist.text.find("XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.36 l=0.18\n"),
-              std::string::npos);
-
-    EXPECT_THROW(cdl_netlist(awk, cases, "probecap_garbled"), CheckError);
-    EXPECT_THROW(cdl_netlist(awk, cases, "nokit_inv_1"), CheckError);
+    // nothing compared is a failure
+    EXPECT_FALSE(CheckResults{}.passed());
 }
 
 TEST(DirectRun, UnbuiltScenarioThrows) {

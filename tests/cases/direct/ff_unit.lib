@@ -1,4 +1,4 @@
 /* Written library in fF, for the direct-check tests */
-library ("probecap_cases__tt_025C_1v80__probecap") {
+library ("nokit__tt_025C_1v80__probecap") {
     capacitive_load_unit (1, "ff");
 }

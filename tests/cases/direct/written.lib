@@ -1,8 +1,8 @@
 /* Written library for the direct-check tests. The values are made up. */
-library ("probecap_cases__tt_025C_1v80__probecap") {
+library ("nokit__tt_025C_1v80__probecap") {
     time_unit : "1ns";
     capacitive_load_unit (1, "pf");
-    cell ("probecap_cases__nand2_1") {
+    cell ("nokit__nand2_1") {
         pin ("A") {
             direction : "input";
             capacitance : 0.002;
@@ -21,7 +21,7 @@ library ("probecap_cases__tt_025C_1v80__probecap") {
         }
     }
     /* B was dropped */
-    cell ("probecap_cases__missing_pin") {
+    cell ("nokit__missing_pin") {
         pin ("A") {
             direction : "input";
             rise_capacitance : 0.0021;
@@ -31,26 +31,26 @@ library ("probecap_cases__tt_025C_1v80__probecap") {
             direction : "output";
         }
     }
-    cell ("probecap_cases__garbled") {
+    cell ("nokit__garbled") {
         pin ("A") {
             direction : "input";
             rise_capacitance : 0.00x21;
             fall_capacitance : 0.0019;
         }
     }
-    cell ("probecap_cases__no_fall") {
+    cell ("nokit__no_fall") {
         pin ("A") {
             direction : "input";
             rise_capacitance : 0.0021;
         }
     }
-    cell ("probecap_cases__no_direction") {
+    cell ("nokit__no_direction") {
         pin ("A") {
             rise_capacitance : 0.0021;
             fall_capacitance : 0.0019;
         }
     }
-    cell ("probecap_cases__ebufn_1") {
+    cell ("nokit__ebufn_1") {
         pin ("A") {
             direction : "input";
             rise_capacitance : 0.0017;
@@ -69,7 +69,7 @@ library ("probecap_cases__tt_025C_1v80__probecap") {
             fall_capacitance : 0.0044;
         }
     }
-    cell ("probecap_cases__three_state_no_rise") {
+    cell ("nokit__three_state_no_rise") {
         pin ("A") {
             direction : "input";
             rise_capacitance : 0.0017;
