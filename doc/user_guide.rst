@@ -176,6 +176,8 @@ The project's own gates are below. Each fails ``make check`` when missed and can
 
 The direct check has its own deck template (``check/direct_charge.sp.in``), its own conditions written from the cells' Verilog behaviour (``check/conditions.toml``) and its own CDL rewrite for hdll (``check/hdll_cdl.awk``). ngspice itself finds the window with ``meas ... when`` and integrates the source current with ``meas ... integ``. The bounds of both numeric gates are read from ``config/spec.toml``.
 
+The direct check shares no code with ``probecap prepare``. It reads the kit Liberty header with its own reader, takes the model section from the corner name, and fails with a ``HEADER`` line when the written header differs from the kit in a slew threshold, the slew derate, a unit, ``nom_voltage`` or ``nom_temperature``. Every configured cell, pin and edge must be written, and a missing one fails with a ``MISSING`` line. Each combinational edge starts from its own DC operating point. The dfrtp_1 cases keep their reset and clock prelude, and Q is read as each measured edge begins. A Q more than 0.1 x VDD from the expected rail fails the cell with a ``STATE`` line.
+
 The planted faults and what catches them:
 
 .. list-table::
