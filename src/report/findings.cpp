@@ -399,6 +399,47 @@ CellResult parse_cell_result(const std::string& text, const std::string& source)
 
 CellResult read_cell_result(const fs::path& path) { return parse_cell_result(read_text(path), path.string()); }
 
+namespace {
+
+// one capacitive_load_unit of a written library in fF
+double load_unit_femtofarads(const kit::LibertyGroup& library) {
+    const kit::LibertyAttribute* unit = library.attribute("capacitive_load_unit");
+    const std::string where = "library " + library.name();
+    if (!unit) throw FindingsError(where + " has no capacitive_load_unit");
+    if (!unit->is_complex || unit->values.size() != 2)
+        throw FindingsError(where + ": capacitive_load_unit at line " + std::to_string(unit->line) + " is garbled");
+    try {
+        return kit::capacitance_unit_in_farads(std::stod(unit->values[0]), text::trim(unit->values[1])) * 1e15;
+    } catch (const std::exception& error) {
+        throw FindingsError(where + ": capacitive_load_unit at line " + std::to_string(unit->line) + ": " +
+                            error.what());
+    }
+}
+
+std::map<std::string, EdgeValues> written_pins(const kit::LibertyGroup& cell, double unit_femtofarads) {
+    std::map<std::string, EdgeValues> pins;
+    for (const kit::LibertyGroup* pin : cell.children("pin")) {
+        const std::string where = "cell " + cell.name() + " pin " + pin->name();
+        const auto direction = pin->simple("direction");
+        if (!direction) throw FindingsError(where + " has no direction");
+        if (*direction != "input" && !pin->attribute("three_state")) continue;
+
+        std::optional<double> rise, fall;
+        try {
+            rise = pin->number("rise_capacitance");
+            fall = pin->number("fall_capacitance");
+        } catch (const kit::LibertyError& error) {
+            throw FindingsError(where + ": " + error.what());
+        }
+        if (!rise) throw FindingsError(where + " has no rise_capacitance");
+        if (!fall) throw FindingsError(where + " has no fall_capacitance");
+        pins[pin->name()] = {*rise * unit_femtofarads, *fall * unit_femtofarads};
+    }
+    return pins;
+}
+
+}  // namespace
+
 kit::LibertyGroup read_written_library(const fs::path& path, const std::set<std::string>& cells) {
     if (!fs::is_regular_file(path)) throw FindingsError("missing written library " + path.string());
     try {
@@ -413,9 +454,9 @@ std::map<std::string, EdgeValues> written_cell_values(const kit::LibertyGroup& l
     const kit::LibertyGroup* cell = library.child("cell", kit_cell.name);
     if (!cell) throw FindingsError(source + " has no cell " + kit_cell.name);
 
-    std::map<std::string, check::EdgeValues> written;
+    std::map<std::string, EdgeValues> written;
     try {
-        written = check::written_inputs(*cell, check::load_unit_femtofarads(library));
+        written = written_pins(*cell, load_unit_femtofarads(library));
     } catch (const std::exception& error) {
         throw FindingsError(source + ": " + error.what());
     }
