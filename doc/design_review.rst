@@ -21,17 +21,17 @@ Every finding of the plan's design review came with a concrete failing case. Thi
      - One aged netlist per cell served both corners, so the last corner written won.
      - serious
      - One self-contained aged netlist per scenario, library and corner.
-     - Not built: ``own:ageing``.
+     - Not built: ``own:ageing/netlists``.
    * - R3
      - The inverter-class bound was measured on copies of inv_2's device pair.
      - serious
      - The bound is measured on clkinv_1, clkinv_2 and clkinvlp_2 and inv_2 is held to it.
-     - Not built: ``own:ageing``.
+     - Not built: ``own:vinv-shift``.
    * - R4
      - At ss_n40C_1v44 the inverter works outside the square-law range.
      - serious
      - The second corner is ff_100C_1v95, and a device with under 0.1 V of overdrive is a listed miss.
-     - ``KitCorner.KitFastCorners`` reads ff_100C_1v95 of both libraries. The overdrive limit is not built: ``own:ageing``.
+     - ``KitCorner.KitFastCorners`` reads ff_100C_1v95 of both libraries. The overdrive limit is not built: ``own:vinv-shift``.
    * - R5
      - ``process`` is 1.0 in every sky130 corner file, so a section taken from it runs every corner on tt models.
      - serious
@@ -51,7 +51,7 @@ Every finding of the plan's design review came with a concrete failing case. Thi
      - Fault copies would build the unpatched sources from the copied CMake tree.
      - serious
      - Each fault configures a fresh tree inside the copy with ccache.
-     - The ``[[fault]]`` entries ``charge_in_pc`` and ``nand3_2_length_doubled`` of ``signoff/probecap.toml``, each built in ``build/fault`` of signoff's copy and caught by ``make check-direct`` in ``signoff run``.
+     - The ``[[fault]]`` entries ``charge_in_pc``, ``nand3_2_length_doubled`` and ``slew_derate_half`` of ``signoff/faults.toml``, each built in ``build/fault`` of signoff's copy and caught by ``make check-direct`` in ``signoff run``.
    * - R9
      - ebufn_4 Z has only ``capacitance`` in the kit, so per-edge findings would fail or drop it.
      - serious
@@ -71,7 +71,7 @@ Every finding of the plan's design review came with a concrete failing case. Thi
      - The Miller part of ebufn_4 A would be negative, because TE_B = 1 floats the output.
      - minor
      - ebufn_4 A reports "none".
-     - ``States.MillerPartUsesFirstHeldCase`` (a pin without a held case gives none). ebufn_4 takes its cases from ``config/cells.toml``, which hold no held case, so its Miller parts are "none" in the results.
+     - ``Miller.PinWithoutHoldingVectorIsNone`` (a pin without a holding vector and a state case give none). ebufn_4 takes its cases from ``config/cells.toml``, which hold no held case, so its Miller parts are "none" in the results and in ``reports/findings.md``.
    * - R13
      - dfrtp_1 RESET_B with Q = 1 can't occur on the release edge.
      - minor
@@ -92,6 +92,51 @@ Every finding of the plan's design review came with a concrete failing case. Thi
      - minor
      - The fault is planted in the device transform.
      - Not built: ``own:fault/nmos-shift-on-pmos``.
+   * - R17
+     - The direct check read the reference slew, derate, thresholds, supply, temperature and model section from the product's corner record. With the hd tt record set to ``model_section = "ff"`` and ``slew_derate = 0.5``, inv_2 A rise moved from 4.591 to 4.787 fF and the check passed.
+     - serious
+     - The check reads the kit Liberty with its own reader, maps the corner name to the model section through its own table, writes its own model lines, and fails when the written header differs from the kit's.
+     - The ``[[fault]]`` entry ``slew_derate_half`` (a patch to the product's kit header reading that records the derate as 0.5), caught in ``signoff run`` by ``make check-direct`` with ``HEADER ... slew_derate_from_library written 0.5, kit 1``. ``DirectHeader.EachChangedAttributeFails``, ``DirectHeader.EqualHeadersPass``, ``DirectHeader.ModelSectionFromTheCornerName``, ``DirectHeader.HdAndHdllKitHeadersAgainstHandCalculation`` and the ``DirectLiberty`` tests.
+   * - R18
+     - A cell missing from the written library passed: with the dfrtp_1 group deleted from hd tt, the check compared 36 values instead of 42 and exited 0.
+     - serious
+     - Every configured cell, pin and edge must be found, and a missing one fails by name.
+     - ``DirectWritten.LibraryWithoutOneCellFailsByName`` and ``DirectWritten.MissingPinOrEdgeFailsByName``. ``make check-direct`` prints ``42 of 42 values written`` for each library and corner.
+   * - R19
+     - A fall measured after a rise started from a stored state: hd tt xor2_1 B with A = 1 read 3.149 fF against 3.247 fF from the DC point.
+     - serious
+     - Each combinational edge has its own instance that starts from its own DC operating point, in the bench and in the direct check. Cells that store state keep their sequence.
+     - ``BenchDeck.Nand3EdgesStartFromTheirOwnDcPoints``, ``DirectDeck.EachEdgeFromItsOwnDcPoint`` and ``DirectDeck.FlopKeepsOneInstanceAndProbesQ``. The committed ``liberty/sky130_fd_sc_hd__tt_025C_1v80.lib`` writes xor2_1 B fall as 3.244 fF, from its A = 1 case.
+   * - R20
+     - The Miller reference was the first held vector, and hd tt nand3_2 B rise read 1.166 fF against it, 0.388 fF against A = 0, C = 1 and 1.234 fF against A = 1, C = 0.
+     - serious
+     - The references are the holding vectors nearest to the written switching vector, and the results and findings give the least and the greatest part with both vectors and the distance.
+     - ``Miller.NearestHoldingVectorsGiveLeastAndGreatest``, ``Miller.HeldCasesInTheOtherOrderGiveTheSameParts`` and ``MillerDirect.Nand3BAgainstTheDirectRuns``, which compares hd tt nand3_2 B on both edges and against both references with the direct check's own runs of the same cases (0.389 and 1.234 fF rise, 0.091 and 0.917 fF fall, within 0.001 fF) and fails beyond 0.02 fF.
+   * - R21
+     - The findings read the written values from the results JSON, so a library with swapped TE_B values would be reported unswapped.
+     - serious
+     - The findings read the written values back from the written Liberty, and the results JSON supplies only the Miller parts and the ramp.
+     - ``FindingsRows.LibraryValuesNotResultValues``, ``FindingsRows.SwappedLibraryEdgesAreReported`` and ``FindingsWritten.MissingOrGarbledLibraryFailsByName``.
+   * - R22
+     - hd a21oi_2 B1 writes its fall from A1 = A2 = 0, whose one-input neighbours both switch, so a one-input rule would report "none" for a fall part of about 0.99 fF.
+     - serious
+     - The nearest holding vectors are found at any distance, which is reported, and "none" stands only where a pin has no holding vector.
+     - ``Miller.WrittenFallTwoInputsFromItsHoldingVector`` and ``FindingsResults.HoldingVectorTwoInputsAwayOfA21oiB1``. ``reports/findings.md`` gives hd tt a21oi_2 B1 fall as 0.989 fF against A1 = 1, A2 = 1 at distance 2.
+   * - R23
+     - Signoff hands a bench for a cell outside its library the kit's fresh netlist, so an aged sweep of clkinv_1 would run on the fresh circuit.
+     - serious
+     - clkinv_1, clkinv_2 and clkinvlp_2 become characterised cells of both libraries, and the signed shift error gets both ``min`` and ``max``.
+     - Not built: ``own:vinv-shift``.
+   * - R24
+     - A cell or corner added to the one list did not reach signoff, which reads only the corners and cells of its own configuration, and the Makefile had its own corner list.
+     - serious
+     - The Makefile takes its lists from ``probecap list``, ``probecap signoff-config`` writes the sign-off configuration from the list and ``signoff/faults.toml``, and a ``[[rebuilt]]`` entry holds the committed file to a freshly written one.
+     - The ``[[rebuilt]]`` item ``signoff/probecap.toml`` in ``signoff run``, ``Config.MakefileTakesListsFromConfiguration``, ``SignoffConfig.AddedCellReachesLibraryAndNetlists``, ``SignoffConfig.AddedCornerReachesCorners`` and ``SignoffConfig.CornerOutsideLimitsGetsKitConditions``.
+   * - R25
+     - The sign-off budget line was low.
+     - minor
+     - The budget line is 12 to 15 minutes and the total 27 to 32 minutes once the ageing and extraction releases land.
+     - ``make check`` prints the time of each step, and each closing note gives CI's step times.
 
 Review of the added cells
 -------------------------

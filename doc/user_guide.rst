@@ -132,7 +132,9 @@ You need ``PDK_ROOT`` pointing at the folder that holds ``sky130A`` and ``sky130
    * - ``make signoff``
      - writes a fresh copy of the sign-off configuration to ``build/signoff-config/probecap.toml`` and runs ``signoff run signoff/probecap.toml``
    * - ``make check``
-     - all of the above but ``make samples`` and ``make signoff-config``, and the unit tests, each step timed
+     - all of the above but ``make samples``, ``make signoff-config`` and ``make benchmark``, and the unit tests, each step timed
+   * - ``make benchmark``
+     - times ProbeCap's bench on nand3_2 and dfrtp_1 of both libraries at tt, from an empty cache, against one ngspice run per case and edge that loads the models through ``.lib``, checks that both write the same values and writes ``reports/benchmark.md``
 
 The pool prints one line a finished job, such as ``[12/36] hd tt nand3_2 bench 4.9 s miss``, and a summary of cache hits and misses. A run that exits non-zero, prints an ngspice error, leaves a measure failed, writes no waveform or echoes another deck's key in its ``Circuit:`` line gets no value and is never cached. Its cell is left out of the written library, and ``probecap characterise`` exits non-zero with the failures listed.
 
@@ -160,7 +162,7 @@ Outputs
 What is checked
 ---------------
 
-``signoff run signoff/probecap.toml`` reads each library with OpenSTA and Yosys, checks each cell's function against its transistors in ngspice, and compares each pin capacitance with its own ngspice run within a factor of 1.35. For hdll it simulates the converted netlists that ProbeCap characterised. It also plants the four faults of ``tests/faults`` in copies of the project and requires the project's own check to catch each one, and holds the committed samples to the built libraries and ``signoff/probecap.toml`` to a fresh copy written from ``config/probecap.toml``. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that everything that failed stands in ``signoff/pending``.
+``signoff run signoff/probecap.toml`` reads each library with OpenSTA and Yosys, checks each cell's function against its transistors in ngspice, and compares each pin capacitance with its own ngspice run within a factor of 1.35. For hdll it simulates the converted netlists that ProbeCap characterised. It also plants the five faults of ``tests/faults`` in copies of the project and requires the project's own check to catch each one, and holds the committed samples to the built libraries and ``signoff/probecap.toml`` to a fresh copy written from ``config/probecap.toml``. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that everything that failed stands in ``signoff/pending``.
 
 The project's own gates are below. Each fails ``make check`` when missed and can never stand in ``signoff/pending``.
 
@@ -200,10 +202,13 @@ The planted faults and what catches them:
      - direct check
    * - rise and fall swapped on ebufn_4 TE_B
      - Liberty writer
-     - direct check, a thin catch of about 6 % against 5 %
+     - direct check, a thin catch of about 6 % against 5 % (-6.2 % and +5.9 % at hd tt)
    * - ebufn_4 Z measured with the driver on
      - ``config/cells.toml``
      - direct check
+   * - slew derate recorded as 0.5 by the kit header reading
+     - ``probecap prepare``
+     - direct check, a ``HEADER`` line (0.5 written against 1 in the hd kit and 0.75 in hdll)
 
 Adding a cell or a corner
 -------------------------

@@ -2,7 +2,6 @@
 #include "app/commands.h"
 
 #include <fstream>
-#include <iomanip>
 #include <iostream>
 #include <set>
 #include <sstream>
@@ -20,6 +19,7 @@
 #include "spice/cache.h"
 #include "spice/key.h"
 #include "spice/runner.h"
+#include "util/text.h"
 
 namespace fs = std::filesystem;
 
@@ -35,8 +35,8 @@ std::vector<spice::JobResult> run_jobs(const CommonOptions& options, const std::
     pool.on_done = [](const spice::Job& job, const spice::JobResult& result, std::size_t done, std::size_t total) {
         std::ostringstream line;
         if (!result.cache_note.empty()) line << "warning: " << result.cache_note << "\n";
-        line << "[" << done << "/" << total << "] " << job.label << " " << std::fixed << std::setprecision(1)
-             << result.seconds << " s " << (result.cache_hit ? "hit" : "miss") << (result.ok ? "" : " FAILED");
+        line << "[" << done << "/" << total << "] " << job.label << " " << text::number(result.seconds, 1, 'f')
+             << " s " << (result.cache_hit ? "hit" : "miss") << (result.ok ? "" : " FAILED");
         std::cout << line.str() << std::endl;
     };
     const std::vector<spice::JobResult> results = pool.run(jobs);

@@ -242,58 +242,69 @@ TEST(States, ExpectedLevelsRead) {
     EXPECT_THROW(measure::cases_for_cell(wrong, "dfrtp_1", flop()), std::runtime_error);
 }
 
-// A case whose stored state is not what it claims fails its cell: CLK with D = 1
-// stores Q = 1 at the rising edge, so an expected Q = 0 at the fall must stop the run.
-TEST(States, WrongExpectedLevelFailsTheCell) {
-    const fs::path scratch = fs::temp_directory_path() / ("probecap-expect-" + std::to_string(::getpid()));
+namespace {
+
+struct ScratchRun {
+    int status = 0;
+    std::string output;
+    bool written = false;  // the cell group was written
+};
+
+// Prepare a scratch project from the two edited configuration files, then characterise one
+// hd tt cell.
+ScratchRun characterise_in_scratch(const std::string& name, const std::string& config,
+                                                    const std::string& cells, const std::string& cell) {
+    const fs::path scratch = fs::temp_directory_path() / ("probecap-" + name + "-" + std::to_string(::getpid()));
     fs::remove_all(scratch);
     fs::create_directories(scratch / "config");
-    fs::copy_file(source_dir / "config/probecap.toml", scratch / "config/probecap.toml");
-    std::string cells = read(source_dir / "config/cells.toml");
-    const std::string right = "label = \"CLK D=1 Q=0 RESET_B=1\"\nexpect_rise = { Q = 0 }\nexpect_fall = { Q = 1 }";
-    ASSERT_NE(cells.find(right), std::string::npos);
-    cells.replace(cells.find(right), right.size(),
-                  "label = \"CLK D=1 Q=0 RESET_B=1\"\nexpect_rise = { Q = 0 }\nexpect_fall = { Q = 0 }");
+    std::ofstream(scratch / "config/probecap.toml") << config;
     std::ofstream(scratch / "config/cells.toml") << cells;
 
     const std::string base = "cd '" + source_dir.string() + "' && '" + std::string(PROBECAP_BINARY) +
                              "' --config '" + (scratch / "config/probecap.toml").string() + "' --build '" +
                              (scratch / "build").string() + "' ";
     const std::string log = (scratch / "log.txt").string();
-    ASSERT_EQ(std::system((base + "prepare > '" + log + "' 2>&1").c_str()), 0);
-    const int status = std::system(
-        (base + "characterise --library hd --corner tt_025C_1v80 --cell dfrtp_1 > '" + log + "' 2>&1").c_str());
-    const std::string output = read(log);
-    std::cout << output.substr(output.find("characterise:")) << std::endl;
-    EXPECT_NE(status, 0);
-    EXPECT_NE(output.find("Q is 1."), std::string::npos);
-    EXPECT_NE(output.find("as the fall begins, not 0"), std::string::npos);
-    EXPECT_FALSE(fs::exists(scratch / "build/cells/fresh/sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.lib"));
+    ScratchRun run;
+    run.status = std::system((base + "prepare > '" + log + "' 2>&1").c_str());
+    if (run.status == 0)
+        run.status = std::system((base + "characterise --library hd --corner tt_025C_1v80 --cell " + cell + " > '" +
+                                  log + "' 2>&1").c_str());
+    run.output = read(log);
+    run.written = fs::exists(scratch / "build/cells/fresh/sky130_fd_sc_hd__tt_025C_1v80" /
+                             ("sky130_fd_sc_hd__" + cell + ".lib"));
     fs::remove_all(scratch);
+    return run;
+}
+
+}  // namespace
+
+// A case whose stored state is not what it claims fails its cell: CLK with D = 1
+// stores Q = 1 at the rising edge, so an expected Q = 0 at the fall must stop the run.
+TEST(States, WrongExpectedLevelFailsTheCell) {
+    std::string cells = read(source_dir / "config/cells.toml");
+    const std::string right = "label = \"CLK D=1 Q=0 RESET_B=1\"\nexpect_rise = { Q = 0 }\nexpect_fall = { Q = 1 }";
+    ASSERT_NE(cells.find(right), std::string::npos);
+    cells.replace(cells.find(right), right.size(),
+                  "label = \"CLK D=1 Q=0 RESET_B=1\"\nexpect_rise = { Q = 0 }\nexpect_fall = { Q = 0 }");
+
+    const ScratchRun run = characterise_in_scratch("expect", read(source_dir / "config/probecap.toml"), cells, "dfrtp_1");
+    std::cout << run.output << std::endl;
+    EXPECT_NE(run.status, 0);
+    EXPECT_NE(run.output.find("Q is 1."), std::string::npos);
+    EXPECT_NE(run.output.find("as the fall begins, not 0"), std::string::npos);
+    EXPECT_FALSE(run.written);
 }
 
 // A bench timing value that can't be laid out stops the run, naming library, corner, cell and key.
 TEST(States, TimingErrorNamesLibraryCornerCellAndKey) {
-    const fs::path scratch = fs::temp_directory_path() / ("probecap-timing-" + std::to_string(::getpid()));
-    fs::remove_all(scratch);
-    fs::create_directories(scratch / "config");
     std::string config = read(source_dir / "config/probecap.toml");
     const std::string settle = "settle_ns = 1.5";
     ASSERT_NE(config.find(settle), std::string::npos);
     config.replace(config.find(settle), settle.size(), "settle_ns = 0");
-    std::ofstream(scratch / "config/probecap.toml") << config;
-    fs::copy_file(source_dir / "config/cells.toml", scratch / "config/cells.toml");
 
-    const std::string base = "cd '" + source_dir.string() + "' && '" + std::string(PROBECAP_BINARY) +
-                             "' --config '" + (scratch / "config/probecap.toml").string() + "' --build '" +
-                             (scratch / "build").string() + "' ";
-    const std::string log = (scratch / "log.txt").string();
-    ASSERT_EQ(std::system((base + "prepare > '" + log + "' 2>&1").c_str()), 0);
-    const int status = std::system(
-        (base + "characterise --library hd --corner tt_025C_1v80 --cell inv_2 > '" + log + "' 2>&1").c_str());
-    const std::string output = read(log);
-    std::cout << output << std::endl;
-    EXPECT_NE(status, 0);
-    EXPECT_NE(output.find("sky130_fd_sc_hd tt_025C_1v80 inv_2: bench.settle_ns is 0"), std::string::npos);
-    fs::remove_all(scratch);
+    const ScratchRun run = characterise_in_scratch("timing", config, read(source_dir / "config/cells.toml"), "inv_2");
+    std::cout << run.output << std::endl;
+    EXPECT_NE(run.status, 0);
+    EXPECT_NE(run.output.find("sky130_fd_sc_hd tt_025C_1v80 inv_2: bench.settle_ns is 0"), std::string::npos);
+    EXPECT_FALSE(run.written);
 }

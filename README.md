@@ -2,7 +2,7 @@
 
 ProbeCap measures the input and three-state pin capacitance of sky130 standard cells in ngspice and writes it as Liberty pin groups that OpenSTA and Yosys read. The cells are nand3_2, a21oi_2, mux2i_1, xor2_1, ebufn_4, dfrtp_1, inv_2, nand2_1 and buf_1, which exist in both sky130_fd_sc_hd and sky130_fd_sc_hdll, at the corners tt_025C_1v80 and ff_100C_1v95. Every capacitance in a ProbeCap library comes from the project's own ngspice runs. The kit's Liberty is read only for its header, pin directions, functions and states, and the kit's shipped values are used only for comparison.
 
-Each input pin is driven by an ideal ramp at the library's reference slew, with its side inputs tied to the rails. The rise capacitance is the charge delivered between the rising slew thresholds divided by the voltage between them, and the fall capacitance is found the same way on the falling edge. The written value of a pin is the largest over its sensitising side vectors. The three-state buffer ebufn_4 and the flop dfrtp_1 are measured in the enable and storage states listed in `config/cells.toml`, and the three-state output of ebufn_4 is measured with its driver off.
+Each input pin is driven by an ideal ramp at the library's reference slew, with its side inputs tied to the rails, and each edge of a combinational case starts from its own DC operating point. The rise capacitance is the charge delivered between the rising slew thresholds divided by the voltage between them, and the fall capacitance is found the same way on the falling edge. The written value of a pin is the largest over its sensitising side vectors. The three-state buffer ebufn_4 and the flop dfrtp_1 are measured in the enable and storage states listed in `config/cells.toml`, and the three-state output of ebufn_4 is measured with its driver off.
 
 ## Set-up and use
 
@@ -12,6 +12,7 @@ On a fresh machine, from the project's root:
 | --- | --- |
 | `make` | builds `probecap`, reads the kit, runs the input-charge benches in ngspice and writes the libraries |
 | `make signoff-config` | rewrites `signoff/probecap.toml` from the lists of `config/probecap.toml` and from `signoff/faults.toml` |
+| `make benchmark` | times the bench on nand3_2 and dfrtp_1 at tt against one ngspice run per case and edge through `.lib`, and writes `reports/benchmark.md` (not part of `make check`) |
 | `make check` | builds the project and passes every unit test, the flow, the direct-run check, the findings with their kit-median gate, the Yosys mapping, the OpenSTA read-back and `signoff run signoff/probecap.toml` |
 
 `scripts/install-deps.sh` installs the Debian packages that the build needs (run it as root once; `.ci/run` calls it). `PDK_ROOT` must point at the kit folder that holds `sky130A` and `sky130_fd_sc_hdll`.
@@ -26,6 +27,7 @@ On a fresh machine, from the project's root:
 | `build/netlists/LIB/LIB__CELL.sp` | the netlist that was characterised; hdll rewrites are listed in `build/netlists/sky130_fd_sc_hdll/REWRITES.md` |
 | `build/corners/LIB__CORNER.json` | header values and cell views read from the kit |
 | `reports/findings.md` | hd against hdll and each against the kit's shipped values, with histograms in `reports/findings/` (committed, made by `make findings`) |
+| `reports/benchmark.md` | the last `make benchmark`, committed |
 | `build/reports/direct_fresh.md` | every written value against an independent direct ngspice run (`make check-direct`) |
 | `build/cache/` | raw ngspice outputs keyed by the SHA-256 of the expanded deck, the model files it reads and the `ngspice -v` text |
 | `build/lists.mk` | libraries, corners, scenarios and cells of `config/probecap.toml` for the Makefile, written by `probecap list --make` |
