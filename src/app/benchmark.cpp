@@ -1,6 +1,8 @@
 // probecap benchmark
 #include "app/benchmark.h"
 
+#include <sched.h>
+
 #include <algorithm>
 #include <chrono>
 #include <cmath>
@@ -33,6 +35,14 @@ namespace probecap::app {
 namespace {
 
 using Clock = std::chrono::steady_clock;
+
+// Cores this process may run on, which taskset or a CI runner can restrict
+int usable_cores() {
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (sched_getaffinity(0, sizeof set, &set) != 0) throw std::runtime_error("benchmark: sched_getaffinity failed");
+    return CPU_COUNT(&set);
+}
 
 double seconds_since(Clock::time_point start) {
     return std::chrono::duration<double>(Clock::now() - start).count();
@@ -231,7 +241,8 @@ std::string report_markdown(const ProbecapRun& probecap, const ReferenceRun& ref
     for (std::size_t index = 0; index < benchmark.cells.size(); ++index)
         out << (index ? " and " : " ") << benchmark.cells[index];
     out << " of both libraries at " << benchmark.corner << ". This run was made by probecap `" << commit
-        << "` with " << version << " on " << std::thread::hardware_concurrency() << " cores.\n\n";
+        << "` with " << version << " on " << usable_cores() << " cores of a " << std::thread::hardware_concurrency()
+        << "-core machine.\n\n";
     out << "| method | ngspice runs | wall time (s) |\n";
     out << "| --- | ---: | ---: |\n";
     out << "| ProbeCap, one run per cell | " << probecap.runs << " | " << text::number(probecap.seconds, 1, 'f')
@@ -241,8 +252,8 @@ std::string report_markdown(const ProbecapRun& probecap, const ReferenceRun& ref
     out << "| ratio, reference over ProbeCap | " << text::number(double(reference.runs) / probecap.runs, 1, 'f')
         << " | " << text::number(reference.seconds / probecap.seconds, 1, 'f') << " |\n\n";
     out << "The two methods wrote the same " << probecap.written.size()
-        << " pin and edge values within " << text::number(largest_difference, 4, 'f') << " fF (largest at "
-        << where << ").\n";
+        << " pin and edge values. The largest difference is " << text::number(largest_difference, 2)
+        << " fF, at " << where << ".\n";
     return out.str();
 }
 
