@@ -241,8 +241,8 @@ std::string report_markdown(const ProbecapRun& probecap, const ReferenceRun& ref
     for (std::size_t index = 0; index < benchmark.cells.size(); ++index)
         out << (index ? " and " : " ") << benchmark.cells[index];
     out << " of both libraries at " << benchmark.corner << ". This run was made by probecap `" << commit
-        << "` with " << version << " on " << usable_cores() << " cores of a " << std::thread::hardware_concurrency()
-        << "-core machine.\n\n";
+        << "` with " << version << " on " << usable_cores() << " of the machine's " << std::thread::hardware_concurrency()
+        << " cores.\n\n";
     out << "| method | ngspice runs | wall time (s) |\n";
     out << "| --- | ---: | ---: |\n";
     out << "| ProbeCap, one run per cell | " << probecap.runs << " | " << text::number(probecap.seconds, 1, 'f')
