@@ -26,12 +26,12 @@ Every finding of the plan's design review came with a concrete failing case. Thi
      - The inverter-class bound was measured on copies of inv_2's device pair.
      - serious
      - The bound is measured on clkinv_1, clkinv_2 and clkinvlp_2 and inv_2 is held to it.
-     - Not built: ``own:vinv-shift``.
+     - Not built: ``own:ageing/vinv``.
    * - R4
      - At ss_n40C_1v44 the inverter works outside the square-law range.
      - serious
      - The second corner is ff_100C_1v95, and a device with under 0.1 V of overdrive is a listed miss.
-     - ``KitCorner.KitFastCorners`` reads ff_100C_1v95 of both libraries. The overdrive limit is not built: ``own:vinv-shift``.
+     - ``KitCorner.KitFastCorners`` reads ff_100C_1v95 of both libraries. The overdrive limit is not built: ``own:ageing/vinv``.
    * - R5
      - ``process`` is 1.0 in every sky130 corner file, so a section taken from it runs every corner on tt models.
      - serious
@@ -126,7 +126,7 @@ Every finding of the plan's design review came with a concrete failing case. Thi
      - Signoff hands a bench for a cell outside its library the kit's fresh netlist, so an aged sweep of clkinv_1 would run on the fresh circuit.
      - serious
      - clkinv_1, clkinv_2 and clkinvlp_2 become characterised cells of both libraries, and the signed shift error gets both ``min`` and ``max``.
-     - Not built: ``own:vinv-shift``.
+     - Not built: ``own:ageing/vinv``.
    * - R24
      - A cell or corner added to the one list did not reach signoff, which reads only the corners and cells of its own configuration, and the Makefile had its own corner list.
      - serious

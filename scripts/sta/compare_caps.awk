@@ -3,7 +3,7 @@
 # Run as: awk -v name=LIBRARY -f compare_caps.awk READBACK WRITTEN
 # Both files hold "LIBRARY CELL PIN rise R fall F" lines in fF. READBACK is what
 # readback.tcl printed, WRITTEN what written_caps.py printed. Every written pin must
-# be read back within 0.1 % + 1e-6 fF on both edges.
+# be read back within the tolerance set in BEGIN on both edges.
 
 function is_number(text) {
   return text ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/
@@ -16,12 +16,18 @@ function is_row() {
 function within(read, wrote) {
   difference = read - wrote
   if (difference < 0) difference = -difference
-  limit = 1e-3 * (wrote < 0 ? -wrote : wrote) + 1e-6
+  limit = relative * (wrote < 0 ? -wrote : wrote) + absolute_ff
   return difference <= limit
 }
 
-# Check the call
+# Check the call and set the tolerance
 BEGIN {
+  # OpenSTA holds a capacitance in single precision and the library writes seven digits, so
+  # an honest echo lies far inside 0.1 %, and a pF label read as fF misses it 1000 times over.
+  relative = 1e-3
+  absolute_ff = 1e-6
+  tolerance = (relative * 100) " % + " absolute_ff " fF"
+
   if (ARGC != 3 || name == "") {
     print "compare_caps: usage: awk -v name=LIBRARY -f compare_caps.awk READBACK WRITTEN"
     usage = 1
@@ -57,5 +63,5 @@ END {
   if (pins == 0) { print "FAIL " name ": no pins to compare"; exit 1 }
   if (unparsed > 0) { print "FAIL " name ": " unparsed " unparsed read-back lines"; exit 1 }
   if (bad > 0) { print "FAIL " name ": " bad " of " pins " pins missing or off"; exit 1 }
-  print "ok   " name ": " pins " pins within 0.1 % + 1e-6 fF"
+  print "ok   " name ": " pins " pins within " tolerance
 }

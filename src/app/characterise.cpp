@@ -72,13 +72,6 @@ double slowest_ramp_of_run(const CommonOptions& options, const ProjectConfig& co
     return spice::slowest_ramp(records);
 }
 
-std::vector<std::string> measured_pins(const kit::KitCell& cell) {
-    std::vector<std::string> pins;
-    for (const auto& pin : cell.pins)
-        if (pin.direction == "input" || !pin.three_state.empty()) pins.push_back(pin.name);
-    return pins;
-}
-
 CellJob plan_cell(const CommonOptions& options, const ProjectConfig& config, const LibraryConfig& library,
                   const std::string& corner, const std::string& cell, const json& prepared,
                   const measure::StateTable& states, const std::string& template_text, double slowest,
@@ -182,7 +175,7 @@ void write_cell(const CellJob& entry, const spice::JobResult& result, const std:
     // written value of each edge, the largest of the written cases
     std::vector<measure::EdgeValues> values;
     for (const auto& edges : measured) values.push_back({edges.rise.capacitance, edges.fall.capacitance});
-    const auto picks = measure::written_picks(entry.cases, values, measured_pins(entry.kit_cell));
+    const auto picks = measure::written_picks(entry.cases, values, entry.kit_cell.measured_pins());
     std::map<std::string, liberty::PinCapacitance> written;
     json written_json = json::object();
     for (const auto& [pin, pick] : picks) {

@@ -42,7 +42,6 @@ SlewIndexSource index_source(const app::LibraryConfig& library) {
 
 // Compare each written edge with the largest direct value of its pin
 void compare_run(const CellRun& run, const spice::JobResult& result, const Bound& bound, CheckResults& results) {
-    const std::string label = run.library + " " + run.corner + " " + run.cell;
     if (!result.ok) {
         std::string joined;
         for (const auto& error : result.errors) joined += (joined.empty() ? "" : "; ") + error;

@@ -83,6 +83,15 @@ std::vector<std::string> KitCell::output_pins() const
     return names;
 }
 
+std::vector<std::string> KitCell::measured_pins() const
+{
+    std::vector<std::string> names;
+    for (const auto& candidate : pins)
+        if (candidate.measured())
+            names.push_back(candidate.name);
+    return names;
+}
+
 KitCell read_kit_cell(const LibertyGroup& library, const std::string& cell_name)
 {
     const LibertyGroup* group = library.child("cell", cell_name);

@@ -30,6 +30,9 @@ struct KitPin {
     std::optional<double> kit_capacitance;
     std::optional<double> kit_rise_capacitance;
     std::optional<double> kit_fall_capacitance;
+
+    // ProbeCap measures inputs and three-state outputs
+    bool measured() const { return direction == "input" || !three_state.empty(); }
 };
 
 // ff or latch group, copied attribute by attribute
@@ -49,6 +52,7 @@ struct KitCell {
     const KitPin& pin(const std::string& pin_name) const;  // throws when absent
     std::vector<std::string> input_pins() const;
     std::vector<std::string> output_pins() const;
+    std::vector<std::string> measured_pins() const;
 };
 
 // Cell group of the kit Liberty, pins in file order; area is left at zero.

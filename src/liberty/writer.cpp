@@ -13,11 +13,6 @@ namespace {
 
 std::string quoted(const std::string& text) { return "\"" + text + "\""; }
 
-bool needs_value(const kit::KitPin& pin) {
-    if (pin.direction == "input") return true;
-    return !pin.three_state.empty();
-}
-
 }  // namespace
 
 std::string liberty_number(double value) {
@@ -107,7 +102,7 @@ std::string write_cell(const kit::KitCell& cell, const kit::CornerRecord& record
         if (pin.clock) out << i3 << "clock : \"true\";\n";
         if (!pin.function.empty()) out << i3 << "function : " << quoted(pin.function) << ";\n";
         if (!pin.three_state.empty()) out << i3 << "three_state : " << quoted(pin.three_state) << ";\n";
-        if (needs_value(pin)) {
+        if (pin.measured()) {
             auto found = measured.find(pin.name);
             if (found == measured.end())
                 throw std::runtime_error("write_cell: no measured value for " + cell.name + " pin " + pin.name);

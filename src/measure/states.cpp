@@ -99,10 +99,8 @@ std::vector<BenchCase> cases_for_cell(const StateTable& table, const std::string
     auto found = table.find(short_name);
     if (found == table.end()) return combinational_cases(cell);
 
-    // measured pins: inputs and three-state outputs
-    std::set<std::string> measured;
-    for (const auto& pin : cell.pins)
-        if (pin.direction == "input" || !pin.three_state.empty()) measured.insert(pin.name);
+    const auto measured_list = cell.measured_pins();
+    const std::set<std::string> measured(measured_list.begin(), measured_list.end());
     const auto inputs = cell.input_pins();
 
     std::set<std::string> with_written;

@@ -464,7 +464,7 @@ std::map<std::string, EdgeValues> written_cell_values(const kit::LibertyGroup& l
     // match the pins the kit cell measures
     std::map<std::string, EdgeValues> values;
     for (const auto& pin : kit_cell.pins) {
-        if (pin.direction != "input" && pin.three_state.empty()) continue;
+        if (!pin.measured()) continue;
         const std::string where = source + " cell " + kit_cell.name + " pin " + pin.name;
         if (!cell->child("pin", pin.name)) throw FindingsError(source + " cell " + kit_cell.name + " has no pin " + pin.name);
         const auto found = written.find(pin.name);

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "app/config.h"
+#include "paths.h"
 #include "check/compare.h"
 #include "check/conditions.h"
 #include "check/direct.h"
@@ -17,16 +18,13 @@
 #include "check/written.h"
 
 using namespace probecap::check;
+using probecap::test::source_path;
 
 namespace fs = std::filesystem;
 
 namespace {
 
 const Bound spec_bound{5.0, 0.05};
-
-fs::path source_path(const std::string& relative) {
-    return fs::path(PROBECAP_SOURCE_DIR) / relative;
-}
 
 const liberty::Group& written_library() {
     static const liberty::Group library = liberty::read(source_path("tests/cases/direct/written.lib"));

@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "app/commands.h"
+#include "paths.h"
 #include "check/common.h"
 #include "check/conditions.h"
 #include "check/deck.h"
@@ -18,20 +19,12 @@
 #include "spice/runner.h"
 
 using namespace probecap::check;
+using probecap::test::source_path;
+using probecap::test::kit_path;
 
 namespace fs = std::filesystem;
 
 namespace {
-
-fs::path source_path(const std::string& relative) {
-    return fs::path(PROBECAP_SOURCE_DIR) / relative;
-}
-
-fs::path kit_path(const std::string& relative) {
-    const char* root = std::getenv("PDK_ROOT");
-    if (root == nullptr || *root == '\0') throw std::runtime_error("PDK_ROOT is not set, cannot read " + relative);
-    return fs::path(root) / relative;
-}
 
 // Rise window 20 % to 80 %, fall window 70 % to 30 %, ramps of 0.15 ns and 0.225 ns
 KitHeader nokit_header() {

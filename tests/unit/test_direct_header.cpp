@@ -13,25 +13,18 @@
 #include <vector>
 
 #include "app/commands.h"
+#include "paths.h"
 #include "check/common.h"
 #include "check/header.h"
 #include "check/liberty.h"
 
 using namespace probecap::check;
+using probecap::test::source_path;
+using probecap::test::kit_path;
 
 namespace fs = std::filesystem;
 
 namespace {
-
-fs::path source_path(const std::string& relative) {
-    return fs::path(PROBECAP_SOURCE_DIR) / relative;
-}
-
-fs::path kit_path(const std::string& relative) {
-    const char* root = std::getenv("PDK_ROOT");
-    if (root == nullptr || *root == '\0') throw std::runtime_error("PDK_ROOT is not set, cannot read " + relative);
-    return fs::path(root) / relative;
-}
 
 std::string kit_text() {
     return probecap::app::read_file(source_path("tests/cases/direct/kit_header.lib"));

@@ -49,14 +49,16 @@ spice::JobResult run(const std::string& label, const std::string& body, const st
     return result;
 }
 
-// Miller part of B from the product's bench: every case of the cell in one deck
+// Miller part of B from the product's bench: every case of B in one deck
 measure::PinMiller product_part(const app::ProjectConfig& config) {
     const app::LibraryConfig& library = config.library("hd");
     const kit::LibertyGroup kit_library = kit::read_liberty(library.liberty_for(corner), {cell_name});
     const kit::CornerRecord record = kit::read_corner_record(kit_library, library.name, corner, library.slew_index);
     const kit::KitCell cell = kit::read_kit_cell(kit_library, cell_name);
     const kit::Subcircuit netlist = kit::extract_spice_subckt(app::read_file(library.netlist), cell_name);
-    const auto cases = measure::combinational_cases(cell);
+    std::vector<measure::BenchCase> cases;
+    for (const auto& bench_case : measure::combinational_cases(cell))
+        if (bench_case.pin == "B") cases.push_back(bench_case);
 
     const double ramp = std::max(record.rise_ramp_seconds(), record.fall_ramp_seconds());
     const auto timing = spice::bench_timing(record, config.bench, ramp);
@@ -78,7 +80,7 @@ measure::PinMiller product_part(const app::ProjectConfig& config) {
                                                 slew.upper_fall / 100 * vdd, false, probe.fall.start);
         values.push_back({rise.capacitance * 1e15, fall.capacitance * 1e15});
     }
-    const auto picks = measure::written_picks(cases, values, {"A", "B", "C"});
+    const auto picks = measure::written_picks(cases, values, {"B"});
     return *measure::miller_parts(cases, values, picks, cell.input_pins()).at("B");
 }
 
