@@ -70,6 +70,20 @@ samples: $(LIBS)
 	@mkdir -p liberty
 	@for lib in $(filter $(BUILD)/lib/fresh/%,$(LIBS)); do cp $$lib liberty/; echo "sample liberty/$$(basename $$lib)"; done
 
+# aged netlists of each ageing scenario, from the fresh thresholds of the cells' devices
+AGED_STAMPS := $(foreach scenario,$(AGEING_SCENARIOS),$(BUILD)/netlists/$(scenario).stamp)
+
+.PHONY: age idvg
+age: $(AGED_STAMPS)
+
+$(BUILD)/netlists/%.stamp: $(BUILD)/prepare.stamp $(PROBECAP) decks/idvg.sp.in config/probecap.toml scenarios/%.toml
+	$(PROBECAP) age --scenario $*
+	@touch $@
+
+# Id-Vg proof of every ageing scenario and reports/idvg.md
+idvg: $(BUILD)/prepare.stamp
+	$(PROBECAP) idvg
+
 # written values against a direct ngspice run
 .PHONY: check-direct
 check-direct: $(LIBS)
@@ -93,6 +107,8 @@ check:
 	@scripts/timed.sh build $(MAKE) --no-print-directory $(PROBECAP)
 	@scripts/timed.sh unit-tests $(MAKE) --no-print-directory test
 	@scripts/timed.sh flow $(MAKE) --no-print-directory all
+	@scripts/timed.sh age $(MAKE) --no-print-directory age
+	@scripts/timed.sh idvg $(MAKE) --no-print-directory idvg
 	@scripts/timed.sh check-direct $(MAKE) --no-print-directory check-direct
 	@scripts/timed.sh findings $(MAKE) --no-print-directory findings
 	@scripts/timed.sh map $(MAKE) --no-print-directory map

@@ -21,7 +21,7 @@ Every finding of the plan's design review came with a concrete failing case. Thi
      - One aged netlist per cell served both corners, so the last corner written won.
      - serious
      - One self-contained aged netlist per scenario, library and corner.
-     - Not built: ``own:ageing/netlists``.
+     - ``AgeingFlow.Inv2NmosDvthFollowsEachCorner`` runs ``probecap age`` on hd inv_2 and finds each NMOS at +37.55 mV at tt and +31.06 mV at ff, each 6 % of that corner's own threshold from a second run, and each PMOS at -1 % of its own.
    * - R3
      - The inverter-class bound was measured on copies of inv_2's device pair.
      - serious
@@ -164,3 +164,35 @@ Yosys's ``abc`` can't map a design onto the seven cells of the specification. AB
      - Not taken. Its cells would be foreign to the written library, and a design that needs a 2-input NAND would map onto a cell that ProbeCap never measured. The two cells are characterised instead. ``make map`` maps onto dfrtp_1, inv_2, mux2i_1, nand3_2 and xor2_1 and uses neither added cell.
 
 That review found no fault in the kit views of the two cells (SPICE, CDL with M lines only, Liberty at both corners, LEF), in their Boolean cases, in the planted faults' cell names and ``says`` strings, or in the CI time (about 15 s more).
+
+Review of the ageing plan, part 1
+---------------------------------
+
+The plan for the scenario, the device transform, the aged netlists and the Id-Vg proof was given, with the issue's requirements, to a reviewer who had no part in it. The reviewer ran the transform and the extraction on every device, geometry and corner the cells use, and showed the faults below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - fault shown
+     - fix, and the test or run that covers it
+   * - A1
+     - Aged variants written ahead of the cell's ``.subckt`` are dropped by ``kit::extract_spice_subckt``, which every deck builder uses. A deck built from such a file stopped with ``unknown subckt ... sky130_fd_pr__nfet_01v8_aged``, and the variant text never reached the cache key.
+     - The variants are placed inside the cell's subcircuit. ``AgeingFlow.Inv2NmosDvthFollowsEachCorner`` takes the aged inv_2 through ``kit::extract_spice_subckt`` and loads it in ngspice at both corners, and ``AgedNetlistFile.VariantsNestInsideTheCell`` holds the placement.
+   * - A2
+     - The 2 mV proof at each scenario's own shifts fails a correct transform once the shift grows, because a ``delvto`` shift reads back at 85 to 93 % on PMOS. special_nfet_01v8 at 13 % missed by 2.15 mV, and pfet_01v8_hvt 0.64/0.15 at 3 % by 2.28 mV.
+     - The proof ages every device by the default scenario's shift alone (from ``config/spec.toml``) and by ``proof_u0_ratio`` alone, whatever scenario is reported. Each scenario's shifts are reported and not gated. ``reports/idvg.md`` and ``AgeingFlow.Inv2NmosDvthFollowsEachCorner``, which also fails the proof at a 0.1 mV tolerance.
+   * - A3
+     - The PMOS ``mulu0`` path was never exercised, because the default scenario leaves PMOS mobility alone. All 48 PMOS rows gave a K ratio of 1.0000, so a transform that dropped ``mulu0`` from PMOS copies would pass.
+     - The mobility proof uses ``proof_u0_ratio = 0.65`` on both polarities. ``reports/idvg.md`` shows every PMOS geometry with its K ratio.
+   * - A4
+     - Plots named by device and corner only would be overwritten by a second scenario, and carried no extrapolation note.
+     - Plots go to ``reports/idvg/SCENARIO/`` and their description names the scenario, its label and every extrapolation note.
+   * - A5
+     - The reference geometry was tied between 1.0/0.15 (hd) and 1.0/0.18 (hdll) of pfet_01v8_hvt at 33 instances each.
+     - A tie goes to the wider, then to the shorter device, and the plot title names the geometry. ``IdvgGeometry.ReferenceIsMostUsedInEitherOrder``.
+   * - A6
+     - A stress table with ``time_s = -3600`` gave a NaN shift, written as ``dvth=-nan``, and ngspice stopped on an undefined parameter instead of the scenario naming its key.
+     - ``time_s`` must not be negative, ``a_v`` must not be negative, ``n`` must be positive and every number finite, each failing with the file and key. ``ScenarioErrors.OtherNumbersJustPastLimit`` and ``ScenarioErrors.NumbersMustBeFiniteNumbers``.
+
+The reviewer found the model-base rename confined to the ``M`` line and the cards of each device (48, 48, 48 and 2 bins at both corners), global parameters untouched, a variant with ``dvth = 0`` and ``u0_ratio = 1`` equal to the kit device to seven digits on all 58 device, geometry and corner combinations, R^2 of the K fit from 0.934 to 0.988 at VDD/2 and 0.35 to 0.61 at 0.05 V (so K is fitted only at VDD/2), and hd and hdll corner records in agreement.

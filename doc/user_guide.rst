@@ -125,6 +125,10 @@ You need ``PDK_ROOT`` pointing at the folder that holds ``sky130A`` and ``sky130
      - maps ``tests/cases/map_design.v`` onto each written library with Yosys
    * - ``make readback``
      - reads each written library in OpenSTA and compares one pin a cell with the written value
+   * - ``make age``
+     - runs ``probecap age --scenario NAME`` for every scenario in ``[ageing] scenarios`` and writes the aged netlists
+   * - ``make idvg``
+     - runs ``probecap idvg``, writes ``reports/idvg.md`` and its plots, and fails when the ageing proof misses
    * - ``make samples``
      - copies the fresh libraries to ``liberty/``
    * - ``make signoff-config``
@@ -159,10 +163,81 @@ Outputs
    * - ``liberty/``
      - committed sample libraries
 
+Ageing
+------
+
+An ageing scenario states how far the threshold and the mobility of each device polarity move. ``scenarios/aged_nmos_dominant.toml`` is the default. It is labelled "scenario, not a prediction for sky130", and its figures are the relative shifts after stress in "Modeling of the degradation of CMOS inverters under pulsed stress conditions from 'on-the-fly' measurements", Section III. That document gives no PMOS mobility figure, so none is applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - polarity
+     - \|Vth\|
+     - mobility
+   * - NMOS
+     - +6 % of the device's own fresh \|Vth\|
+     - -35 %
+   * - PMOS
+     - +1 % of the device's own fresh \|Vth\|
+     - none
+
+A scenario file holds ``name`` (equal to the file's stem), ``label``, and a table for each polarity with ``mobility_rel``, ``source`` (the document and section of its figures) and one of two shift forms. ``vth_shift_rel`` gives the \|Vth\| rise as a fraction of each device's own fresh \|Vth\|. A ``stress`` table instead gives stress conditions, and the rise in volts is computed from the power law of "Impact of Negative Bias Temperature Instability on Product Parametric Drift", Section 4.3, Equation 1:
+
+.. code-block:: text
+
+   dVth = A * exp(beta * V) * exp(-Ea / (k * T)) * t^n
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+   * - ``a_v``
+     - A, in volts, not negative
+   * - ``beta_per_v``
+     - beta, in 1/V
+   * - ``voltage_v``
+     - stress voltage V
+   * - ``ea_ev``
+     - activation energy Ea, in eV
+   * - ``temperature_c``
+     - stress temperature, converted to kelvin for T (k = 8.617333e-5 eV/K)
+   * - ``time_s``
+     - stress time t, in seconds
+   * - ``n``
+     - power-law slope, 0.20 when not given (the same document, Table 1)
+
+A missing, unknown or garbled key stops ``probecap age`` and ``probecap idvg`` with a message that names the file and the key. A stress temperature or a corner temperature outside -40 to 125 C is reported as extrapolated in ``build/reports/age_SCENARIO.md``, in ``reports/idvg.md``, in the description of each plot and in a comment of every aged netlist.
+
+The sky130 devices are subcircuits, so the BSIM4 instance parameters ``delvto`` and ``mulu0`` can't be passed from a cell netlist. ``probecap age --scenario NAME`` therefore copies each device subcircuit that the cells use (``sky130_fd_pr__nfet_01v8``, ``pfet_01v8_hvt`` and ``special_nfet_01v8``) from the files of the corner's own model section, with every bin, under a new name (``sky130_fd_pr__nfet_01v8_aged``) and with renamed model cards. The copy takes two parameters, ``dvth`` (default 0) and ``u0_ratio`` (default 1). ``+ dvth`` is added to the kit's own ``delvto`` expression, which holds the corner and mismatch term and is kept, and ``mulu0 = {u0_ratio}`` is added, because the kit's ``mulu0`` is only a comment. special_nfet_01v8 has no ``delvto``, so ``delvto = {dvth}`` is added there. The transform stops when it can't find a device's subcircuit, its single ``M`` line or its bins.
+
+Each device's ``dvth`` comes from its own fresh threshold at its width, length and corner, so it differs between corners. An NMOS whose \|Vth\| rises by d gets ``dvth = +d``, and a PMOS gets ``dvth = -d``, because its threshold is negative. hd inv_2's NMOS (0.65/0.15 um) gets +37.55 mV at tt_025C_1v80 and +31.06 mV at ff_100C_1v95 under the default scenario (``build/reports/age_aged_nmos_dominant.md`` of the run that made ``reports/idvg.md``). ``build/netlists/NAME/LIB__CORNER/LIB__CELL.sp`` is the prepared netlist with every device call renamed to its aged copy and given its ``dvth`` and ``u0_ratio``. The aged device subcircuits are placed inside the cell's subcircuit, so a deck that takes the cell's subcircuit from the file carries them with it, and the comment lines at the top name every device's fresh threshold and parameters.
+
+Id-Vg extraction
+~~~~~~~~~~~~~~~~
+
+``probecap idvg`` sweeps nfet_01v8 and pfet_01v8 (the devices of the specification) and pfet_01v8_hvt and special_nfet_01v8 (the devices that the cells use), at every geometry the cells use, at each corner. pfet_01v8, which no cell uses, is swept at the geometries of the cells' PMOS devices. Each device is swept alone with its source and body at 0 V, at \|Vds\| = VDD/2 and at \|Vds\| = 0.05 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - Vth
+     - \|Vgs\| at \|Id\| = 100 nA x W/L ("The As-grown-Generation (AG) model", Section II.B), by linear interpolation in log \|Id\| on a 5 mV grid
+   * - K
+     - least-squares fit of Id = K (\|Vgs\| - Vth)^2 with Vth fixed, over \|Vgs\| from Vth + 0.1 V to VDD at \|Vds\| = VDD/2, solved with Eigen. A fit with fewer than 5 points or an R^2 under 0.9 fails
+   * - shift
+     - aged minus fresh signed threshold, so a PMOS whose \|Vth\| rises shows a negative shift
+
+The proof ages every device geometry by ``dvth`` alone, at the default scenario's shift (6 % of an NMOS's and 1 % of a PMOS's own fresh \|Vth\|), and by ``u0_ratio = 0.65`` alone on both polarities. ``make idvg`` fails when a device aged by ``dvth`` alone reads its shift more than 2 mV away from ``dvth`` at either bias, or when K of a device aged by ``u0_ratio`` alone does not fall. These proof shifts are fixed, so a scenario with large shifts does not fail the proof, and the PMOS copies' ``mulu0`` is exercised although the default scenario leaves PMOS mobility alone. A ``delvto`` shift reads back at 100 to 103 % on NMOS and 85 to 94 % on PMOS in ``reports/idvg.md``, so the proof's margin shrinks as the shift grows. A mobility change moves the constant-current threshold as well, because the current at a given overdrive scales with mobility, so each scenario's combined shift is reported and not held to its ``dvth``. In the same report, K at u0_ratio = 0.65 falls to between 0.74 and 0.86 of its fresh value, and not to 0.65, because velocity saturation and series resistance limit the current too.
+
+``reports/idvg.md`` gives the proof for every device, geometry and corner, and each scenario's shift and K ratio. One plot per scenario, device and corner in ``reports/idvg/SCENARIO/`` shows the fresh and aged curves at both biases at the device's most used geometry.
+
 What is checked
 ---------------
 
-``signoff run signoff/probecap.toml`` reads each library with OpenSTA and Yosys, checks each cell's function against its transistors in ngspice, and compares each pin capacitance with its own ngspice run within a factor of 1.35. For hdll it simulates the converted netlists that ProbeCap characterised. It also plants the five faults of ``tests/faults`` in copies of the project and requires the project's own check to catch each one, and holds the committed samples to the built libraries and ``signoff/probecap.toml`` to a fresh copy written from ``config/probecap.toml``. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that everything that failed stands in ``signoff/pending``.
+``signoff run signoff/probecap.toml`` reads each library with OpenSTA and Yosys, checks each cell's function against its transistors in ngspice, and compares each pin capacitance with its own ngspice run within a factor of 1.35. For hdll it simulates the converted netlists that ProbeCap characterised. It also plants the six faults of ``tests/faults`` in copies of the project and requires the project's own check to catch each one, and holds the committed samples to the built libraries and ``signoff/probecap.toml`` to a fresh copy written from ``config/probecap.toml``. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that everything that failed stands in ``signoff/pending``.
 
 The project's own gates are below. Each fails ``make check`` when missed and can never stand in ``signoff/pending``.
 
@@ -181,6 +256,8 @@ The project's own gates are below. Each fails ``make check`` when missed and can
      - the design maps onto each library's own cells and no others, with the flop on dfrtp_1
    * - OpenSTA read-back
      - OpenSTA reads the written rise and fall value of one pin a cell unchanged, which catches a unit label that it reads differently
+   * - Id-Vg proof
+     - a device aged by ``dvth`` alone reads its shift within 2 mV at both drain biases, and one aged by ``u0_ratio`` alone shows K falling
 
 The direct check has its own deck template (``check/direct_charge.sp.in``), its own conditions written from the cells' Verilog behaviour (``check/conditions.toml``) and its own CDL rewrite for hdll (``check/hdll_cdl.awk``). ngspice itself finds the window with ``meas ... when`` and integrates the source current with ``meas ... integ``. The bounds of both numeric gates are read from ``config/spec.toml``.
 
@@ -209,6 +286,9 @@ The planted faults and what catches them:
    * - slew derate recorded as 0.5 by the kit header reading
      - ``probecap prepare``
      - direct check, a ``HEADER`` line (0.5 written against 1 in the hd kit and 0.75 in hdll)
+   * - ``dvth`` dropped from the kit's ``delvto`` expression
+     - device transform of ``probecap age``
+     - Id-Vg proof, a shift of 0 read against about +38 mV on nfet_01v8 at tt
 
 Adding a cell or a corner
 -------------------------
@@ -258,4 +338,4 @@ You commit ``config/probecap.toml``, the edited ``check/conditions.toml`` or ``c
 What is not judged
 ------------------
 
-The libraries have no timing arcs, so signoff notes every arc as missing, and its reference check against the kit's tables has nothing to compare. ProbeCap writes no timed paths, SPEF or SDF, so the path, SPEF and SDF checks have nothing to judge. Outputs are unloaded in the bench, and output pin capacitance is not written, except on the three-state output Z of ebufn_4. The kit netlists that ProbeCap simulates hold transistors only, with no wiring capacitance, so a cell with long internal wiring can read lower than the kit's shipped value. ``reports/findings.md`` gives every error against the kit, and the dfrtp_1 pins lie 28 % to 46 % below the kit's values at tt in the report made by ``make findings``. The ageing release (``probecap age``, ``idvg``, ``vinv`` and the aged libraries) is not built yet and stands in ``signoff/pending``.
+The libraries have no timing arcs, so signoff notes every arc as missing, and its reference check against the kit's tables has nothing to compare. ProbeCap writes no timed paths, SPEF or SDF, so the path, SPEF and SDF checks have nothing to judge. Outputs are unloaded in the bench, and output pin capacitance is not written, except on the three-state output Z of ebufn_4. The kit netlists that ProbeCap simulates hold transistors only, with no wiring capacitance, so a cell with long internal wiring can read lower than the kit's shipped value. ``reports/findings.md`` gives every error against the kit, and the dfrtp_1 pins lie 28 % to 46 % below the kit's values at tt in the report made by ``make findings``. The inversion voltage (``probecap vinv``), the aged libraries and the planted polarity fault of the ageing release are not built yet and stand in ``signoff/pending``. Signoff judges no aged netlist yet, so the aged netlists are held only by the Id-Vg proof and the unit tests.

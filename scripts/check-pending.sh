@@ -16,6 +16,7 @@ declare -A gates=(
   [own:direct-check]=check-direct
   [own:kit-median]=findings
   [own:vinv-shift]=vinv
+  [own:idvg-shift]=idvg
 )
 
 status=0

@@ -4,6 +4,7 @@
 
 #include <CLI/CLI.hpp>
 
+#include "app/ageing.h"
 #include "app/benchmark.h"
 #include "app/commands.h"
 #include "app/config.h"
@@ -67,6 +68,17 @@ int main(int argc, char** argv) {
     auto* signoff_config = app.add_subcommand("signoff-config", "write the sign-off configuration of the fresh libraries");
     signoff_config->add_option("--output", signoff_output, "output file (default: signoff/probecap.toml)");
 
+    // age
+    std::string age_scenario;
+    auto* age = app.add_subcommand("age", "write aged netlists of every library, corner and cell");
+    age->add_option("--scenario", age_scenario, "scenario name, from scenarios/NAME.toml")->required();
+
+    // idvg
+    probecap::app::IdvgOptions idvg_options;
+    auto* idvg = app.add_subcommand("idvg", "sweep the devices fresh and aged, write the Id-Vg report");
+    idvg->add_option("--scenario", idvg_options.scenarios, "scenario (default: every scenario of [ageing])");
+    idvg->add_option("--output-dir", idvg_options.output_dir, "report folder")->capture_default_str();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -81,6 +93,8 @@ int main(int argc, char** argv) {
             std::cout << probecap::app::list_text(config, options.config.generic_string(), make_form);
             return 0;
         }
+        if (*age) return probecap::app::run_age(options, age_scenario);
+        if (*idvg) return probecap::app::run_idvg(options, idvg_options);
         if (*signoff_config) return probecap::app::run_signoff_config(options, signoff_output);
     } catch (const std::exception& error) {
         std::cerr << "probecap: " << error.what() << "\n";

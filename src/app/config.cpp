@@ -36,7 +36,56 @@ double required_number(const toml::table& table, const std::string& key, const s
     return *value;
 }
 
+// Reject every key of a table outside the known set
+void check_keys(const toml::table& table, const std::set<std::string>& known, const std::string& where) {
+    for (const auto& [key, value] : table)
+        if (!known.count(std::string(key.str())))
+            throw std::runtime_error("config: unknown key " + where + "." + std::string(key.str()));
+}
+
+AgeingSettings read_ageing(const toml::table& table) {
+    check_keys(table,
+               {"scenarios", "devices", "sweep_step_v", "linear_vds_v", "k_window_offset_v", "k_fit_min_r2",
+                "k_fit_min_points", "vth_shift_tolerance_mv", "proof_u0_ratio"},
+               "ageing");
+    AgeingSettings ageing;
+    ageing.scenarios = required_strings(table, "scenarios");
+    for (const auto& name : ageing.scenarios)
+        if (name == "fresh") throw std::runtime_error("config: ageing.scenarios names fresh, which is never aged");
+    const toml::array* devices = table["devices"].as_array();
+    if (!devices) throw std::runtime_error("config: missing list 'devices'");
+    for (const auto& item : *devices) {
+        auto text = item.value<std::string>();
+        if (!text) throw std::runtime_error("config: 'devices' holds a non-string");
+        ageing.devices.push_back(*text);
+    }
+
+    // sweep and fit settings, each positive
+    const auto positive = [&](const char* key) {
+        const double value = required_number(table, key, "ageing");
+        if (!(value > 0)) throw std::runtime_error("config: ageing." + std::string(key) + " must be positive");
+        return value;
+    };
+    ageing.sweep_step_v = positive("sweep_step_v");
+    ageing.linear_vds_v = positive("linear_vds_v");
+    ageing.k_window_offset_v = positive("k_window_offset_v");
+    ageing.k_fit_min_r2 = positive("k_fit_min_r2");
+    if (ageing.k_fit_min_r2 >= 1) throw std::runtime_error("config: ageing.k_fit_min_r2 must be below 1");
+    auto points = table["k_fit_min_points"].value<int64_t>();
+    if (!points || *points < 2) throw std::runtime_error("config: ageing.k_fit_min_points must be an integer of at least 2");
+    ageing.k_fit_min_points = static_cast<int>(*points);
+    ageing.vth_shift_tolerance_mv = positive("vth_shift_tolerance_mv");
+    ageing.proof_u0_ratio = positive("proof_u0_ratio");
+    if (ageing.proof_u0_ratio == 1) throw std::runtime_error("config: ageing.proof_u0_ratio of 1 proves nothing");
+    return ageing;
+}
+
 }  // namespace
+
+const AgeingSettings& ageing_settings(const ProjectConfig& config) {
+    if (!config.ageing) throw std::runtime_error("config: no [ageing] table");
+    return *config.ageing;
+}
 
 std::string expand_environment(const std::string& text) {
     static const std::regex variable(R"(\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?)");
@@ -108,17 +157,21 @@ ProjectConfig load_config(const std::filesystem::path& path) {
     // bench timing
     const toml::table* bench = root["bench"].as_table();
     if (!bench) throw std::runtime_error("config: no [bench] table");
-    const std::set<std::string> bench_keys = {"lead_ns",    "settle_ns",      "tail_ns",
-                                              "release_ns", "pulse_width_ns", "max_step_per_ramp"};
-    for (const auto& [key, value] : *bench)
-        if (!bench_keys.count(std::string(key.str())))
-            throw std::runtime_error("config: unknown key bench." + std::string(key.str()));
+    check_keys(*bench, {"lead_ns", "settle_ns", "tail_ns", "release_ns", "pulse_width_ns", "max_step_per_ramp"},
+               "bench");
     config.bench.lead_ns = required_number(*bench, "lead_ns", "bench");
     config.bench.settle_ns = required_number(*bench, "settle_ns", "bench");
     config.bench.tail_ns = required_number(*bench, "tail_ns", "bench");
     config.bench.max_step_per_ramp = required_number(*bench, "max_step_per_ramp", "bench");
     config.bench.release_ns = required_number(*bench, "release_ns", "bench");
     config.bench.pulse_width_ns = required_number(*bench, "pulse_width_ns", "bench");
+
+    // ageing, when the flow ages cells
+    if (const toml::node* ageing = root.get("ageing")) {
+        const toml::table* table = ageing->as_table();
+        if (!table) throw std::runtime_error("config: ageing is not a table");
+        config.ageing = read_ageing(*table);
+    }
     return config;
 }
 

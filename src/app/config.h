@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -23,6 +24,19 @@ struct LibraryConfig {
     std::string cell_name(const std::string& cell) const { return name + "__" + cell; }
 };
 
+// Ageing scenarios and the Id-Vg sweep
+struct AgeingSettings {
+    std::vector<std::string> scenarios;  // aged netlists and Id-Vg proof are made for these
+    std::vector<std::string> devices;    // swept by probecap idvg besides the cells' own devices
+    double sweep_step_v = 0;
+    double linear_vds_v = 0;
+    double k_window_offset_v = 0;
+    double k_fit_min_r2 = 0;
+    int k_fit_min_points = 0;
+    double vth_shift_tolerance_mv = 0;
+    double proof_u0_ratio = 0;           // u0_ratio of the mobility proof, on both polarities
+};
+
 struct ProjectConfig {
     std::vector<std::string> scenarios;
     std::vector<std::string> corners;
@@ -30,6 +44,7 @@ struct ProjectConfig {
     std::string models;
     std::vector<LibraryConfig> libraries;
     spice::BenchSettings bench;
+    std::optional<AgeingSettings> ageing;  // absent without an [ageing] table
 
     const LibraryConfig& library(const std::string& name) const;  // by name or short name; throws
 };
@@ -38,5 +53,8 @@ struct ProjectConfig {
 std::string expand_environment(const std::string& text);
 
 ProjectConfig load_config(const std::filesystem::path& path);
+
+// The [ageing] table; throws when the configuration has none.
+const AgeingSettings& ageing_settings(const ProjectConfig& config);
 
 }  // namespace probecap::app

@@ -18,10 +18,12 @@ struct List {
 std::vector<List> lists_of(const ProjectConfig& config) {
     std::vector<std::string> libraries;
     for (const auto& library : config.libraries) libraries.push_back(library.name);
-    return {{"libraries", "LIBRARIES", libraries},
-            {"corners", "CORNERS", config.corners},
-            {"scenarios", "SCENARIOS", config.scenarios},
-            {"cells", "CELLS", config.cells}};
+    std::vector<List> lists = {{"libraries", "LIBRARIES", libraries},
+                               {"corners", "CORNERS", config.corners},
+                               {"scenarios", "SCENARIOS", config.scenarios},
+                               {"cells", "CELLS", config.cells}};
+    if (config.ageing) lists.push_back({"ageing scenarios", "AGEING_SCENARIOS", config.ageing->scenarios});
+    return lists;
 }
 
 bool plain_name(const std::string& name) {

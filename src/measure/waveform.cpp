@@ -3,7 +3,6 @@
 
 #include <algorithm>
 #include <cctype>
-#include <charconv>
 #include <cmath>
 #include <sstream>
 
@@ -22,16 +21,6 @@ std::vector<std::string> split_fields(const std::string& line) {
     while (stream >> field)
         fields.push_back(field);
     return fields;
-}
-
-// Parse with from_chars so that the result does not depend on the C locale
-bool parse_number(const std::string& field, double& value) {
-    const char* begin = field.data();
-    const char* end = begin + field.size();
-    if (begin != end && *begin == '+')
-        ++begin;
-    auto [stop, error] = std::from_chars(begin, end, value);
-    return error == std::errc() && stop == end && std::isfinite(value);
 }
 
 }  // namespace
@@ -60,7 +49,7 @@ Waveform parse_wrdata(const std::string& text) {
         // Read the header of vector names
         if (!have_header) {
             double probe;
-            if (parse_number(fields.front(), probe))
+            if (text::parse_finite(fields.front(), probe))
                 throw MeasureError("wrdata line " + std::to_string(line_number) +
                                          ": numbers before the header of vector names");
             if (text::lower(fields.front()) != "time")
@@ -88,7 +77,7 @@ Waveform parse_wrdata(const std::string& text) {
                                      std::to_string(waveform.names.size() + 1));
         std::vector<double> row(fields.size());
         for (std::size_t k = 0; k < fields.size(); ++k)
-            if (!parse_number(fields[k], row[k]))
+            if (!text::parse_finite(fields[k], row[k]))
                 throw MeasureError("wrdata line " + std::to_string(line_number) +
                                          ": bad number '" + fields[k] + "'");
 

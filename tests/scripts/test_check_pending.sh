@@ -37,6 +37,7 @@ expect fail built-gate-stands 'own:direct-check  not built: the direct check\n' 
 expect fail gate-without-reason 'own:direct-check  waived for now\n' "$plain"
 expect fail signoff-arcs-row 'probecap:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80/capacitance/A  too high\n' "$plain"
 expect fail signoff-reference-row 'probecap:reference  median\n' "$plain"
+expect fail idvg-gate-built 'own:idvg-shift  not built: the Id-Vg proof\n' 'idvg: prepare\n\techo\n'
 expect pass other-rows 'probecap:liberty:ff_100C_1v95/present  not built: ff\n# comment\n\nown:cache  not built: cache\n' "$plain"
 
 # a missing list fails

@@ -56,7 +56,7 @@ TEST(Config, ProjectConfigurationLoads) {
 // The Makefile writes no list of its own and includes the one that probecap list writes.
 TEST(Config, MakefileTakesListsFromConfiguration) {
     const std::string makefile = read(source_dir / "Makefile");
-    for (const std::string name : {"LIBRARIES", "CORNERS", "SCENARIOS", "CELLS"})
+    for (const std::string name : {"LIBRARIES", "CORNERS", "SCENARIOS", "CELLS", "AGEING_SCENARIOS"})
         EXPECT_TRUE(make_list(makefile, name).empty()) << "the Makefile sets " << name << " by hand";
     EXPECT_NE(makefile.find("include $(LISTS)"), std::string::npos);
     EXPECT_NE(makefile.find("$(PROBECAP) list --make > $@.tmp"), std::string::npos);
@@ -69,6 +69,8 @@ TEST(Config, MakefileTakesListsFromConfiguration) {
     EXPECT_EQ(make_list(lists, "CORNERS"), config.corners);
     EXPECT_EQ(make_list(lists, "SCENARIOS"), config.scenarios);
     EXPECT_EQ(make_list(lists, "CELLS"), config.cells);
+    ASSERT_TRUE(config.ageing.has_value());
+    EXPECT_EQ(make_list(lists, "AGEING_SCENARIOS"), config.ageing->scenarios);
 }
 
 TEST(Config, ListCommandPrintsMakeLists) {
@@ -101,6 +103,47 @@ TEST(Config, ListRefusesNamesThatMakeSplits) {
     auto empty = config;
     empty.scenarios.clear();
     EXPECT_THROW(app::list_text(empty, "probecap.toml", true), std::runtime_error);
+
+    auto no_ageing = config;
+    no_ageing.ageing->scenarios.clear();
+    EXPECT_THROW(app::list_text(no_ageing, "probecap.toml", true), std::runtime_error);
+}
+
+TEST(Config, AgeingTableLoads) {
+    const auto config = app::load_config(source_dir / "config/probecap.toml");
+    const app::AgeingSettings& ageing = app::ageing_settings(config);
+    EXPECT_EQ(ageing.scenarios, std::vector<std::string>{"aged_nmos_dominant"});
+    EXPECT_DOUBLE_EQ(ageing.vth_shift_tolerance_mv, 2.0);
+    EXPECT_DOUBLE_EQ(ageing.k_window_offset_v, 0.1);
+    EXPECT_EQ(ageing.k_fit_min_points, 5);
+
+    // a configuration without the table ages nothing, and asking for it fails
+    app::ProjectConfig fresh_only = config;
+    fresh_only.ageing.reset();
+    EXPECT_THROW(app::ageing_settings(fresh_only), std::runtime_error);
+}
+
+TEST(Config, AgeingTableFaultsFail) {
+    const std::string base = read(source_dir / "config/probecap.toml");
+    const auto fails = [&](const std::string& from, const std::string& to) {
+        const std::size_t at = base.find(from);
+        EXPECT_NE(at, std::string::npos) << from;
+        std::string text = base;
+        text.replace(at, from.size(), to);
+        const fs::path path = fs::temp_directory_path() / ("probecap_ageing_" + std::to_string(::getpid()) + ".toml");
+        std::ofstream(path) << text;
+        EXPECT_THROW(app::load_config(path), std::runtime_error) << to;
+        fs::remove(path);
+    };
+    fails("k_fit_min_points = 5", "k_fit_min_points = 1");
+    fails("k_fit_min_points = 5", "k_fit_min_points = 5.5");
+    fails("k_fit_min_r2 = 0.9", "k_fit_min_r2 = 1.0");
+    fails("sweep_step_v = 0.005", "sweep_step_v = 0");
+    fails("vth_shift_tolerance_mv = 2.0", "vth_shift_tolerance_mv = 2.0\nvth_shift_tolerance = 2.0");
+    fails("scenarios = [\"aged_nmos_dominant\"]", "scenarios = [\"fresh\"]");
+    fails("linear_vds_v = 0.05", "");
+    fails("proof_u0_ratio = 0.65", "proof_u0_ratio = 1.0");
+    fails("proof_u0_ratio = 0.65", "proof_u0_ratio = -0.65");
 }
 
 TEST(Config, MissingBenchTableFails) {

@@ -40,3 +40,15 @@ TEST(Text, FixedDecimalsDropTheSignOfZero) {
 TEST(Text, UnknownConversionThrows) {
     EXPECT_THROW(number(1.0, 3, 'e'), std::invalid_argument);
 }
+
+TEST(Text, ParseFiniteTakesWholeFieldsOnly) {
+    double value = 0;
+    EXPECT_TRUE(probecap::text::parse_finite("1.5e-3", value));
+    EXPECT_DOUBLE_EQ(value, 1.5e-3);
+    EXPECT_TRUE(probecap::text::parse_finite("+2", value));
+    EXPECT_DOUBLE_EQ(value, 2.0);
+    EXPECT_TRUE(probecap::text::parse_finite("-0.25", value));
+    EXPECT_DOUBLE_EQ(value, -0.25);
+    for (const std::string garbled : {"", "+", "1.5x", " 1", "1 ", "nan", "inf", "1e999", "0x10"})
+        EXPECT_FALSE(probecap::text::parse_finite(garbled, value)) << garbled;
+}

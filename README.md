@@ -4,6 +4,8 @@ ProbeCap measures the input and three-state pin capacitance of sky130 standard c
 
 Each input pin is driven by an ideal ramp at the library's reference slew, with its side inputs tied to the rails, and each edge of a combinational case starts from its own DC operating point. The rise capacitance is the charge delivered between the rising slew thresholds divided by the voltage between them, and the fall capacitance is found the same way on the falling edge. The written value of a pin is the largest over its sensitising side vectors. The three-state buffer ebufn_4 and the flop dfrtp_1 are measured in the enable and storage states listed in `config/cells.toml`, and the three-state output of ebufn_4 is measured with its driver off.
 
+The ageing path shifts every transistor of a cell by a stated scenario (`scenarios/aged_nmos_dominant.toml`, NMOS |Vth| +6 % and mobility -35 %, PMOS |Vth| +1 %). `probecap age` writes self-contained aged netlists for each library and corner, in which every device calls an aged copy of its kit subcircuit with its own `dvth` and `u0_ratio`, and `probecap idvg` shows in Id-Vg sweeps that the shifts take effect. The inversion voltage and the aged libraries follow in the next release.
+
 ## Set-up and use
 
 On a fresh machine, from the project's root:
@@ -11,9 +13,11 @@ On a fresh machine, from the project's root:
 | command | what it does |
 | --- | --- |
 | `make` | builds `probecap`, reads the kit, runs the input-charge benches in ngspice and writes the libraries |
+| `make age` | writes the aged netlists of every scenario in `[ageing]` of `config/probecap.toml` |
+| `make idvg` | sweeps the devices fresh and aged, writes `reports/idvg.md` with its plots, and fails when the ageing proof misses |
 | `make signoff-config` | rewrites `signoff/probecap.toml` from the lists of `config/probecap.toml` and from `signoff/faults.toml` |
 | `make benchmark` | times the bench on nand3_2 and dfrtp_1 at tt against one ngspice run per case and edge through `.lib`, and writes `reports/benchmark.md` (not part of `make check`) |
-| `make check` | builds the project and passes every unit test, the flow, the direct-run check, the findings with their kit-median gate, the Yosys mapping, the OpenSTA read-back and `signoff run signoff/probecap.toml` |
+| `make check` | builds the project and passes every unit test, the flow, the aged netlists, the Id-Vg proof, the direct-run check, the findings with their kit-median gate, the Yosys mapping, the OpenSTA read-back and `signoff run signoff/probecap.toml` |
 
 `scripts/install-deps.sh` installs the Debian packages that the build needs (run it as root once; `.ci/run` calls it). `PDK_ROOT` must point at the kit folder that holds `sky130A` and `sky130_fd_sc_hdll`.
 
@@ -26,6 +30,9 @@ On a fresh machine, from the project's root:
 | `build/results/fresh/LIB__CORNER/LIB__CELL.json` | every measured case, with its windows and the written values in fF |
 | `build/netlists/LIB/LIB__CELL.sp` | the netlist that was characterised; hdll rewrites are listed in `build/netlists/sky130_fd_sc_hdll/REWRITES.md` |
 | `build/corners/LIB__CORNER.json` | header values and cell views read from the kit |
+| `build/netlists/SCENARIO/LIB__CORNER/LIB__CELL.sp` | aged netlist of one cell, with the aged device subcircuits of that corner inside it |
+| `build/reports/age_SCENARIO.md` | the fresh threshold, `dvth` and `u0_ratio` of every device geometry at each corner |
+| `reports/idvg.md` | the Id-Vg proof and the scenario's shifts, with plots in `reports/idvg/SCENARIO/` (committed, made by `make idvg`) |
 | `reports/findings.md` | hd against hdll and each against the kit's shipped values, with histograms in `reports/findings/` (committed, made by `make findings`) |
 | `reports/benchmark.md` | the last `make benchmark`, committed |
 | `build/reports/direct_fresh.md` | every written value against an independent direct ngspice run (`make check-direct`) |
