@@ -33,6 +33,7 @@ endif
 # pairs written by the flow
 PAIRS := $(foreach library,$(LIBRARIES),$(foreach corner,$(CORNERS),$(library)__$(corner)))
 LIBS := $(foreach scenario,$(SCENARIOS),$(foreach pair,$(PAIRS),$(BUILD)/lib/$(scenario)/$(pair).lib))
+AGED_SCENARIOS := $(filter-out fresh,$(SCENARIOS))
 
 .PHONY: all test signoff signoff-config check samples clean FORCE
 
@@ -57,6 +58,9 @@ $(BUILD)/cells/%.stamp: $(BUILD)/prepare.stamp $(PROBECAP) decks/input_charge.sp
 	$(PROBECAP) characterise --scenario $*
 	@touch $@
 
+# an aged scenario's bench runs on its aged netlists
+$(foreach scenario,$(AGED_SCENARIOS),$(eval $(BUILD)/cells/$(scenario).stamp: $(BUILD)/netlists/$(scenario).stamp))
+
 # merged library: header, cell groups, closing brace
 $(BUILD)/lib/%.lib: $(foreach scenario,$(SCENARIOS),$(BUILD)/cells/$(scenario).stamp)
 	@mkdir -p $(@D)
@@ -65,10 +69,14 @@ $(BUILD)/lib/%.lib: $(foreach scenario,$(SCENARIOS),$(BUILD)/cells/$(scenario).s
 	cat $(BUILD)/cells/$*/*.lib >> $@.tmp && echo "}" >> $@.tmp && mv $@.tmp $@
 	@echo "merged $@"
 
-# committed samples of the fresh libraries
+# committed samples, fresh in liberty/ and each aged scenario in liberty/SCENARIO/
 samples: $(LIBS)
 	@mkdir -p liberty
 	@for lib in $(filter $(BUILD)/lib/fresh/%,$(LIBS)); do cp $$lib liberty/; echo "sample liberty/$$(basename $$lib)"; done
+	@for lib in $(filter-out $(BUILD)/lib/fresh/%,$(LIBS)); do \
+		folder=liberty/$$(basename $$(dirname $$lib)); mkdir -p $$folder; \
+		cp $$lib $$folder/; echo "sample $$folder/$$(basename $$lib)"; \
+	done
 
 # aged netlists of each ageing scenario, from the fresh thresholds of the cells' devices
 AGED_STAMPS := $(foreach scenario,$(AGEING_SCENARIOS),$(BUILD)/netlists/$(scenario).stamp)
@@ -84,6 +92,15 @@ $(BUILD)/netlists/%.stamp: $(BUILD)/prepare.stamp $(PROBECAP) decks/idvg.sp.in c
 idvg: $(BUILD)/prepare.stamp
 	$(PROBECAP) idvg
 
+# inversion voltage of the inverters, fresh and aged, and reports/vinv.md
+.PHONY: vinv vinv-bound
+vinv: $(AGED_STAMPS)
+	$(PROBECAP) vinv
+
+# the class bound, measured again and stated in config/vinv_bound.toml; not part of make check
+vinv-bound: $(AGED_STAMPS)
+	$(PROBECAP) vinv --write-bound
+
 # written values against a direct ngspice run
 .PHONY: check-direct
 check-direct: $(LIBS)
@@ -93,12 +110,17 @@ test: $(PROBECAP)
 	@cmake --build $(CMAKE_BUILD) -j $(JOBS) --target probecap_tests
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
-# The fresh copy goes outside build/signoff/, which signoff empties on each run.
-signoff: $(LIBS)
-	$(PROBECAP) signoff-config --output $(BUILD)/signoff-config/probecap.toml
-	signoff run signoff/probecap.toml
+# one sign-off configuration for the fresh libraries and one for each aged scenario
+SIGNOFF_CONFIGS := signoff/probecap.toml $(foreach scenario,$(filter-out fresh,$(SCENARIOS)),signoff/$(scenario).toml)
 
-# committed sign-off configuration, written from the lists and signoff/faults.toml
+# The fresh copies go outside build/signoff/, which signoff empties on each run. Every
+# configuration runs whole, even after another one has failed.
+signoff: $(LIBS) $(AGED_STAMPS)
+	$(PROBECAP) signoff-config --output-dir $(BUILD)/signoff-config
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# committed sign-off configurations, written from the lists, config/vinv_bound.toml and the
+# faults files in signoff/
 signoff-config: $(PROBECAP)
 	$(PROBECAP) signoff-config
 
@@ -109,6 +131,7 @@ check:
 	@scripts/timed.sh flow $(MAKE) --no-print-directory all
 	@scripts/timed.sh age $(MAKE) --no-print-directory age
 	@scripts/timed.sh idvg $(MAKE) --no-print-directory idvg
+	@scripts/timed.sh vinv $(MAKE) --no-print-directory vinv
 	@scripts/timed.sh check-direct $(MAKE) --no-print-directory check-direct
 	@scripts/timed.sh findings $(MAKE) --no-print-directory findings
 	@scripts/timed.sh map $(MAKE) --no-print-directory map
@@ -119,10 +142,10 @@ check:
 clean:
 	rm -rf $(BUILD)
 
-# findings report and the median gate against the kit
+# findings of every scenario, with the kit-median gate in the fresh report
 .PHONY: findings
 findings: $(LIBS)
-	$(PROBECAP) findings --scenario fresh
+	@status=0; for scenario in $(SCENARIOS); do $(PROBECAP) findings --scenario $$scenario || status=1; done; exit $$status
 
 # written libraries mapped by Yosys and read back by OpenSTA
 .PHONY: map readback

@@ -26,12 +26,12 @@ Every finding of the plan's design review came with a concrete failing case. Thi
      - The inverter-class bound was measured on copies of inv_2's device pair.
      - serious
      - The bound is measured on clkinv_1, clkinv_2 and clkinvlp_2 and inv_2 is held to it.
-     - Not built: ``own:ageing/vinv``.
+     - ``make vinv-bound`` measures it on the 36 class cases (``config/vinv_bound.toml``), and ``make vinv`` and the ``hd_inv_2_*`` and ``hdll_inv_2_*`` rows of ``signoff/aged_nmos_dominant.toml`` hold inv_2 to it. ``VinvFlow.BoundHeldCellAndBench`` fails the held inverter against a stated bound of 0.5 %.
    * - R4
      - At ss_n40C_1v44 the inverter works outside the square-law range.
      - serious
      - The second corner is ff_100C_1v95, and a device with under 0.1 V of overdrive is a listed miss.
-     - ``KitCorner.KitFastCorners`` reads ff_100C_1v95 of both libraries. The overdrive limit is not built: ``own:ageing/vinv``.
+     - ``KitCorner.KitFastCorners`` reads ff_100C_1v95 of both libraries. ``VinvChecks.OverdriveRangeAroundTheLimit`` holds the limit at 0.0999 and 0.1001 V, ``reports/vinv.md`` gives every overdrive, and the four overdrive rows of each inv_2 in ``signoff/aged_nmos_dominant.toml`` hold it.
    * - R5
      - ``process`` is 1.0 in every sky130 corner file, so a section taken from it runs every corner on tt models.
      - serious
@@ -91,7 +91,7 @@ Every finding of the plan's design review came with a concrete failing case. Thi
      - The polarity fault planted in the scenario reader flips prediction and simulation alike.
      - minor
      - The fault is planted in the device transform.
-     - Not built: ``own:fault/nmos-shift-on-pmos``.
+     - The ``[[fault]]`` ``nmos_shift_on_pmos`` of ``signoff/faults_aged_nmos_dominant.toml`` patches ``aged_parameters`` of ``src/ageing/aged_netlist.cpp``, writes the aged netlists again and fails the row ``hd_inv_2_sign`` in ``signoff run``. The prediction never reads the aged netlist, so it stays positive.
    * - R17
      - The direct check read the reference slew, derate, thresholds, supply, temperature and model section from the product's corner record. With the hd tt record set to ``model_section = "ff"`` and ``slew_derate = 0.5``, inv_2 A rise moved from 4.591 to 4.787 fF and the check passed.
      - serious
@@ -126,7 +126,7 @@ Every finding of the plan's design review came with a concrete failing case. Thi
      - Signoff hands a bench for a cell outside its library the kit's fresh netlist, so an aged sweep of clkinv_1 would run on the fresh circuit.
      - serious
      - clkinv_1, clkinv_2 and clkinvlp_2 become characterised cells of both libraries, and the signed shift error gets both ``min`` and ``max``.
-     - Not built: ``own:ageing/vinv``.
+     - The ``[[bench]]`` entries of ``signoff/aged_nmos_dominant.toml`` for every class and held inverter of both libraries, with ``[[cell]] netlist`` at the aged netlists, and the shift-error rows with ``min`` and ``max``. ``SignoffConfig.HeldCellGetsSixRowsClassCellOne`` holds the rows.
    * - R24
      - A cell or corner added to the one list did not reach signoff, which reads only the corners and cells of its own configuration, and the Makefile had its own corner list.
      - serious
@@ -161,7 +161,7 @@ Yosys's ``abc`` can't map a design onto the seven cells of the specification. AB
      - ``probecap characterise`` clears each whole library and corner it runs before writing.
    * - D4
      - A second Liberty file with a bare NAND2 and buffer lets ``abc`` map without a new characterised cell.
-     - Not taken. Its cells would be foreign to the written library, and a design that needs a 2-input NAND would map onto a cell that ProbeCap never measured. The two cells are characterised instead. ``make map`` maps onto dfrtp_1, inv_2, mux2i_1, nand3_2 and xor2_1 and uses neither added cell.
+     - Not taken. Its cells would be foreign to the written library, and a design that needs a 2-input NAND would map onto a cell that ProbeCap never measured. The two cells are characterised instead. ``make map`` mapped onto dfrtp_1, inv_2, mux2i_1, nand3_2 and xor2_1 and used neither added cell. Since clkinv_1 joined the libraries, ``abc`` takes it for the inverter.
 
 That review found no fault in the kit views of the two cells (SPICE, CDL with M lines only, Liberty at both corners, LEF), in their Boolean cases, in the planted faults' cell names and ``says`` strings, or in the CI time (about 15 s more).
 
@@ -196,3 +196,30 @@ The plan for the scenario, the device transform, the aged netlists and the Id-Vg
      - ``time_s`` must not be negative, ``a_v`` must not be negative, ``n`` must be positive and every number finite, each failing with the file and key. ``ScenarioErrors.OtherNumbersJustPastLimit`` and ``ScenarioErrors.NumbersMustBeFiniteNumbers``.
 
 The reviewer found the model-base rename confined to the ``M`` line and the cards of each device (48, 48, 48 and 2 bins at both corners), global parameters untouched, a variant with ``dvth = 0`` and ``u0_ratio = 1`` equal to the kit device to seven digits on all 58 device, geometry and corner combinations, R^2 of the K fit from 0.934 to 0.988 at VDD/2 and 0.35 to 0.61 at 0.05 V (so K is fitted only at VDD/2), and hd and hdll corner records in agreement.
+
+Review of the ageing plan, part 2
+---------------------------------
+
+The plan for the inversion voltage, the class bound, the aged libraries, their sign-off and the polarity fault was given, with the issue's requirements, to a reviewer who had no part in it. The reviewer ran Eq. 6 and DC sweeps on every inverter of both libraries at both corners and at half, single and double shifts, and a small signoff project with the planned bench, and showed the faults below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - fault shown
+     - fix, and the test or run that covers it
+   * - B1
+     - The planned polarity fault (the PMOS given the NMOS shift, the NMOS keeping its own) does not flip the simulated shift: hd inv_2 read +1.9 mV at tt and +14.1 mV at ff against +34.7 and +63.0 mV predicted, so the sign row would pass and the fault would count as not caught. Swapping the two polarities' shifts gave -32.0 and -33.9 mV, the figure of the architecture's fault table.
+     - The planted fault swaps the shifts in the device transform, so the PMOS takes the NMOS shift and the NMOS the PMOS shift. Its ``[[fault]]`` in ``signoff/faults_aged_nmos_dominant.toml`` names the sign row of hd inv_2.
+   * - B2
+     - A class bound in millivolts mixes the scales. It came to 23.57 mV, set by hd clkinv_2 at ff at double shifts, twice any error at the scenario itself, and a wrong transform that gave the PMOS the NMOS's 6 % rise still passed every inv_2 row (errors of 15 to 20 mV).
+     - The bound is the largest |shift error| / |predicted shift| of the class cases inside the range, which barely moves with the scale (0.220, 0.203 and 0.155 at 0.5, 1 and 2 in the review). ``config/vinv_bound.toml`` states it in percent, ``probecap vinv`` and the bench print ``shift_error_pct``, and the inv_2 rows hold it.
+   * - B3
+     - Twelve of the 36 class cases lie outside the 0.1 V range, all at tt: clkinvlp_2 at every scale (PMOS 0.074 V fresh), clkinv_1 and clkinv_2 at double shifts, and hdll clkinv_1 and clkinv_2 at the scenario itself. hd and hdll clkinvlp_2 are the same circuit.
+     - The cases outside the range are reported with their overdrives and set nothing. ``reports/vinv.md`` lists every case with its range.
+   * - B4
+     - signoff runs its benches with an ngspice init file that sets ``ngbehavior=hsa``, which takes the other pfet_01v8_hvt bin at W = 1 um. hd inv_2 at ff read 0.88563 V fresh against 0.88645 V.
+     - The bench runs ngspice through the project's runner, which passes ``-n`` and so reads no init file.
+   * - B5
+     - The plan named the aged library ``KITNAME__probecap_aged_nmos_dominant``, against the architecture's and the writer's kit name with ``__SCENARIO`` appended.
+     - The aged library keeps the writer's name, ``KITNAME__aged_nmos_dominant``.

@@ -14,7 +14,9 @@ Scope
    * - libraries
      - sky130_fd_sc_hd (kit SPICE) and sky130_fd_sc_hdll (kit CDL, converted)
    * - cells
-     - nand3_2, a21oi_2, mux2i_1, xor2_1, ebufn_4, dfrtp_1, inv_2, nand2_1 and buf_1 of both libraries
+     - nand3_2, a21oi_2, mux2i_1, xor2_1, ebufn_4, dfrtp_1, inv_2, nand2_1, buf_1, clkinv_1, clkinv_2 and clkinvlp_2 of both libraries
+   * - scenarios
+     - fresh and aged_nmos_dominant
    * - corners
      - tt_025C_1v80 and ff_100C_1v95
    * - models
@@ -22,7 +24,7 @@ Scope
    * - simulator
      - ngspice 45 in batch mode, one thread a run, two runs at a time
 
-The first seven cells are the specification's. nand2_1 and buf_1 were added because Yosys's ``abc`` can't map any design onto the seven alone: it needs a 2-input NAND and a buffer (see ``doc/design_review.rst``, D1 to D4). They are measured and checked like every other cell.
+The first seven cells are the specification's. nand2_1 and buf_1 were added because Yosys's ``abc`` can't map any design onto the seven alone: it needs a 2-input NAND and a buffer (see ``doc/design_review.rst``, D1 to D4). clkinv_1, clkinv_2 and clkinvlp_2 set the inversion-voltage bound of the inverter class. Signoff hands a bench the netlist of its cell only when the cell is in the configuration's library, and otherwise the kit's fresh netlist, so they are characterised cells of every library, fresh and aged. Every added cell is measured and checked like the others. With the clock inverters in the libraries, ``abc`` maps the design's inverter onto clkinv_1.
 
 Method
 ------
@@ -116,11 +118,11 @@ You need ``PDK_ROOT`` pointing at the folder that holds ``sky130A`` and ``sky130
    * - command
      - what it does
    * - ``make``
-     - builds ``probecap``, runs ``probecap prepare`` and ``probecap characterise --scenario fresh`` and merges ``build/lib/fresh/LIB__CORNER.lib``
+     - builds ``probecap``, runs ``probecap prepare``, ``probecap age`` for every aged scenario and ``probecap characterise --scenario NAME`` for every scenario, and merges ``build/lib/NAME/LIB__CORNER.lib``
    * - ``make check-direct``
-     - compares every written value with the independent direct run
+     - compares every written value of every scenario with the independent direct run
    * - ``make findings``
-     - writes ``reports/findings.md`` and ``reports/findings/*.svg`` and applies the kit-median gate
+     - writes ``reports/findings.md`` and ``reports/findings/*.svg`` and applies the kit-median gate, and writes ``reports/findings_NAME.md`` for every aged scenario
    * - ``make map``
      - maps ``tests/cases/map_design.v`` onto each written library with Yosys
    * - ``make readback``
@@ -130,11 +132,11 @@ You need ``PDK_ROOT`` pointing at the folder that holds ``sky130A`` and ``sky130
    * - ``make idvg``
      - runs ``probecap idvg``, writes ``reports/idvg.md`` and its plots, and fails when the ageing proof misses
    * - ``make samples``
-     - copies the fresh libraries to ``liberty/``
+     - copies the fresh libraries to ``liberty/`` and the libraries of each aged scenario to ``liberty/NAME/``
    * - ``make signoff-config``
-     - rewrites ``signoff/probecap.toml`` from the lists of ``config/probecap.toml`` and from ``signoff/faults.toml``
+     - rewrites ``signoff/probecap.toml`` from the lists of ``config/probecap.toml`` and from ``signoff/faults.toml``, and ``signoff/SCENARIO.toml`` for every other scenario of ``scenarios``
    * - ``make signoff``
-     - writes a fresh copy of the sign-off configuration to ``build/signoff-config/probecap.toml`` and runs ``signoff run signoff/probecap.toml``
+     - writes fresh copies of the sign-off configurations to ``build/signoff-config/`` and runs ``signoff run`` on each of them
    * - ``make check``
      - all of the above but ``make samples``, ``make signoff-config`` and ``make benchmark``, and the unit tests, each step timed
    * - ``make benchmark``
@@ -156,12 +158,16 @@ Outputs
      - merged Liberty of one library and corner, named ``KITNAME__probecap``
    * - ``build/results/fresh/LIB__CORNER/LIB__CELL.json``
      - every case with its windows, the written values and the Miller parts in fF
-   * - ``build/reports/direct_fresh.md``
-     - every written value against the direct run, with its error and margin
+   * - ``build/lib/NAME/LIB__CORNER.lib``
+     - merged Liberty of an aged scenario, named ``KITNAME__probecap_NAME``
+   * - ``build/reports/direct_NAME.md``
+     - every written value of one scenario against the direct run, with its error and margin
    * - ``reports/findings.md``
      - hd against hdll and each against the kit, committed with its generator
-   * - ``liberty/``
-     - committed sample libraries
+   * - ``reports/findings_NAME.md``
+     - every aged value against the fresh one, committed with its generator
+   * - ``liberty/``, ``liberty/NAME/``
+     - committed sample libraries, fresh and aged
 
 Ageing
 ------
@@ -234,10 +240,90 @@ The proof ages every device geometry by ``dvth`` alone, at the default scenario'
 
 ``reports/idvg.md`` gives the proof for every device, geometry and corner, and each scenario's shift and K ratio. One plot per scenario, device and corner in ``reports/idvg/SCENARIO/`` shows the fresh and aged curves at both biases at the device's most used geometry.
 
+Aged libraries
+~~~~~~~~~~~~~~
+
+Every scenario in ``scenarios`` of ``config/probecap.toml`` other than ``fresh`` is characterised on its aged netlists. ``probecap characterise --scenario NAME`` takes each cell's subcircuit from ``build/netlists/NAME/LIB__CORNER/LIB__CELL.sp`` and runs it through the same bench as a fresh cell. A missing aged netlist stops the command with the file's name and a request to run ``probecap age --scenario NAME``. ``make`` runs ``make age`` first, because the cells of an aged scenario depend on its aged netlists.
+
+The merged library ``build/lib/NAME/LIB__CORNER.lib`` is named for its use, ``KITNAME__NAME`` (``sky130_fd_sc_hd__tt_025C_1v80__aged_nmos_dominant``), so a tool never mistakes it for the fresh ``KITNAME__probecap``. Its opening comment gives the scenario's name and label, the shift of each polarity with its source, and every extrapolation note at the library's corner.
+
+The direct check holds every aged value to the same bound as a fresh one. There is no second way to age a cell, so for an aged scenario its decks inline the cell's subcircuit from the aged netlist instead of the kit's netlist. Its header reading, conditions, decks and bound do not change. The direct check therefore proves the measurement of the aged values, and the Id-Vg proof proves the ageing itself.
+
+``probecap findings --scenario NAME`` reads the fresh and aged values back from ``build/lib/fresh`` and ``build/lib/NAME`` and writes ``reports/findings_NAME.md``, with one row for each library, corner, cell, pin and edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - meaning
+   * - fresh, aged
+     - written values in fF
+   * - change
+     - aged minus fresh, in fF and in percent of the fresh value
+   * - bound
+     - the direct-run bound of the fresh value
+   * - within
+     - whether the size of the change is at most the bound
+
+A paragraph above the tables states how many values moved by more than the bound and gives the largest change. The report names the run that made it: the probecap commit, the ngspice version and the digest of the cache keys of both scenarios' result files. ``make findings`` rewrites the fresh report first, so the commit is marked dirty only by changes outside ``reports/``. The aged libraries are unlike the kit by design, so the kit-median gate does not apply to them. The command fails on a missing or garbled library or result file, on a pin that one library writes and the other does not, and on an aged library that does not carry its scenario's name. Under ``aged_nmos_dominant``, hd inv_2 A at tt_025C_1v80 moves from 4.591 fF to 4.544 fF on the rise (-1.0 %), and 30 of the 192 values move by more than the bound. All of those are rising edges that fall, and the largest is hd a21oi_2 A1 at tt_025C_1v80 (-11.0 %, in ``reports/findings_aged_nmos_dominant.md``).
+
+``make samples`` copies the aged libraries to ``liberty/NAME/``.
+
+Inversion voltage
+~~~~~~~~~~~~~~~~~
+
+``probecap vinv`` predicts the inversion voltage of each inverter from Eq. 6 of "Modeling of the degradation of CMOS inverters under pulsed stress conditions from 'on-the-fly' measurements", Section IV, with alpha = 2 (``config/spec.toml``):
+
+.. code-block:: text
+
+   Vinv = (Kp^(1/alpha) (VDD + Vthp) + Kn^(1/alpha) Vthn) / (Kp^(1/alpha) + Kn^(1/alpha))
+
+Vthp is negative. The devices gated by the input between the output and VGND form the pull-down, and those between the output and VPWR the pull-up. Parallel devices add their K, and N equal devices in series count as one device with K/N (the two 0.55/0.15 um NMOS of clkinvlp_2). A network that reduces to neither is outside the relation and is reported so. Vth and K of each device come from the fresh Id-Vg extraction at \|Vds\| = VDD/2. The aged prediction applies the scenario's shifts to the fresh Vth and K (\|Vth\| times 1 + ``vth_shift_rel``, K times 1 + ``mobility_rel``) and never reads the aged netlist. The simulated inversion voltage is the point of a DC sweep in 1 mV steps, with the output open, where Vout = Vin, found by linear interpolation. The fresh netlist and the aged one share one deck and one sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - shift
+     - aged minus fresh inversion voltage, predicted and simulated
+   * - shift error
+     - predicted minus simulated shift, in mV and in percent of the predicted shift
+   * - overdrive
+     - at the simulated inversion point, Vinv - Vthn for the NMOS and VDD - Vinv - \|Vthp\| for the PMOS, fresh with the fresh thresholds and aged with the predicted aged ones
+
+The relation assumes both devices in strong inversion, so a case with less than 0.1 V of overdrive on either device is outside its range. The inverter class is clkinv_1, clkinv_2 and clkinvlp_2 of both libraries, which have other N/P sizing than inv_2, at both corners, under the scenario and under half and double its shifts (the aged netlists at other scales come from the same device transform). The class bound is the largest \|shift error\| / \|predicted shift\| over the class cases inside the range. It is stated in percent because the error grows with the shift and its ratio barely moves with the scale. ``make vinv-bound`` measures it and writes ``config/vinv_bound.toml`` with the run that measured it and the class cases at the scenario itself. A class case outside the range is reported and sets nothing.
+
+inv_2 of both libraries is held to the bound under the scenario itself: the predicted and simulated shifts must have the same sign, the shift error must lie within the bound, and every overdrive must be at least 0.1 V. ``make vinv`` fails when inv_2 misses any of these, and when the bound that the class cases of the run give differs from the stated one, so a change of the method or the models can't leave a stale bound in place. ``reports/vinv.md`` gives every case.
+
 What is checked
 ---------------
 
-``signoff run signoff/probecap.toml`` reads each library with OpenSTA and Yosys, checks each cell's function against its transistors in ngspice, and compares each pin capacitance with its own ngspice run within a factor of 1.35. For hdll it simulates the converted netlists that ProbeCap characterised. It also plants the six faults of ``tests/faults`` in copies of the project and requires the project's own check to catch each one, and holds the committed samples to the built libraries and ``signoff/probecap.toml`` to a fresh copy written from ``config/probecap.toml``. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that everything that failed stands in ``signoff/pending``.
+``signoff run signoff/probecap.toml`` reads each library with OpenSTA and Yosys, checks each cell's function against its transistors in ngspice, and compares each pin capacitance with its own ngspice run within a factor of 1.35. For hdll it simulates the converted netlists that ProbeCap characterised. It also plants the six faults of ``signoff/faults.toml`` in copies of the project and requires the project's own check to catch each one, and holds the committed samples to the built libraries and ``signoff/probecap.toml`` to a fresh copy written from ``config/probecap.toml``. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that everything that failed stands in ``signoff/pending``.
+
+``signoff run signoff/aged_nmos_dominant.toml`` judges the aged libraries in the same way, on the aged netlist of each cell and corner (``build/netlists/aged_nmos_dominant/LIB__CORNER/LIB__CELL.sp``), and holds the samples in ``liberty/aged_nmos_dominant/`` to the built libraries. It also runs ``probecap vinv --bench --cell CELL`` for each held and class inverter of ``[vinv]`` in both libraries, at each corner, on the aged netlist and model header that signoff hands the command. Signoff judges the printed figures against these ``[[spec]]`` rows, where SHORT is the library's short name (``hd_inv_2_sign``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - cells
+     - figure
+     - limits
+   * - ``SHORT_CELL_shift_error``
+     - held and class
+     - ``shift_error_pct``
+     - from -B to +B %, with B the ``shift_error_pct`` of ``config/vinv_bound.toml``; a class row holds only at the corners where the class case lies inside the range, and names the others
+   * - ``SHORT_CELL_sign``
+     - held
+     - ``sign_agrees``
+     - at least 1
+   * - ``SHORT_CELL_overdrive_n_fresh``, ``_overdrive_p_fresh``, ``_overdrive_n_aged``, ``_overdrive_p_aged``
+     - held
+     - ``overdrive_n_fresh_v`` and the like
+     - at least ``min_overdrive_v`` of ``[vinv]``, in V
+
+The shift error is signed and the prediction runs low, so its rows need both a ``min`` and a ``max``. A lone ``max`` would pass any negative error. ``probecap signoff-config`` writes ``signoff/probecap.toml`` first and then stops with an error that names ``config/vinv_bound.toml`` when that file is missing or garbled, so an aged configuration is never written without its bound. Signoff refuses ``unlike_kit`` on a corner that the locked ``signoff/probecap.limits.toml`` defines, so the aged configuration sets it only on corners of its own, and neither of the two corners carries it (``own:ageing/unlike-kit`` in ``signoff/pending``). The bench runs ngspice through the project's runner, which passes ``-n``, so the init file that signoff hands its benches does not switch ngspice into another compatibility mode, which would take another pfet_01v8_hvt bin at W = 1 um.
 
 The project's own gates are below. Each fails ``make check`` when missed and can never stand in ``signoff/pending``.
 
@@ -247,9 +333,9 @@ The project's own gates are below. Each fails ``make check`` when missed and can
    * - gate
      - rule
    * - direct-run check
-     - every written rise and fall value lies within 5 % of the direct value or 0.05 fF, whichever is larger
+     - every written rise and fall value of every scenario lies within 5 % of the direct value or 0.05 fF, whichever is larger
    * - kit median
-     - the median absolute error against the kit's shipped values of each library and corner is at most 25 %
+     - the median absolute error of the fresh values against the kit's shipped values of each library and corner is at most 25 %
    * - cache identity
      - a rerun from the cache writes the same Liberty byte for byte, and a changed deck, model file or ngspice version misses
    * - Yosys mapping
@@ -258,6 +344,8 @@ The project's own gates are below. Each fails ``make check`` when missed and can
      - OpenSTA reads the written rise and fall value of one pin a cell unchanged, which catches a unit label that it reads differently
    * - Id-Vg proof
      - a device aged by ``dvth`` alone reads its shift within 2 mV at both drain biases, and one aged by ``u0_ratio`` alone shows K falling
+   * - inversion-voltage shift
+     - inv_2's predicted and simulated shifts agree in sign and differ by no more than the class bound, with every overdrive at least 0.1 V (``make vinv``, and the ``[[spec]]`` rows of the aged sign-off)
 
 The direct check has its own deck template (``check/direct_charge.sp.in``), its own conditions written from the cells' Verilog behaviour (``check/conditions.toml``) and its own CDL rewrite for hdll (``check/hdll_cdl.awk``). ngspice itself finds the window with ``meas ... when`` and integrates the source current with ``meas ... integ``. The bounds of both numeric gates are read from ``config/spec.toml``.
 
@@ -289,11 +377,14 @@ The planted faults and what catches them:
    * - ``dvth`` dropped from the kit's ``delvto`` expression
      - device transform of ``probecap age``
      - Id-Vg proof, a shift of 0 read against about +38 mV on nfet_01v8 at tt
+   * - NMOS shift applied to the PMOS, and the PMOS shift to the NMOS
+     - device transform of ``probecap age``
+     - the ``hd_inv_2_sign`` row of ``signoff/aged_nmos_dominant.toml``, whose ``[[fault]]`` entry is kept in ``signoff/faults_aged_nmos_dominant.toml``: the simulated shift of hd inv_2 turns negative against a positive prediction
 
 Adding a cell or a corner
 -------------------------
 
-The libraries, corners, scenarios and cells are listed once, in ``config/probecap.toml``. The Makefile includes ``build/lists.mk``, which ``probecap list --make`` writes again whenever the configuration or the binary changes, so a new corner or cell is prepared, characterised and merged by ``make`` with no edit of the Makefile. ``probecap signoff-config`` writes ``signoff/probecap.toml`` from the same lists. Signoff reads only the libraries of its own ``[[corner]]`` entries and fails a library that holds a cell outside ``[library] cells``, so the committed configuration must follow the lists. A ``[[rebuilt]]`` entry holds it to the fresh copy that ``make signoff`` writes before every run.
+The libraries, corners, scenarios and cells are listed once, in ``config/probecap.toml``. The Makefile includes ``build/lists.mk``, which ``probecap list --make`` writes again whenever the configuration or the binary changes, so a new corner or cell is prepared, characterised and merged by ``make`` with no edit of the Makefile. ``probecap signoff-config`` writes ``signoff/probecap.toml`` and ``signoff/aged_nmos_dominant.toml`` from the same lists. Signoff reads only the libraries of its own ``[[corner]]`` entries and fails a library that holds a cell outside ``[library] cells``, so the committed configuration must follow the lists. A ``[[rebuilt]]`` entry holds each file to the fresh copy that ``make signoff`` writes before every run.
 
 A new cell must exist in every listed library. A new corner needs a kit Liberty file in every library, and its name must start with a process code of ``tt``, ``ff``, ``ss``, ``sf`` or ``fs``, which selects the model section. The hdll kit ships ``tt_025C_1v80``, ``ss_n40C_1v44`` and ``ff_100C_1v95`` only, so ``ss_n40C_1v44`` is the one further corner that both libraries have.
 
@@ -315,9 +406,9 @@ You edit these files:
      - a new cell whose states are enable or storage conditions (such as ebufn_4 or dfrtp_1)
      - its cases, as for the cells already listed there
 
-Then run ``make``, which builds the new libraries, and ``make signoff-config``, which rewrites ``signoff/probecap.toml``. A corner that the locked ``signoff/probecap.limits.toml`` does not define gets its ``process`` from the corner name and its ``vdd`` and ``temp`` from the kit Liberty header of that corner, read by ProbeCap's own kit reader. Every library's header must give the same values. Run ``make samples`` to copy the new libraries to ``liberty/``, and ``make check`` before you commit.
+Then run ``make``, which builds the new libraries, and ``make signoff-config``, which rewrites both sign-off configurations. A corner that the locked ``signoff/probecap.limits.toml`` does not define gets its ``process`` from the corner name and its ``vdd`` and ``temp`` from the kit Liberty header of that corner, read by ProbeCap's own kit reader. Every library's header must give the same values. Run ``make samples`` to copy the new libraries to ``liberty/``, and ``make check`` before you commit.
 
-You commit ``config/probecap.toml``, the edited ``check/conditions.toml`` or ``config/cells.toml``, ``signoff/probecap.toml``, the new and changed files in ``liberty/``, and ``reports/findings.md`` with ``reports/findings/*.svg`` as ``make findings`` rewrote them. The planted faults are kept in ``signoff/faults.toml``, which holds only ``[[fault]]`` tables, and ``make signoff-config`` copies them into the configuration. Never edit ``signoff/probecap.toml`` by hand, because the next ``make signoff-config`` overwrites it and the rebuilt check fails until then. A corner taken out of the list leaves its libraries in ``build/lib/fresh/`` and ``liberty/``, where the rebuilt check counts them, so remove its samples with ``git rm`` and run ``make clean``.
+You commit ``config/probecap.toml``, the edited ``check/conditions.toml`` or ``config/cells.toml``, ``signoff/probecap.toml``, ``signoff/aged_nmos_dominant.toml``, the new and changed files in ``liberty/`` and ``liberty/NAME/``, and ``reports/findings.md`` with ``reports/findings/*.svg`` and ``reports/findings_NAME.md`` as ``make findings`` rewrote them. The planted faults are kept in ``signoff/faults.toml`` and, for an aged scenario, in ``signoff/faults_SCENARIO.toml``. Each holds only ``[[fault]]`` tables, and ``make signoff-config`` copies them into the matching configuration. Never edit a sign-off configuration by hand, because the next ``make signoff-config`` overwrites it and the rebuilt check fails until then. A corner taken out of the list leaves its libraries in ``build/lib/fresh/`` and ``liberty/``, where the rebuilt check counts them, so remove its samples with ``git rm`` and run ``make clean``.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +416,7 @@ You commit ``config/probecap.toml``, the edited ``check/conditions.toml`` or ``c
    * - step left out
      - what fails
    * - ``make signoff-config``
-     - the ``rebuilt`` item of ``signoff/probecap.toml`` in ``signoff run``, because the committed file differs from ``build/signoff-config/probecap.toml``
+     - the ``rebuilt`` item of ``signoff/probecap.toml`` or ``signoff/aged_nmos_dominant.toml`` in ``signoff run``, because the committed file differs from its copy in ``build/signoff-config/``
    * - ``make samples``
      - the ``rebuilt`` item of ``liberty/*.lib``, because a built library has no committed sample or differs from it
    * - the entry in ``check/conditions.toml``
@@ -338,4 +429,4 @@ You commit ``config/probecap.toml``, the edited ``check/conditions.toml`` or ``c
 What is not judged
 ------------------
 
-The libraries have no timing arcs, so signoff notes every arc as missing, and its reference check against the kit's tables has nothing to compare. ProbeCap writes no timed paths, SPEF or SDF, so the path, SPEF and SDF checks have nothing to judge. Outputs are unloaded in the bench, and output pin capacitance is not written, except on the three-state output Z of ebufn_4. The kit netlists that ProbeCap simulates hold transistors only, with no wiring capacitance, so a cell with long internal wiring can read lower than the kit's shipped value. ``reports/findings.md`` gives every error against the kit, and the dfrtp_1 pins lie 28 % to 46 % below the kit's values at tt in the report made by ``make findings``. The inversion voltage (``probecap vinv``), the aged libraries and the planted polarity fault of the ageing release are not built yet and stand in ``signoff/pending``. Signoff judges no aged netlist yet, so the aged netlists are held only by the Id-Vg proof and the unit tests.
+The libraries have no timing arcs, so signoff notes every arc as missing, and its reference check against the kit's tables has nothing to compare. ProbeCap writes no timed paths, SPEF or SDF, so the path, SPEF and SDF checks have nothing to judge. Outputs are unloaded in the bench, and output pin capacitance is not written, except on the three-state output Z of ebufn_4. The kit netlists that ProbeCap simulates hold transistors only, with no wiring capacitance, so a cell with long internal wiring can read lower than the kit's shipped value. ``reports/findings.md`` gives every error against the kit, and the dfrtp_1 pins lie 28 % to 46 % below the kit's values at tt in the report made by ``make findings``. Signoff refuses ``unlike_kit`` on a corner that the locked limits file defines, so ``signoff/aged_nmos_dominant.toml`` can't set it, and the row ``own:ageing/unlike-kit`` of ``signoff/pending`` stays open. The aged libraries carry no delay or slew tables, so the reference check that it would relax has nothing to compare.

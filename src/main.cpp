@@ -6,6 +6,7 @@
 
 #include "app/ageing.h"
 #include "app/benchmark.h"
+#include "app/vinv.h"
 #include "app/commands.h"
 #include "app/config.h"
 #include "app/lists.h"
@@ -64,9 +65,11 @@ int main(int argc, char** argv) {
     list->add_flag("--make", make_form, "as make assignments, for build/lists.mk");
 
     // signoff-config
-    std::filesystem::path signoff_output;
-    auto* signoff_config = app.add_subcommand("signoff-config", "write the sign-off configuration of the fresh libraries");
-    signoff_config->add_option("--output", signoff_output, "output file (default: signoff/probecap.toml)");
+    std::filesystem::path signoff_output_dir;
+    auto* signoff_config =
+        app.add_subcommand("signoff-config", "write the sign-off configurations of the fresh and aged libraries");
+    signoff_config->add_option("--output-dir", signoff_output_dir,
+                               "folder for fresh copies (default: the committed files in signoff/)");
 
     // age
     std::string age_scenario;
@@ -78,6 +81,17 @@ int main(int argc, char** argv) {
     auto* idvg = app.add_subcommand("idvg", "sweep the devices fresh and aged, write the Id-Vg report");
     idvg->add_option("--scenario", idvg_options.scenarios, "scenario (default: every scenario of [ageing])");
     idvg->add_option("--output-dir", idvg_options.output_dir, "report folder")->capture_default_str();
+
+    // vinv
+    probecap::app::VinvOptions vinv_options;
+    auto* vinv = app.add_subcommand("vinv", "predict and simulate the inversion voltage of the inverters, fresh and aged");
+    vinv->add_flag("--write-bound", vinv_options.write_bound, "state the class bound in the bound file");
+    auto* vinv_bench = vinv->add_flag("--bench", "one cell at signoff's corner, from its environment");
+    auto* vinv_cell = vinv->add_option("--cell", vinv_options.bench_cell, "full cell name of the bench");
+    vinv_bench->needs(vinv_cell);
+    vinv_cell->needs(vinv_bench);
+    vinv->add_option("--output-dir", vinv_options.output_dir, "report folder")->capture_default_str();
+    vinv->add_option("--bound-file", vinv_options.bound_file, "class bound")->capture_default_str();
 
     CLI11_PARSE(app, argc, argv);
 
@@ -95,7 +109,8 @@ int main(int argc, char** argv) {
         }
         if (*age) return probecap::app::run_age(options, age_scenario);
         if (*idvg) return probecap::app::run_idvg(options, idvg_options);
-        if (*signoff_config) return probecap::app::run_signoff_config(options, signoff_output);
+        if (*vinv) return probecap::app::run_vinv(options, vinv_options);
+        if (*signoff_config) return probecap::app::run_signoff_config(options, signoff_output_dir);
     } catch (const std::exception& error) {
         std::cerr << "probecap: " << error.what() << "\n";
         return 1;

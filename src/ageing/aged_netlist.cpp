@@ -2,6 +2,7 @@
 #include "ageing/aged_netlist.h"
 
 #include <map>
+#include <stdexcept>
 #include <optional>
 
 #include "ageing/variant.h"
@@ -84,6 +85,7 @@ std::optional<Call> call_of(const std::vector<std::string>& lines, const stateme
     const auto parameters = parameters_after(found.words, found.target, instance);
     found.call.instance = instance;
     found.call.device = device;
+    for (std::size_t i = 1; i < found.target; ++i) found.call.nodes.push_back(found.words[i].text);
     found.call.w = size_of(parameters, "w", instance, std::nullopt);
     found.call.l = size_of(parameters, "l", instance, std::nullopt);
     found.call.m = size_of(parameters, "m", instance, 1.0);
@@ -92,6 +94,16 @@ std::optional<Call> call_of(const std::vector<std::string>& lines, const stateme
 }
 
 }  // namespace
+
+AgedParameters aged_parameters(const Scenario& scenario, Polarity polarity, double fresh_threshold,
+                               double scale) {
+    if (!(scale > 0)) throw std::invalid_argument("aged parameters: scale must be positive");
+    const PolarityShift& shift = scenario.of(polarity);
+    AgedParameters parameters;
+    parameters.dvth = device_dvth(polarity, shift.vth_rise(fresh_threshold) * scale);
+    parameters.u0_ratio = 1 + shift.mobility_rel * scale;
+    return parameters;
+}
 
 std::vector<DeviceCall> device_calls(const std::string& subckt_text) {
     const auto lines = statement::split_lines(subckt_text);

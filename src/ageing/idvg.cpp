@@ -82,13 +82,6 @@ double drain_voltage(Bias bias, double vdd, const SweepSettings& settings) {
     return bias == Bias::half_supply ? vdd / 2 : settings.linear_vds;
 }
 
-AgedParameters aged_parameters(const PolarityShift& shift, Polarity polarity, double fresh_threshold) {
-    AgedParameters parameters;
-    parameters.dvth = device_dvth(polarity, shift.vth_rise(fresh_threshold));
-    parameters.u0_ratio = shift.u0_ratio();
-    return parameters;
-}
-
 std::vector<Probe> fresh_probes(const std::vector<Geometry>& geometries) {
     std::vector<Probe> probes;
     for (const auto& geometry : geometries)

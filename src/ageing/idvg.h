@@ -60,8 +60,6 @@ struct SweepSettings {
 // |Vds| of a bias at a supply
 double drain_voltage(Bias bias, double vdd, const SweepSettings& settings);
 
-// Parameters an aged device gets from its polarity's shift and its own fresh |Vth|.
-AgedParameters aged_parameters(const PolarityShift& shift, Polarity polarity, double fresh_threshold);
 
 // Both biases of every geometry. The proof probes age each geometry by its dvth alone and by
 // u0_ratio alone; the aged probes carry a scenario's dvth and u0_ratio together.

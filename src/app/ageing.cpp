@@ -40,6 +40,29 @@ fs::path scenario_file(const CommonOptions& options, const std::string& scenario
     return options.config.parent_path().parent_path() / "scenarios" / (scenario + ".toml");
 }
 
+fs::path characterised_netlist_file(const CommonOptions& options, const std::string& scenario,
+                                   const std::string& library, const std::string& corner,
+                                   const std::string& cell_name) {
+    if (scenario == "fresh") return netlist_file(options, library, cell_name);
+    const fs::path aged = aged_netlist_file(options, scenario, library, corner, cell_name);
+    if (!fs::is_regular_file(aged))
+        throw std::runtime_error("aged netlist " + aged.string() + " is missing, run probecap age --scenario " +
+                                 scenario + " (make age) first");
+    return aged;
+}
+
+std::vector<std::string> aged_library_comment(const fs::path& scenario_toml, const fs::path& spec_toml,
+                                              const std::string& corner, double temperature_c) {
+    const ageing::AgeingLimits limits = ageing::read_ageing_limits(spec_toml);
+    const ageing::Scenario scenario = ageing::load_scenario(scenario_toml, limits);
+    const std::vector<std::string> notes = ageing::extrapolation_notes(scenario, {{corner, temperature_c}}, limits);
+
+    std::vector<std::string> lines;
+    std::istringstream text(scenario_lines(scenario, notes, ""));
+    for (std::string line; std::getline(text, line);) lines.push_back(line);
+    return lines;
+}
+
 int run_age(const CommonOptions& options, const std::string& scenario_name) {
     Context context = load_context(options);
     check_listed(context, scenario_name, options.config);
@@ -61,7 +84,7 @@ int run_age(const CommonOptions& options, const std::string& scenario_name) {
         const auto key = std::make_pair(sweep.corner, sweep.device);
         thresholds[key] = fresh_thresholds(context, sweep, fresh.tables[index]);
         for (const auto& [geometry, vth] : thresholds[key])
-            parameters[key][geometry] = ageing::aged_parameters(scenario.of(sweep.polarity), sweep.polarity, vth);
+            parameters[key][geometry] = ageing::aged_parameters(scenario, sweep.polarity, vth);
     }
 
     // aged netlists
@@ -70,9 +93,6 @@ int run_age(const CommonOptions& options, const std::string& scenario_name) {
         CornerModels& models = context.corners[corner];
         const std::string& corner_name = models.conditions.corner;
         for (const auto& cell : context.cells) {
-            std::set<std::string> used;
-            for (const auto& call : cell.calls) used.insert(call.device);
-
             std::ostringstream out;
             out << "* Aged netlist of " << cell.cell_name << " at " << corner_name << ", written by probecap age --scenario "
                 << scenario.name << " from " << netlist_file(options, cell.library, cell.cell_name).string()
@@ -91,14 +111,9 @@ int run_age(const CommonOptions& options, const std::string& scenario_name) {
                     << text::number(parameters.at(key).at(geometry).dvth, 6) << " V, u0_ratio "
                     << text::number(parameters.at(key).at(geometry).u0_ratio, 6) << "\n";
             }
-            std::string variants;
-            for (const auto& device : used) variants += ageing::aged_variant(models.device(device));
-            out << nest_variants(ageing::age_subcircuit(cell.subckt.text,
-                                                        [&](const ageing::DeviceCall& call) {
-                                                            return parameters.at({corner, call.device})
-                                                                .at(Geometry{call.w, call.l});
-                                                        }),
-                                 variants);
+            out << aged_subcircuit(models, cell, [&](const ageing::DeviceCall& call) {
+                return parameters.at({corner, call.device}).at(Geometry{call.w, call.l});
+            });
             write_file_atomic(aged_netlist_file(options, scenario.name, cell.library, corner_name, cell.cell_name),
                               out.str());
             ++written;

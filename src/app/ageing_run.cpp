@@ -2,11 +2,13 @@
 #include "app/ageing_run.h"
 
 #include <algorithm>
+#include <set>
 #include <stdexcept>
 #include <sstream>
 
 #include <nlohmann/json.hpp>
 
+#include "app/ageing.h"
 #include "kit/corner.h"
 #include "spice/models.h"
 #include "util/text.h"
@@ -145,6 +147,14 @@ std::map<Geometry, double> fresh_thresholds(const Context& context, const Device
     return thresholds;
 }
 
+ageing::FitLimits fit_limits(const Context& context) {
+    ageing::FitLimits limits;
+    limits.window_offset = context.settings.k_window_offset_v;
+    limits.min_points = static_cast<std::size_t>(context.settings.k_fit_min_points);
+    limits.min_r_squared = context.settings.k_fit_min_r2;
+    return limits;
+}
+
 FreshRun run_fresh(const CommonOptions& options, Context& context,
                    const std::map<std::string, std::vector<Geometry>>& devices, const std::string& command) {
     FreshRun run;
@@ -163,6 +173,15 @@ std::vector<std::string> corner_temperatures_notes(const Context& context, const
     for (const auto& models : context.corners)
         temperatures.push_back({models.conditions.corner, models.conditions.temperature});
     return ageing::extrapolation_notes(scenario, temperatures, context.limits);
+}
+
+std::string aged_subcircuit(CornerModels& models, const CellNetlist& cell,
+                            const std::function<ageing::AgedParameters(const ageing::DeviceCall&)>& parameters) {
+    std::set<std::string> used;
+    for (const auto& call : cell.calls) used.insert(call.device);
+    std::string variants;
+    for (const auto& device : used) variants += ageing::aged_variant(models.device(device));
+    return nest_variants(ageing::age_subcircuit(cell.subckt.text, parameters), variants);
 }
 
 std::string scenario_lines(const ageing::Scenario& scenario, const std::vector<std::string>& notes,

@@ -3,6 +3,7 @@
 
 #include <cstddef>
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -93,10 +94,18 @@ std::string sweep_name(const Context& context, const DeviceSweep& sweep, const a
 std::map<ageing::Geometry, double> fresh_thresholds(const Context& context, const DeviceSweep& sweep,
                                                     const ageing::Table& table);
 
+// K fit window and quality limits of [ageing]
+ageing::FitLimits fit_limits(const Context& context);
+
 FreshRun run_fresh(const CommonOptions& options, Context& context,
                    const std::map<std::string, std::vector<ageing::Geometry>>& devices, const std::string& command);
 
 std::vector<std::string> corner_temperatures_notes(const Context& context, const ageing::Scenario& scenario);
+
+// The cell's subcircuit with every device call aged by its parameters, and the aged copies of
+// its devices at this corner nested in it
+std::string aged_subcircuit(CornerModels& models, const CellNetlist& cell,
+                            const std::function<ageing::AgedParameters(const ageing::DeviceCall&)>& parameters);
 
 // The scenario's name, label, shifts with their sources, and extrapolation notes, one a line
 std::string scenario_lines(const ageing::Scenario& scenario, const std::vector<std::string>& notes,

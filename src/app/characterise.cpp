@@ -1,4 +1,5 @@
 // probecap characterise
+#include <algorithm>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -9,6 +10,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "app/ageing.h"
 #include "app/commands.h"
 #include "app/config.h"
 #include "kit/cell_info.h"
@@ -72,8 +74,8 @@ double slowest_ramp_of_run(const CommonOptions& options, const ProjectConfig& co
     return spice::slowest_ramp(records);
 }
 
-CellJob plan_cell(const CommonOptions& options, const ProjectConfig& config, const LibraryConfig& library,
-                  const std::string& corner, const std::string& cell, const json& prepared,
+CellJob plan_cell(const CommonOptions& options, const ProjectConfig& config, const std::string& scenario,
+                  const LibraryConfig& library, const std::string& corner, const std::string& cell, const json& prepared,
                   const measure::StateTable& states, const std::string& template_text, double slowest,
                   const std::string& version_text) {
     CellJob entry;
@@ -86,8 +88,9 @@ CellJob plan_cell(const CommonOptions& options, const ProjectConfig& config, con
         entry.kit_cell = kit::kit_cell_from_json(prepared.at("cells").at(entry.cell_name));
         entry.cases = measure::cases_for_cell(states, cell, entry.kit_cell);
         const spice::BenchTiming timing = spice::bench_timing(entry.record, config.bench, slowest);
-        const kit::Subcircuit netlist = kit::extract_spice_subckt(
-            read_file(netlist_file(options, library.name, entry.cell_name)), entry.cell_name);
+        const fs::path netlist_path =
+            characterised_netlist_file(options, scenario, library.name, corner, entry.cell_name);
+        const kit::Subcircuit netlist = kit::extract_spice_subckt(read_file(netlist_path), entry.cell_name);
         entry.deck = spice::build_input_charge_deck(template_text, netlist, entry.kit_cell, entry.record,
                                                     entry.cases, timing, config.models);
     } catch (const std::exception& error) {
@@ -217,8 +220,8 @@ void write_cell(const CellJob& entry, const spice::JobResult& result, const std:
 
 int run_characterise(const CommonOptions& options, const std::string& scenario, const Selection& selection) {
     const ProjectConfig config = load_config(options.config);
-    if (scenario != "fresh")
-        throw std::runtime_error("scenario '" + scenario + "' is not built in this release");
+    if (std::find(config.scenarios.begin(), config.scenarios.end(), scenario) == config.scenarios.end())
+        throw std::runtime_error("scenario " + scenario + " is not in scenarios of " + options.config.string());
 
     const std::string template_text = read_file("decks/input_charge.sp.in");
     const measure::StateTable states = measure::read_state_table(options.config.parent_path() / "cells.toml");
@@ -237,7 +240,7 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
             pairs.insert(pair_name(library.name, corner));
             for (const auto& cell : config.cells) {
                 if (!selected(selection.cell, cell, library.cell_name(cell))) continue;
-                cell_jobs.push_back(plan_cell(options, config, library, corner, cell, prepared, states,
+                cell_jobs.push_back(plan_cell(options, config, scenario, library, corner, cell, prepared, states,
                                               template_text, slowest, version_text));
             }
         }

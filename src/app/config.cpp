@@ -1,6 +1,7 @@
 // Flow configuration
 #include "app/config.h"
 
+#include <algorithm>
 #include <cstdlib>
 #include <regex>
 #include <set>
@@ -80,7 +81,44 @@ AgeingSettings read_ageing(const toml::table& table) {
     return ageing;
 }
 
+VinvSettings read_vinv(const toml::table& table, const std::vector<std::string>& cells) {
+    check_keys(table, {"scenario", "class", "held", "scales", "input", "output", "min_overdrive_v", "sweep_step_v"},
+               "vinv");
+    VinvSettings vinv;
+    vinv.scenario = required_string(table, "scenario", "vinv");
+    vinv.class_cells = required_strings(table, "class");
+    vinv.held_cells = required_strings(table, "held");
+    for (const auto* list : {&vinv.class_cells, &vinv.held_cells})
+        for (const auto& cell : *list)
+            if (std::find(cells.begin(), cells.end(), cell) == cells.end())
+                throw std::runtime_error("config: vinv cell " + cell + " is not in cells, so it would not be characterised");
+    for (const auto& cell : vinv.held_cells)
+        if (std::find(vinv.class_cells.begin(), vinv.class_cells.end(), cell) != vinv.class_cells.end())
+            throw std::runtime_error("config: vinv cell " + cell + " both sets the bound and is held to it");
+    const toml::array* scales = table["scales"].as_array();
+    if (!scales || scales->empty()) throw std::runtime_error("config: missing list 'vinv.scales'");
+    for (const auto& item : *scales) {
+        auto value = item.value<double>();
+        if (!value || !(*value > 0)) throw std::runtime_error("config: vinv.scales holds a value that is not positive");
+        vinv.scales.push_back(*value);
+    }
+    if (std::find(vinv.scales.begin(), vinv.scales.end(), 1.0) == vinv.scales.end())
+        throw std::runtime_error("config: vinv.scales must hold 1, the scenario itself");
+    vinv.input = required_string(table, "input", "vinv");
+    vinv.output = required_string(table, "output", "vinv");
+    vinv.min_overdrive_v = required_number(table, "min_overdrive_v", "vinv");
+    vinv.sweep_step_v = required_number(table, "sweep_step_v", "vinv");
+    if (!(vinv.min_overdrive_v > 0) || !(vinv.sweep_step_v > 0))
+        throw std::runtime_error("config: vinv.min_overdrive_v and vinv.sweep_step_v must be positive");
+    return vinv;
+}
+
 }  // namespace
+
+const VinvSettings& vinv_settings(const ProjectConfig& config) {
+    if (!config.vinv) throw std::runtime_error("config: no [vinv] table");
+    return *config.vinv;
+}
 
 const AgeingSettings& ageing_settings(const ProjectConfig& config) {
     if (!config.ageing) throw std::runtime_error("config: no [ageing] table");
@@ -171,6 +209,22 @@ ProjectConfig load_config(const std::filesystem::path& path) {
         const toml::table* table = ageing->as_table();
         if (!table) throw std::runtime_error("config: ageing is not a table");
         config.ageing = read_ageing(*table);
+    }
+    if (const toml::node* vinv = root.get("vinv")) {
+        const toml::table* table = vinv->as_table();
+        if (!table) throw std::runtime_error("config: vinv is not a table");
+        config.vinv = read_vinv(*table, config.cells);
+        const auto& aged = config.ageing ? config.ageing->scenarios : std::vector<std::string>{};
+        if (std::find(aged.begin(), aged.end(), config.vinv->scenario) == aged.end())
+            throw std::runtime_error("config: vinv.scenario " + config.vinv->scenario + " is not in ageing.scenarios");
+    }
+
+    // every characterised scenario other than fresh is aged
+    for (const auto& scenario : config.scenarios) {
+        if (scenario == "fresh") continue;
+        const auto& aged = config.ageing ? config.ageing->scenarios : std::vector<std::string>{};
+        if (std::find(aged.begin(), aged.end(), scenario) == aged.end())
+            throw std::runtime_error("config: scenario " + scenario + " is characterised but not in ageing.scenarios");
     }
     return config;
 }

@@ -37,6 +37,18 @@ struct AgeingSettings {
     double proof_u0_ratio = 0;           // u0_ratio of the mobility proof, on both polarities
 };
 
+// Inversion-voltage cases
+struct VinvSettings {
+    std::string scenario;                  // whose shifts are applied
+    std::vector<std::string> class_cells;  // set the shift bound
+    std::vector<std::string> held_cells;   // held to it
+    std::vector<double> scales;            // of the scenario's shifts, for the class cells
+    std::string input;
+    std::string output;
+    double min_overdrive_v = 0;
+    double sweep_step_v = 0;
+};
+
 struct ProjectConfig {
     std::vector<std::string> scenarios;
     std::vector<std::string> corners;
@@ -45,6 +57,7 @@ struct ProjectConfig {
     std::vector<LibraryConfig> libraries;
     spice::BenchSettings bench;
     std::optional<AgeingSettings> ageing;  // absent without an [ageing] table
+    std::optional<VinvSettings> vinv;      // absent without a [vinv] table
 
     const LibraryConfig& library(const std::string& name) const;  // by name or short name; throws
 };
@@ -54,7 +67,8 @@ std::string expand_environment(const std::string& text);
 
 ProjectConfig load_config(const std::filesystem::path& path);
 
-// The [ageing] table; throws when the configuration has none.
+// The [ageing] and [vinv] tables; throw when the configuration has none.
 const AgeingSettings& ageing_settings(const ProjectConfig& config);
+const VinvSettings& vinv_settings(const ProjectConfig& config);
 
 }  // namespace probecap::app

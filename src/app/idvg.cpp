@@ -68,14 +68,6 @@ const GeometryFigures& reference_figures(const DeviceFigures& device) {
     throw std::logic_error("no figures at the reference geometry of " + device.device);
 }
 
-ageing::FitLimits fit_limits(const Context& context) {
-    ageing::FitLimits limits;
-    limits.window_offset = context.settings.k_window_offset_v;
-    limits.min_points = static_cast<std::size_t>(context.settings.k_fit_min_points);
-    limits.min_r_squared = context.settings.k_fit_min_r2;
-    return limits;
-}
-
 // |Vth| shift of the proof's dvth: the default scenario's, from the locked limits file
 std::map<Polarity, double> proof_shifts(const fs::path& spec) {
     toml::table root;
@@ -408,7 +400,7 @@ int run_idvg(const CommonOptions& options, const IdvgOptions& idvg) {
             std::map<Geometry, AgedParameters> parameters;
             for (const auto& [geometry, vth] : fresh_half[index])
                 parameters[geometry] =
-                    ageing::aged_parameters(scenarios[scenario].scenario.of(sweep.polarity), sweep.polarity, vth);
+                    ageing::aged_parameters(scenarios[scenario].scenario, sweep.polarity, vth);
             aged_probes[scenario][index] = ageing::aged_probes(sweep.geometries, parameters);
             jobs.push_back(make_job(context,
                                     process_code(models.conditions.corner) + " " + short_device(sweep.device) +
@@ -488,7 +480,7 @@ int run_idvg(const CommonOptions& options, const IdvgOptions& idvg) {
                 const GeometryFigures& read = figures.at(entry.geometry);
                 entry.thresholds = read.thresholds;
                 entry.fits = read.fits;
-                entry.aged = ageing::aged_parameters(scenarios[scenario].scenario.of(sweep.polarity), sweep.polarity,
+                entry.aged = ageing::aged_parameters(scenarios[scenario].scenario, sweep.polarity,
                                                      fresh_half[index].at(entry.geometry));
             }
             scenarios[scenario].devices.push_back(std::move(device));

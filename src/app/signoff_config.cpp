@@ -1,12 +1,17 @@
-// Sign-off configuration of the fresh libraries
+// Sign-off configurations of the fresh and aged libraries
 #include "app/signoff_config.h"
 
+#include <algorithm>
+#include <cmath>
 #include <iostream>
 #include <optional>
 #include <stdexcept>
+#include <utility>
+#include <vector>
 
 #include <toml++/toml.hpp>
 
+#include "app/ageing.h"
 #include "app/lists.h"
 #include "kit/corner.h"
 #include "kit/liberty_reader.h"
@@ -57,7 +62,104 @@ Conditions kit_conditions(const ProjectConfig& config, const std::string& corner
     return *found;
 }
 
+// Write one [[corner]] with its libraries. A corner outside the limits file gets its conditions
+// from the kit Liberty.
+std::string corner_text(const ProjectConfig& config, const std::string& corner, const std::set<std::string>& defined,
+                        const fs::path& libraries, const std::string& unlike_kit) {
+    const std::string process = kit::model_section_for_corner(corner);
+    std::string out;
+    if (defined.count(corner)) {
+        out += "[[corner]]\nname = \"" + corner + "\"\n";
+    } else {
+        const Conditions conditions = kit_conditions(config, corner);
+        out += "# Not in the limits file. The process comes from the corner name, vdd and temp from the\n"
+               "# kit Liberty.\n";
+        out += "[[corner]]\nname = \"" + corner + "\"\n";
+        out += "process = \"" + process + "\"\n";
+        out += "vdd = " + text::number(conditions.vdd, 6) + "\n";
+        out += "temp = " + text::number(conditions.temp, 6) + "\n";
+    }
+    out += "lib = [\n";
+    for (const auto& library : config.libraries)
+        out += "  " + quoted(libraries / (library.name + "__" + corner + ".lib")) + ",\n";
+    out += "]\n";
+    if (!unlike_kit.empty()) out += "unlike_kit = \"" + unlike_kit + "\"\n";
+    return out;
+}
+
+// List every cell of every library by its full name.
+std::string library_cells_text(const ProjectConfig& config) {
+    std::string out = "[library]\ncells = [\n";
+    for (const auto& library : config.libraries)
+        for (const auto& cell : config.cells) out += "  \"" + library.cell_name(cell) + "\",\n";
+    return out + "]\n";
+}
+
+// Number as TOML writes it, with enough digits to read back the same value
+std::string toml_number(double value) { return text::number(value, 15); }
+
+struct SpecRow {
+    std::string name;
+    std::string figure;
+    std::optional<double> min;
+    std::optional<double> max;
+    std::string unit;
+    std::string about;
+    std::vector<std::string> corners;  // empty for every corner
+    std::string reason;
+    bool stretch = false;
+};
+
+SpecRow spec_row(const std::string& name, const std::string& figure, std::optional<double> min,
+                 std::optional<double> max, const std::string& unit, const std::string& about) {
+    SpecRow row;
+    row.name = name;
+    row.figure = figure;
+    row.min = min;
+    row.max = max;
+    row.unit = unit;
+    row.about = about;
+    return row;
+}
+
+std::string spec_text(const SpecRow& row) {
+    std::string out = "[[spec]]\nname = \"" + row.name + "\"\nfigure = \"" + row.figure + "\"\n";
+    if (row.min) out += "min = " + toml_number(*row.min) + "\n";
+    if (row.max) out += "max = " + toml_number(*row.max) + "\n";
+    if (!row.unit.empty()) out += "unit = \"" + row.unit + "\"\n";
+    if (!row.corners.empty()) {
+        out += "corners = [";
+        for (std::size_t index = 0; index < row.corners.size(); ++index)
+            out += (index ? ", " : "") + std::string("\"") + row.corners[index] + "\"";
+        out += "]\n";
+    }
+    if (row.stretch) out += "stretch = true\n";
+    if (!row.reason.empty()) out += "reason = \"" + row.reason + "\"\n";
+    return out + "about = \"" + row.about + "\"\n";
+}
+
+// Count the lines that read exactly line.
+std::size_t count_lines(const std::string& text, const std::string& line) {
+    std::size_t count = 0;
+    for (std::size_t at = text.find("\n" + line + "\n"); at != std::string::npos;
+         at = text.find("\n" + line + "\n", at + 1))
+        ++count;
+    return count;
+}
+
 }  // namespace
+
+fs::path SignoffPaths::committed_for(const std::string& scenario) const {
+    return scenario == "fresh" ? committed : committed.parent_path() / (scenario + ".toml");
+}
+
+fs::path SignoffPaths::fresh_for(const std::string& scenario) const {
+    return scenario == "fresh" ? fresh : fresh.parent_path() / (scenario + ".toml");
+}
+
+fs::path SignoffPaths::faults_for(const std::string& scenario) const {
+    return scenario == "fresh" ? faults : faults.parent_path() / ("faults_" + scenario + ".toml");
+}
 
 std::set<std::string> limits_corners(const fs::path& path) {
     const toml::table root = parse_toml(read_file(path), path);
@@ -99,32 +201,11 @@ std::string signoff_config_text(const ProjectConfig& config, const SignoffPaths&
     out += "name = \"" + paths.committed.stem().string() + "\"\n";
 
     // corners and their libraries
-    for (const auto& corner : config.corners) {
-        const std::string process = kit::model_section_for_corner(corner);
-        out += "\n";
-        if (defined.count(corner)) {
-            out += "[[corner]]\nname = \"" + corner + "\"\n";
-        } else {
-            const Conditions conditions = kit_conditions(config, corner);
-            out += "# Not in the limits file. The process comes from the corner name, vdd and temp from the\n"
-                   "# kit Liberty.\n";
-            out += "[[corner]]\nname = \"" + corner + "\"\n";
-            out += "process = \"" + process + "\"\n";
-            out += "vdd = " + text::number(conditions.vdd, 6) + "\n";
-            out += "temp = " + text::number(conditions.temp, 6) + "\n";
-        }
-        out += "lib = [\n";
-        for (const auto& library : config.libraries)
-            out += "  " + quoted(libraries / (library.name + "__" + corner + ".lib")) + ",\n";
-        out += "]\n";
-    }
+    for (const auto& corner : config.corners) out += "\n" + corner_text(config, corner, defined, libraries, "");
 
     // cells
     out += "\n# Every listed cell is named, so a cell left out of a library fails by name.\n";
-    out += "[library]\ncells = [\n";
-    for (const auto& library : config.libraries)
-        for (const auto& cell : config.cells) out += "  \"" + library.cell_name(cell) + "\",\n";
-    out += "]\n";
+    out += library_cells_text(config);
 
     // converted netlists
     std::string netlists;
@@ -151,17 +232,197 @@ std::string signoff_config_text(const ProjectConfig& config, const SignoffPaths&
     return out;
 }
 
-int run_signoff_config(const CommonOptions& options, const fs::path& output) {
+VinvBound read_vinv_bound(const fs::path& path) {
+    const std::string name = path.generic_string();
+    if (!fs::exists(path)) throw std::runtime_error(name + " is missing (probecap vinv --write-bound writes it)");
+    const toml::table root = parse_toml(read_file(path), path);
+    const std::optional<double> bound = root["bound"]["shift_error_pct"].value<double>();
+    if (!bound) throw std::runtime_error(name + ": no number [bound] shift_error_pct");
+    if (!std::isfinite(*bound) || !(*bound > 0))
+        throw std::runtime_error(name + ": [bound] shift_error_pct must be a positive percentage, not " +
+                                 text::number(*bound, 6));
+    VinvBound out;
+    out.percent = *bound;
+
+    // class cases at the scenario itself
+    const toml::array* cases = root["case"].as_array();
+    if (!cases) throw std::runtime_error(name + ": no [[case]] entries");
+    for (const auto& node : *cases) {
+        const toml::table* table = node.as_table();
+        const auto library = table ? (*table)["library"].value<std::string>() : std::nullopt;
+        const auto cell = table ? (*table)["cell"].value<std::string>() : std::nullopt;
+        const auto corner = table ? (*table)["corner"].value<std::string>() : std::nullopt;
+        const auto in_range = table ? (*table)["in_range"].value<bool>() : std::nullopt;
+        if (!library || !cell || !corner || !in_range)
+            throw std::runtime_error(name + ": a [[case]] lacks library, cell, corner or in_range");
+        out.in_range[{*library, *cell, *corner}] = *in_range;
+    }
+    return out;
+}
+
+std::string aged_signoff_config_text(const ProjectConfig& config, const std::string& scenario,
+                                     const SignoffPaths& paths) {
+    const std::string config_name = paths.config.generic_string();
+    check_lists(config, config_name);
+    if (scenario == "fresh" ||
+        std::find(config.scenarios.begin(), config.scenarios.end(), scenario) == config.scenarios.end())
+        throw std::runtime_error(config_name + ": " + scenario + " is not a characterised aged scenario");
+    const VinvSettings& vinv = vinv_settings(config);
+    const std::set<std::string> defined = limits_corners(paths.limits);
+    const VinvBound stated = read_vinv_bound(paths.bound);
+    const double bound = stated.percent;
+    const fs::path faults_path = paths.faults_for(scenario);
+    const std::string faults = fs::exists(faults_path) ? read_faults(faults_path) : "";
+    const fs::path libraries = paths.build / "lib" / scenario;
+    CommonOptions layout;
+    layout.build = paths.build;
+
+    std::string out = "# Generated by probecap signoff-config from " + config_name + ", " +
+                      paths.bound.generic_string() +
+                      (faults.empty() ? "" : " and " + faults_path.generic_string()) + " (make signoff-config)\n";
+    out += "include = " + quoted(paths.limits) + "\n";
+    out += "name = \"" + scenario + "\"\n";
+
+    // corners and their aged libraries
+    const std::string unlike_kit =
+        "characterised on netlists aged by scenario " + scenario + ", which the kit's tables do not describe";
+    out += "\n# Signoff refuses unlike_kit on a corner of the included limits file, so only the corners\n"
+           "# that this file defines carry it.\n";
+    for (std::size_t index = 0; index < config.corners.size(); ++index) {
+        const std::string& corner = config.corners[index];
+        out += (index ? "\n" : "") + corner_text(config, corner, defined, libraries,
+                                                  defined.count(corner) ? "" : unlike_kit);
+    }
+
+    // cells
+    out += "\n# Every listed cell is named, so a cell left out of a library fails by name.\n";
+    out += library_cells_text(config);
+
+    // aged netlists, one per corner
+    out += "\n# Every cell is simulated from the aged netlist of each corner, where signoff fills in {corner}.\n";
+    bool first = true;
+    for (const auto& library : config.libraries) {
+        for (const auto& cell : config.cells) {
+            const std::string name = library.cell_name(cell);
+            out += first ? "" : "\n";
+            out += "[[cell]]\nname = \"" + name + "\"\n";
+            out += "netlist = " + quoted(aged_netlist_file(layout, scenario, library.name, "{corner}", name)) + "\n";
+            first = false;
+        }
+    }
+
+    // inverters of the inversion-voltage check, held cells first
+    std::vector<std::string> inverters = vinv.held_cells;
+    inverters.insert(inverters.end(), vinv.class_cells.begin(), vinv.class_cells.end());
+
+    // benches
+    out += "\n# Each bench runs at every corner on the aged netlist and model header that signoff hands it.\n";
+    first = true;
+    for (const auto& library : config.libraries) {
+        for (const auto& cell : inverters) {
+            const std::string name = library.cell_name(cell);
+            out += first ? "" : "\n";
+            out += "[[bench]]\nname = \"vinv_" + library.short_name + "_" + cell + "\"\n";
+            out += "command = \"" + paths.probecap.generic_string() + " vinv --bench --cell " + name + "\"\n";
+            out += "cell = \"" + name + "\"\n";
+            first = false;
+        }
+    }
+
+    // specification rows
+    std::vector<SpecRow> rows;
+    for (const auto& library : config.libraries) {
+        for (const auto& cell : vinv.held_cells) {
+            const std::string prefix = library.short_name + "_" + cell;
+            const std::string bench = "vinv_" + prefix + ".";
+            rows.push_back(spec_row(prefix + "_shift_error", bench + "shift_error_pct", -bound, bound, "%",
+                            "predicted minus simulated shift of the inversion voltage, in percent of the predicted "
+                            "shift, within the class bound"));
+            rows.push_back(spec_row(prefix + "_sign", bench + "sign_agrees", 1.0, std::nullopt, "",
+                            "the predicted and simulated shifts of the inversion voltage have the same sign"));
+            for (const std::string state : {"fresh", "aged"}) {
+                for (const auto& [letter, device] : {std::pair{"n", "NMOS"}, std::pair{"p", "PMOS"}}) {
+                    const std::string figure = std::string("overdrive_") + letter + "_" + state;
+                    rows.push_back(spec_row(prefix + "_" + figure, bench + figure + "_v", vinv.min_overdrive_v, std::nullopt,
+                                    "V",
+                                    state + " " + device +
+                                        " overdrive at the simulated inversion point, inside the relation's range"));
+                }
+            }
+        }
+        for (const auto& cell : vinv.class_cells) {
+            const std::string prefix = library.short_name + "_" + cell;
+            SpecRow row = spec_row(prefix + "_shift_error", "vinv_" + prefix + ".shift_error_pct", -bound, bound, "%",
+                                   "predicted minus simulated shift of the inversion voltage, in percent of the "
+                                   "predicted shift, within the bound that the class cells set");
+
+            // a corner outside the relation's range does not hold the case to the bound
+            std::vector<std::string> outside;
+            for (const auto& corner : config.corners) {
+                const auto found = stated.in_range.find({library.name, cell, corner});
+                if (found == stated.in_range.end())
+                    throw std::runtime_error(paths.bound.generic_string() + ": no [[case]] of " + library.name + " " +
+                                             cell + " at " + corner + "; measure the bound again");
+                if (found->second) row.corners.push_back(corner);
+                else outside.push_back(corner);
+            }
+            if (!outside.empty()) {
+                std::string joined;
+                for (const auto& corner : outside) joined += (joined.empty() ? "" : " and ") + corner;
+                row.reason = "outside the relation's range at " + joined +
+                             ", where a device has under " + text::number(vinv.min_overdrive_v, 6) +
+                             " V of overdrive (reports/vinv.md)";
+                if (row.corners.empty()) row.stretch = true;
+                else if (row.corners.size() == config.corners.size()) row.corners.clear();
+            }
+            if (outside.empty()) row.corners.clear();
+            rows.push_back(row);
+        }
+    }
+    out += "\n# The shift error is signed and the prediction runs low, so its rows need both min and max.\n"
+           "# The bound of " + text::number(bound, 6) + " % comes from " + paths.bound.generic_string() + ".\n";
+    for (std::size_t index = 0; index < rows.size(); ++index) out += (index ? "\n" : "") + spec_text(rows[index]);
+
+    // rebuilt views
+    out += "\n# committed samples and this file equal the ones just built\n";
+    out += "[[rebuilt]]\ncommitted = " + quoted(fs::path("liberty") / scenario / "*.lib") +
+           "\nbuilt = " + quoted(libraries / "*.lib") + "\n";
+    out += "\n[[rebuilt]]\ncommitted = " + quoted(paths.committed_for(scenario)) +
+           "\nbuilt = " + quoted(paths.fresh_for(scenario)) + "\n";
+
+    // faults
+    if (!faults.empty()) out += "\n# copied from " + faults_path.generic_string() + "\n" + faults;
+    return out;
+}
+
+int run_signoff_config(const CommonOptions& options, const fs::path& output_dir) {
     const ProjectConfig config = load_config(options.config);
     SignoffPaths paths;
     paths.config = options.config;
     paths.build = options.build;
     paths.fresh = options.build / "signoff-config" / paths.committed.filename();
+    paths.probecap = options.build / "cmake" / "probecap";
 
-    const fs::path target = output.empty() ? paths.committed : output;
-    write_file_atomic(target, signoff_config_text(config, paths));
-    std::cout << "signoff-config: wrote " << target.generic_string() << " (" << config.corners.size() << " corners, "
-              << config.libraries.size() * config.cells.size() << " cells)" << std::endl;
+    const auto target = [&](const std::string& scenario) {
+        const fs::path committed = paths.committed_for(scenario);
+        return output_dir.empty() ? committed : output_dir / committed.filename();
+    };
+    const std::size_t cells = config.libraries.size() * config.cells.size();
+
+    // Write the fresh configuration first, because it does not need the inversion-voltage bound.
+    write_file_atomic(target("fresh"), signoff_config_text(config, paths));
+    std::cout << "signoff-config: wrote " << target("fresh").generic_string() << " (" << config.corners.size()
+              << " corners, " << cells << " cells)" << std::endl;
+
+    // aged scenarios
+    for (const auto& scenario : config.scenarios) {
+        if (scenario == "fresh") continue;
+        const std::string text = aged_signoff_config_text(config, scenario, paths);
+        write_file_atomic(target(scenario), text);
+        std::cout << "signoff-config: wrote " << target(scenario).generic_string() << " (" << config.corners.size()
+                  << " corners, " << cells << " cells, " << count_lines(text, "[[bench]]") << " benches, "
+                  << count_lines(text, "[[spec]]") << " spec rows)" << std::endl;
+    }
     return 0;
 }
 

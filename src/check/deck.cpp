@@ -164,6 +164,50 @@ CellNetlist cdl_netlist(const fs::path& awk_script, const fs::path& cdl_file, co
     return netlist;
 }
 
+CellNetlist aged_netlist(const fs::path& aged_file, const std::string& cell_name) {
+    if (!fs::is_regular_file(aged_file))
+        throw CheckError("aged netlist " + aged_file.string() + " is missing (probecap age writes it)");
+    std::istringstream lines(app::read_file(aged_file));
+
+    // find the cell's .subckt line, continuation lines included
+    CellNetlist netlist;
+    std::string line;
+    std::vector<std::string> header;
+    bool found = false;
+    while (!found && std::getline(lines, line)) {
+        const std::vector<std::string> words = text::words(line);
+        found = words.size() >= 2 && text::lower(words[0]) == ".subckt" && words[1] == cell_name;
+        if (found) header.assign(words.begin() + 2, words.end());
+    }
+    if (!found) throw CheckError(aged_file.string() + " has no subcircuit " + cell_name);
+    netlist.text = line + "\n";
+
+    // copy through the .ends that closes it, past the nested device subcircuits
+    int depth = 1;
+    bool in_header = true;
+    while (depth > 0 && std::getline(lines, line)) {
+        netlist.text += line + "\n";
+        const std::vector<std::string> words = text::words(line);
+        if (in_header && !words.empty() && words[0][0] == '+') {
+            const std::vector<std::string> more = text::words(line.substr(line.find('+') + 1));
+            header.insert(header.end(), more.begin(), more.end());
+            continue;
+        }
+        in_header = false;
+        const std::string keyword = words.empty() ? "" : text::lower(words[0]);
+        if (keyword == ".subckt") ++depth;
+        if (keyword == ".ends") --depth;
+    }
+    if (depth > 0) throw CheckError("subcircuit " + cell_name + " in " + aged_file.string() + " has no closing .ends");
+
+    for (const auto& word : header) {
+        if (word.find('=') != std::string::npos) break;
+        netlist.ports.push_back(word);
+    }
+    if (netlist.ports.empty()) throw CheckError("subcircuit " + cell_name + " has no ports");
+    return netlist;
+}
+
 // Models
 
 ModelSection model_section_lines(const fs::path& library, const std::string& section) {

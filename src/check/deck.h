@@ -24,6 +24,11 @@ CellNetlist spice_netlist(const std::filesystem::path& spice_file, const std::st
 CellNetlist cdl_netlist(const std::filesystem::path& awk_script, const std::filesystem::path& cdl_file,
                         const std::string& cell_name);
 
+// Aged: the cell's subcircuit from the file that probecap age wrote, inlined with the aged
+// device subcircuits nested in it. Throws when the file is missing or holds no complete
+// subcircuit of the cell.
+CellNetlist aged_netlist(const std::filesystem::path& aged_file, const std::string& cell_name);
+
 struct ModelSection {
     std::filesystem::path library;  // combined model library
     std::string section;            // tt

@@ -1,10 +1,12 @@
 // Direct-run capacitance check
 #include "check/direct.h"
 
+#include <algorithm>
 #include <iostream>
 #include <map>
 #include <set>
 
+#include "app/ageing.h"
 #include "app/config.h"
 #include "check/conditions.h"
 #include "check/deck.h"
@@ -73,10 +75,18 @@ void compare_run(const CellRun& run, const spice::JobResult& result, const Bound
 
 }  // namespace
 
-int run_check_direct(const app::CommonOptions& options, const std::string& scenario) {
-    if (scenario != "fresh") throw CheckError("scenario '" + scenario + "' is not built");
+CellNetlist direct_netlist(const app::CommonOptions& options, const app::LibraryConfig& library,
+                           const std::string& scenario, const std::string& corner, const std::string& cell_name) {
+    if (scenario != "fresh")
+        return aged_netlist(app::aged_netlist_file(options, scenario, library.name, corner, cell_name), cell_name);
+    if (library.netlist_format == "cdl") return cdl_netlist("check/hdll_cdl.awk", library.netlist, cell_name);
+    return spice_netlist(library.netlist, cell_name);
+}
 
+int run_check_direct(const app::CommonOptions& options, const std::string& scenario) {
     const app::ProjectConfig config = app::load_config(options.config);
+    if (std::find(config.scenarios.begin(), config.scenarios.end(), scenario) == config.scenarios.end())
+        throw CheckError("scenario " + scenario + " is not in scenarios of " + options.config.string());
     const auto conditions = read_conditions("check/conditions.toml");
     const Bound bound = read_bound(options.config.parent_path() / "spec.toml");
     const std::string template_text = app::read_file("check/direct_charge.sp.in");
@@ -141,9 +151,7 @@ int run_check_direct(const app::CommonOptions& options, const std::string& scena
 
                         CellRun run{library.name, corner, cell, values.cells.at(cell), {}};
                         const CellNetlist netlist =
-                            library.netlist_format == "cdl"
-                                ? cdl_netlist("check/hdll_cdl.awk", library.netlist, library.cell_name(cell))
-                                : spice_netlist(library.netlist, library.cell_name(cell));
+                            direct_netlist(options, library, scenario, corner, library.cell_name(cell));
                         run.deck = build_direct_deck(template_text, netlist, library.cell_name(cell),
                                                      conditions.at(cell), header, sections.at(header.model_section));
 

@@ -76,7 +76,11 @@ std::string report_markdown(const std::string& scenario, const Bound& bound, con
             "deck. The deck takes its slew, thresholds, supply, temperature and model section from the kit "
             "Liberty header, read by the check itself. A value passes when the error is within "
          << text::number(bound.percent, 2, 'f') << " % of the direct value or "
-         << text::number(bound.femtofarads, 3, 'f') << " fF, whichever is larger.\n\n";
+         << text::number(bound.femtofarads, 3, 'f') << " fF, whichever is larger.";
+    if (scenario != "fresh")
+        text << " Each deck inlines the cell's subcircuit from the aged netlist that probecap age --scenario "
+             << scenario << " wrote, with its aged devices nested inside.";
+    text << "\n\n";
 
     text << results.rows.size() << " values were compared and " << results.misses() << " missed the bound.";
     if (!results.rows.empty()) {

@@ -27,12 +27,23 @@ std::string library_name(const kit::CornerRecord& record, const std::string& sce
 }
 
 std::string write_header(const kit::CornerRecord& record, const std::string& scenario,
-                         const std::string& generator_note) {
+                         const std::string& generator_note, const std::vector<std::string>& comment_lines) {
     std::ostringstream out;
     const std::string indent = "    ";
 
     // provenance
-    out << "/* " << generator_note << " */\n";
+    for (const auto& line : comment_lines)
+        if (line.find("*/") != std::string::npos || line.find('\n') != std::string::npos)
+            throw std::invalid_argument("write_header: comment line would break the comment: " + line);
+    if (generator_note.find("*/") != std::string::npos)
+        throw std::invalid_argument("write_header: the generator note would close the comment");
+    if (comment_lines.empty()) {
+        out << "/* " << generator_note << " */\n";
+    } else {
+        out << "/* " << generator_note << "\n";
+        for (const auto& line : comment_lines) out << " * " << line << "\n";
+        out << " */\n";
+    }
     out << "library (" << quoted(library_name(record, scenario)) << ") {\n";
     out << indent << "technology (\"cmos\");\n";
     out << indent << "delay_model : \"table_lookup\";\n";

@@ -14,6 +14,7 @@
 #include <toml++/toml.hpp>
 
 #include "app/config.h"
+#include "report/aged_findings.h"
 #include "spice/key.h"
 #include "spice/runner.h"
 #include "util/text.h"
@@ -763,6 +764,8 @@ std::string describe_checkout(const fs::path& folder) {
 }
 
 int run_findings(const app::CommonOptions& options, const FindingsOptions& findings) {
+    if (findings.scenario != "fresh") return run_aged_findings(options, findings);
+
     const app::ProjectConfig config = app::load_config(options.config);
     const Limits limits = read_limits(options.config.parent_path() / "spec.toml");
     const app::LibraryConfig& hd = config.library("hd");

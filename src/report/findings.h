@@ -247,7 +247,7 @@ struct FindingsOptions {
 
 // Write OUTPUT/findings.md and OUTPUT/findings/error_LIB__CORNER.svg. Returns 1 when a
 // median error is above kit_median_pct_plain, 0 otherwise. Throws on a missing or garbled
-// input and on a failed gnuplot run.
+// input and on a failed gnuplot run. An aged scenario goes to run_aged_findings instead.
 int run_findings(const app::CommonOptions& options, const FindingsOptions& findings);
 
 }  // namespace probecap::report

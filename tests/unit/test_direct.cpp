@@ -513,6 +513,6 @@ TEST(DirectReport, HeaderLineShowsBothValues) {
     EXPECT_FALSE(CheckResults{}.passed());
 }
 
-TEST(DirectRun, UnbuiltScenarioThrows) {
+TEST(DirectRun, UnlistedScenarioThrows) {
     EXPECT_THROW(run_check_direct(probecap::app::CommonOptions{}, "aged"), CheckError);
 }

@@ -168,14 +168,27 @@ TEST(IdvgSign, SignedThresholdAndAgedParameters) {
     EXPECT_DOUBLE_EQ(ageing::signed_threshold(Polarity::nmos, 0.6), 0.6);
     EXPECT_DOUBLE_EQ(ageing::signed_threshold(Polarity::pmos, 0.8), -0.8);
 
-    ageing::PolarityShift shift;
-    shift.vth_shift_rel = 0.06;
-    shift.mobility_rel = -0.35;
-    const auto nmos = ageing::aged_parameters(shift, Polarity::nmos, 0.6);
+    // unequal shifts, so that a polarity given the other's shows
+    ageing::Scenario scenario;
+    scenario.nmos.vth_shift_rel = 0.06;
+    scenario.nmos.mobility_rel = -0.35;
+    scenario.pmos.vth_shift_rel = 0.01;
+    scenario.pmos.mobility_rel = -0.1;
+    const auto nmos = ageing::aged_parameters(scenario, Polarity::nmos, 0.6);
     EXPECT_NEAR(nmos.dvth, 0.036, 1e-12);
     EXPECT_NEAR(nmos.u0_ratio, 0.65, 1e-12);
-    const auto pmos = ageing::aged_parameters(shift, Polarity::pmos, 0.8);
-    EXPECT_NEAR(pmos.dvth, -0.048, 1e-12);
+    const auto pmos = ageing::aged_parameters(scenario, Polarity::pmos, 0.8);
+    EXPECT_NEAR(pmos.dvth, -0.008, 1e-12);
+    EXPECT_NEAR(pmos.u0_ratio, 0.9, 1e-12);
+
+    // half and double the shifts scale the rise and the mobility change
+    const auto half = ageing::aged_parameters(scenario, Polarity::nmos, 0.6, 0.5);
+    EXPECT_NEAR(half.dvth, 0.018, 1e-12);
+    EXPECT_NEAR(half.u0_ratio, 0.825, 1e-12);
+    const auto twice = ageing::aged_parameters(scenario, Polarity::pmos, 0.8, 2.0);
+    EXPECT_NEAR(twice.dvth, -0.016, 1e-12);
+    EXPECT_NEAR(twice.u0_ratio, 0.8, 1e-12);
+    EXPECT_THROW(ageing::aged_parameters(scenario, Polarity::nmos, 0.6, 0), std::invalid_argument);
 }
 
 TEST(AgedNetlistFile, VariantsNestInsideTheCell) {

@@ -6,6 +6,7 @@
 #include <iostream>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include <toml++/toml.hpp>
 
@@ -37,6 +38,45 @@ app::SignoffPaths paths() {
 app::ProjectConfig small_config() { return app::load_config(cases / "probecap.toml"); }
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+app::SignoffPaths aged_paths() {
+    app::SignoffPaths out = paths();
+    out.config = cases / "probecap_aged.toml";
+    out.bound = cases / "vinv_bound.toml";
+    return out;
+}
+
+app::ProjectConfig aged_config() { return app::load_config(cases / "probecap_aged.toml"); }
+
+const std::string scenario = "aged_nmos_dominant";
+
+// Names of the [[spec]] rows that begin with prefix
+std::vector<std::string> spec_rows(const toml::table& root, const std::string& prefix) {
+    std::vector<std::string> names;
+    if (const toml::array* rows = root["spec"].as_array())
+        for (const auto& row : *rows) {
+            const std::string name = row.as_table()->get_as<std::string>("name")->get();
+            if (name.rfind(prefix, 0) == 0) names.push_back(name);
+        }
+    return names;
+}
+
+const toml::table* spec_row(const toml::table& root, const std::string& name) {
+    for (const auto& row : *root["spec"].as_array())
+        if (row.as_table()->get_as<std::string>("name")->get() == name) return row.as_table();
+    return nullptr;
+}
+
+// Message of what a call throws, or empty when it throws nothing
+template <typename Call>
+std::string thrown(Call call) {
+    try {
+        call();
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    return "";
+}
 
 }  // namespace
 
@@ -131,4 +171,171 @@ TEST_F(SignoffConfig, MissingFaultsOrLimitsFail) {
 TEST_F(SignoffConfig, FaultsWithoutFaultFail) {
     EXPECT_THROW(app::read_faults(cases / "faults_empty.toml"), std::runtime_error);
     EXPECT_NO_THROW(app::read_faults("signoff/faults.toml"));
+}
+
+TEST_F(SignoffConfig, ScenarioPaths) {
+    const app::SignoffPaths defaults;
+    EXPECT_EQ(defaults.bound, fs::path("config/vinv_bound.toml"));
+    EXPECT_EQ(defaults.committed_for("fresh"), fs::path("signoff/probecap.toml"));
+    EXPECT_EQ(defaults.committed_for(scenario), fs::path("signoff/aged_nmos_dominant.toml"));
+    EXPECT_EQ(defaults.fresh_for(scenario), fs::path("build/signoff-config/aged_nmos_dominant.toml"));
+    EXPECT_EQ(defaults.faults_for(scenario), fs::path("signoff/faults_aged_nmos_dominant.toml"));
+    EXPECT_NO_THROW(app::read_faults(defaults.faults_for(scenario)));
+}
+
+TEST_F(SignoffConfig, AgedConfigurationText) {
+    std::cout << "writing the aged configuration of " << aged_paths().config << std::endl;
+    const std::string text = app::aged_signoff_config_text(aged_config(), scenario, aged_paths());
+    const std::string expected = read(cases / "expected_aged.toml");
+    ASSERT_FALSE(expected.empty());
+
+    // The expected file's first line says that it is a test input.
+    EXPECT_EQ(text, expected.substr(expected.find('\n') + 1));
+    EXPECT_NO_THROW(toml::parse(text));
+}
+
+TEST_F(SignoffConfig, FreshTextOfAgedConfigNeedsNoBound) {
+    auto no_bound = aged_paths();
+    no_bound.bound = cases / "no_such_bound.toml";
+    const std::string text = app::signoff_config_text(aged_config(), no_bound);
+    EXPECT_FALSE(contains(text, "[[bench]]"));
+    EXPECT_FALSE(contains(text, "[[spec]]"));
+    EXPECT_FALSE(contains(text, "unlike_kit"));
+    EXPECT_FALSE(contains(text, scenario));
+}
+
+TEST_F(SignoffConfig, MissingBoundFailsByName) {
+    auto missing = aged_paths();
+    missing.bound = cases / "no_such_bound.toml";
+    const std::string message = thrown([&] { app::aged_signoff_config_text(aged_config(), scenario, missing); });
+    std::cout << "missing bound: " << message << std::endl;
+    EXPECT_TRUE(contains(message, "tests/cases/signoff_config/no_such_bound.toml")) << message;
+}
+
+TEST_F(SignoffConfig, GarbledBoundFails) {
+    for (const std::string name : {"vinv_bound_garbled.toml", "vinv_bound_text.toml", "vinv_bound_zero.toml",
+                                   "vinv_bound_no_table.toml", "vinv_bound_no_cases.toml",
+                                   "vinv_bound_missing_case.toml"}) {
+        auto garbled = aged_paths();
+        garbled.bound = cases / name;
+        const std::string message = thrown([&] { app::aged_signoff_config_text(aged_config(), scenario, garbled); });
+        std::cout << name << ": " << message << std::endl;
+        EXPECT_TRUE(contains(message, name)) << name << ": " << message;
+    }
+    EXPECT_DOUBLE_EQ(app::read_vinv_bound(cases / "vinv_bound.toml").percent, 4.5);
+}
+
+TEST_F(SignoffConfig, HeldCellGetsSixRowsClassCellOne) {
+    const toml::table root = toml::parse(app::aged_signoff_config_text(aged_config(), scenario, aged_paths()));
+    const std::vector<std::string> held = {"a_inv_1_shift_error",        "a_inv_1_sign",
+                                           "a_inv_1_overdrive_n_fresh",  "a_inv_1_overdrive_p_fresh",
+                                           "a_inv_1_overdrive_n_aged",   "a_inv_1_overdrive_p_aged"};
+    EXPECT_EQ(spec_rows(root, "a_inv_1_"), held);
+    EXPECT_EQ(spec_rows(root, "b_inv_1_").size(), 6u);
+    EXPECT_EQ(spec_rows(root, "a_clkinv_1_"), std::vector<std::string>{"a_clkinv_1_shift_error"});
+    EXPECT_EQ(spec_rows(root, "b_clkinv_1_"), std::vector<std::string>{"b_clkinv_1_shift_error"});
+
+    // a class case outside the range at one corner is held at the others only, with the reason
+    const toml::array* rows = root["spec"].as_array();
+    ASSERT_NE(rows, nullptr);
+    for (const auto& node : *rows) {
+        const toml::table& row = *node.as_table();
+        const std::string name = row["name"].value_or(std::string());
+        if (name == "b_clkinv_1_shift_error") {
+            const toml::array* corners = row["corners"].as_array();
+            ASSERT_NE(corners, nullptr);
+            ASSERT_EQ(corners->size(), 1u);
+            EXPECT_EQ((*corners)[0].value_or(std::string()), "tt_025C_1v80");
+            EXPECT_NE(row["reason"].value_or(std::string()).find("ss_n40C_1v44"), std::string::npos);
+            EXPECT_FALSE(row["stretch"].value_or(false));
+        }
+        if (name == "a_clkinv_1_shift_error") {
+            EXPECT_EQ(row["corners"].as_array(), nullptr);
+            EXPECT_EQ(row["min"].value_or(0.0), -4.5);
+            EXPECT_EQ(row["max"].value_or(0.0), 4.5);
+            EXPECT_EQ(row["figure"].value_or(std::string()), "vinv_a_clkinv_1.shift_error_pct");
+        }
+    }
+    EXPECT_TRUE(spec_rows(root, "a_nand2_1").empty());
+
+    // limits of each kind of row
+    const toml::table* shift = spec_row(root, "b_clkinv_1_shift_error");
+    ASSERT_NE(shift, nullptr);
+    EXPECT_EQ(shift->get_as<std::string>("figure")->get(), "vinv_b_clkinv_1.shift_error_pct");
+    EXPECT_DOUBLE_EQ((*shift)["min"].value<double>().value_or(0), -4.5);
+    EXPECT_DOUBLE_EQ((*shift)["max"].value<double>().value_or(0), 4.5);
+    const toml::table* sign = spec_row(root, "a_inv_1_sign");
+    ASSERT_NE(sign, nullptr);
+    EXPECT_EQ((*sign)["min"].value<double>(), 1.0);
+    EXPECT_FALSE(sign->contains("max"));
+    const toml::table* overdrive = spec_row(root, "b_inv_1_overdrive_p_aged");
+    ASSERT_NE(overdrive, nullptr);
+    EXPECT_EQ(overdrive->get_as<std::string>("figure")->get(), "vinv_b_inv_1.overdrive_p_aged_v");
+    EXPECT_DOUBLE_EQ((*overdrive)["min"].value<double>().value_or(0), 0.1);
+    EXPECT_FALSE(overdrive->contains("max"));
+
+    // every row's figure comes from a bench of the file
+    for (const auto& row : *root["spec"].as_array()) {
+        const std::string figure = row.as_table()->get_as<std::string>("figure")->get();
+        const std::string bench = figure.substr(0, figure.find('.'));
+        bool found = false;
+        for (const auto& entry : *root["bench"].as_array())
+            found = found || entry.as_table()->get_as<std::string>("name")->get() == bench;
+        EXPECT_TRUE(found) << figure;
+    }
+}
+
+TEST_F(SignoffConfig, AddedLibraryReachesAgedCornersCellsAndNetlists) {
+    app::ProjectConfig config = aged_config();
+    app::LibraryConfig added = config.library("nokit_b");
+    added.name = "nokit_c";
+    added.short_name = "c";
+    config.libraries.push_back(added);
+
+    // Only the kit Liberty of a corner outside the limits file is read, and nokit_c has none.
+    config.corners = {"tt_025C_1v80"};
+    auto paths = aged_paths();
+    paths.bound = cases / "vinv_bound_three.toml";
+    const std::string text = app::aged_signoff_config_text(config, scenario, paths);
+
+    EXPECT_TRUE(contains(text, "  \"build/lib/aged_nmos_dominant/nokit_b__tt_025C_1v80.lib\",\n"
+                               "  \"build/lib/aged_nmos_dominant/nokit_c__tt_025C_1v80.lib\",\n]\n"));
+    EXPECT_TRUE(contains(text, "  \"nokit_c__nand2_1\",\n"));
+    EXPECT_TRUE(contains(text, "[[cell]]\nname = \"nokit_c__nand2_1\"\n"
+                               "netlist = \"build/netlists/aged_nmos_dominant/nokit_c__{corner}/nokit_c__nand2_1.sp\"\n"));
+    EXPECT_TRUE(contains(text, "[[bench]]\nname = \"vinv_c_clkinv_1\"\n"
+                               "command = \"build/cmake/probecap vinv --bench --cell nokit_c__clkinv_1\"\n"
+                               "cell = \"nokit_c__clkinv_1\"\n"));
+    const toml::table root = toml::parse(text);
+    EXPECT_EQ(spec_rows(root, "c_inv_1_").size(), 6u);
+    EXPECT_EQ(spec_rows(root, "c_clkinv_1_").size(), 1u);
+}
+
+TEST_F(SignoffConfig, UnlikeKitOnlyOnOwnCorners) {
+    const toml::table root = toml::parse(app::aged_signoff_config_text(aged_config(), scenario, aged_paths()));
+    for (const auto& corner : *root["corner"].as_array()) {
+        const std::string name = corner.as_table()->get_as<std::string>("name")->get();
+        std::cout << "corner " << name << (corner.as_table()->contains("unlike_kit") ? " sets" : " leaves out")
+                  << " unlike_kit" << std::endl;
+        EXPECT_EQ(corner.as_table()->contains("unlike_kit"), name != "tt_025C_1v80") << name;
+    }
+}
+
+TEST_F(SignoffConfig, AgedFaultsOnlyWhenTheirFileExists) {
+    const std::string with = app::aged_signoff_config_text(aged_config(), scenario, aged_paths());
+    EXPECT_TRUE(contains(with, "# copied from tests/cases/signoff_config/faults_aged_nmos_dominant.toml\n"));
+    EXPECT_TRUE(contains(with, "fails = \"spec:a_inv_1_sign\"\n"));
+    EXPECT_FALSE(contains(with, "name = \"one\""));
+
+    auto without = aged_paths();
+    without.faults = cases / "no_faults_here" / "faults.toml";
+    const std::string text = app::aged_signoff_config_text(aged_config(), scenario, without);
+    EXPECT_FALSE(contains(text, "[[fault]]"));
+    EXPECT_FALSE(contains(text, "faults_aged_nmos_dominant"));
+}
+
+TEST_F(SignoffConfig, UncharacterisedOrFreshScenarioFails) {
+    EXPECT_THROW(app::aged_signoff_config_text(aged_config(), "fresh", aged_paths()), std::runtime_error);
+    EXPECT_THROW(app::aged_signoff_config_text(aged_config(), "aged_other", aged_paths()), std::runtime_error);
+    EXPECT_THROW(app::aged_signoff_config_text(small_config(), scenario, aged_paths()), std::runtime_error);
 }

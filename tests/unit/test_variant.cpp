@@ -302,6 +302,16 @@ TEST(AgedNetlist, HdCallsInMicrometres) {
     EXPECT_DOUBLE_EQ(calls[1].l, 0.15);
 }
 
+TEST(AgedNetlist, HdCallsKeepTheirNodes) {
+    const auto calls = ageing::device_calls(read_text(test::source_path("tests/fixtures/hd_inv_2.spice")));
+    ASSERT_EQ(calls.size(), 4u);
+    using Nodes = std::vector<std::string>;
+    EXPECT_EQ(calls[0].nodes, (Nodes{"Y", "A", "VGND", "VNB"}));
+    EXPECT_EQ(calls[1].nodes, (Nodes{"VPWR", "A", "Y", "VPB"}));
+    EXPECT_EQ(calls[2].nodes, (Nodes{"VGND", "A", "Y", "VNB"}));
+    EXPECT_EQ(calls[3].nodes, (Nodes{"Y", "A", "VPWR", "VPB"}));
+}
+
 TEST(AgedNetlist, ConvertedHdllCallsWithMultiplier) {
     std::vector<kit::Rewrite> rewrites;
     const auto converted = kit::convert_cdl_subckt(read_text(test::source_path("tests/fixtures/hdll_inv_2.cdl")),
@@ -309,6 +319,7 @@ TEST(AgedNetlist, ConvertedHdllCallsWithMultiplier) {
     const auto calls = ageing::device_calls(converted.text);
     ASSERT_EQ(calls.size(), 2u);
     EXPECT_EQ(calls[0].instance, "XMIN1");
+    EXPECT_EQ(calls[0].nodes, (std::vector<std::string>{"Y", "A", "VGND", "VNB"}));
     EXPECT_EQ(calls[0].device, "sky130_fd_pr__nfet_01v8");
     EXPECT_DOUBLE_EQ(calls[0].w, 0.65);
     EXPECT_DOUBLE_EQ(calls[0].l, 0.15);
@@ -331,6 +342,7 @@ TEST(AgedNetlist, SpacedParametersOnContinuation) {
     const auto calls = ageing::device_calls(text);
     ASSERT_EQ(calls.size(), 1u);
     EXPECT_EQ(calls[0].instance, "X5");
+    EXPECT_EQ(calls[0].nodes, (std::vector<std::string>{"Y", "A", "VGND", "VNB"}));
     EXPECT_DOUBLE_EQ(calls[0].w, 0.42);
     EXPECT_DOUBLE_EQ(calls[0].l, 0.15);
     EXPECT_DOUBLE_EQ(calls[0].m, 3.0);

@@ -1,0 +1,23 @@
+// probecap vinv
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+#include "app/commands.h"
+
+namespace probecap::app {
+
+struct VinvOptions {
+    bool write_bound = false;            // state the class bound in bound_file
+    std::string bench_cell;              // full cell name: one case for signoff, from its environment
+    std::filesystem::path output_dir = "reports";
+    std::filesystem::path bound_file = "config/vinv_bound.toml";
+};
+
+// Predict and simulate the inversion voltage of every class and held inverter, fresh and
+// aged, and write OUTPUT/vinv.md. Returns 1 when a held inverter misses the sign, the bound or
+// the overdrive limit, or when the stated bound differs from the class cases' own.
+int run_vinv(const CommonOptions& options, const VinvOptions& vinv);
+
+}  // namespace probecap::app

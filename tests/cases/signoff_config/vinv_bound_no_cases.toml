@@ -1,0 +1,3 @@
+# Bound file without its class cases
+[bound]
+shift_error_pct = 4.5

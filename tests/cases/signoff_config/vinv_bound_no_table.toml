@@ -1,0 +1,2 @@
+# Bound file with the bound outside its table
+shift_error_pct = 4.5

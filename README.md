@@ -4,7 +4,7 @@ ProbeCap measures the input and three-state pin capacitance of sky130 standard c
 
 Each input pin is driven by an ideal ramp at the library's reference slew, with its side inputs tied to the rails, and each edge of a combinational case starts from its own DC operating point. The rise capacitance is the charge delivered between the rising slew thresholds divided by the voltage between them, and the fall capacitance is found the same way on the falling edge. The written value of a pin is the largest over its sensitising side vectors. The three-state buffer ebufn_4 and the flop dfrtp_1 are measured in the enable and storage states listed in `config/cells.toml`, and the three-state output of ebufn_4 is measured with its driver off.
 
-The ageing path shifts every transistor of a cell by a stated scenario (`scenarios/aged_nmos_dominant.toml`, NMOS |Vth| +6 % and mobility -35 %, PMOS |Vth| +1 %). `probecap age` writes self-contained aged netlists for each library and corner, in which every device calls an aged copy of its kit subcircuit with its own `dvth` and `u0_ratio`, and `probecap idvg` shows in Id-Vg sweeps that the shifts take effect. The inversion voltage and the aged libraries follow in the next release.
+The ageing path shifts every transistor of a cell by a stated scenario (`scenarios/aged_nmos_dominant.toml`, NMOS |Vth| +6 % and mobility -35 %, PMOS |Vth| +1 %). `probecap age` writes self-contained aged netlists for each library and corner, in which every device calls an aged copy of its kit subcircuit with its own `dvth` and `u0_ratio`, and `probecap idvg` shows in Id-Vg sweeps that the shifts take effect. Every scenario in `scenarios` of `config/probecap.toml` other than `fresh` is characterised on these aged netlists with the same bench and written as its own libraries, named `KITNAME__probecap_SCENARIO`. The direct-run check holds the aged values to the same bound, and `reports/findings_SCENARIO.md` compares each of them with the fresh value. The inversion voltage follows in the next release.
 
 ## Set-up and use
 
@@ -12,12 +12,15 @@ On a fresh machine, from the project's root:
 
 | command | what it does |
 | --- | --- |
-| `make` | builds `probecap`, reads the kit, runs the input-charge benches in ngspice and writes the libraries |
+| `make` | builds `probecap`, reads the kit, writes the aged netlists, runs the input-charge benches in ngspice and writes the fresh and aged libraries |
 | `make age` | writes the aged netlists of every scenario in `[ageing]` of `config/probecap.toml` |
 | `make idvg` | sweeps the devices fresh and aged, writes `reports/idvg.md` with its plots, and fails when the ageing proof misses |
-| `make signoff-config` | rewrites `signoff/probecap.toml` from the lists of `config/probecap.toml` and from `signoff/faults.toml` |
+| `make vinv` | predicts and simulates the inversion voltage of the inverters fresh and aged, writes `reports/vinv.md`, and fails when inv_2 misses the sign, the class bound or the overdrive limit |
+| `make vinv-bound` | measures the class bound again and states it in `config/vinv_bound.toml` (not part of `make check`) |
+| `make signoff-config` | rewrites `signoff/probecap.toml` and `signoff/aged_nmos_dominant.toml` from the lists of `config/probecap.toml`, the bound in `config/vinv_bound.toml` and the faults files in `signoff/` |
+| `make samples` | copies the fresh libraries to `liberty/` and the aged ones to `liberty/SCENARIO/` |
 | `make benchmark` | times the bench on nand3_2 and dfrtp_1 at tt against one ngspice run per case and edge through `.lib`, and writes `reports/benchmark.md` (not part of `make check`) |
-| `make check` | builds the project and passes every unit test, the flow, the aged netlists, the Id-Vg proof, the direct-run check, the findings with their kit-median gate, the Yosys mapping, the OpenSTA read-back and `signoff run signoff/probecap.toml` |
+| `make check` | builds the project and passes every unit test, the flow, the aged netlists, the Id-Vg proof, the inversion voltage, the direct-run check and the findings of every scenario with the kit-median gate on the fresh ones, the Yosys mapping, the OpenSTA read-back and `signoff run` on both sign-off configurations |
 
 `scripts/install-deps.sh` installs the Debian packages that the build needs (run it as root once; `.ci/run` calls it). `PDK_ROOT` must point at the kit folder that holds `sky130A` and `sky130_fd_sc_hdll`.
 
@@ -25,22 +28,24 @@ On a fresh machine, from the project's root:
 
 | path | contents |
 | --- | --- |
-| `build/lib/fresh/LIB__CORNER.lib` | merged Liberty of one library and corner |
-| `build/cells/fresh/LIB__CORNER/LIB__CELL.lib` | one cell group |
-| `build/results/fresh/LIB__CORNER/LIB__CELL.json` | every measured case, with its windows and the written values in fF |
+| `build/lib/SCENARIO/LIB__CORNER.lib` | merged Liberty of one scenario, library and corner |
+| `build/cells/SCENARIO/LIB__CORNER/LIB__CELL.lib` | one cell group |
+| `build/results/SCENARIO/LIB__CORNER/LIB__CELL.json` | every measured case, with its windows and the written values in fF |
 | `build/netlists/LIB/LIB__CELL.sp` | the netlist that was characterised; hdll rewrites are listed in `build/netlists/sky130_fd_sc_hdll/REWRITES.md` |
 | `build/corners/LIB__CORNER.json` | header values and cell views read from the kit |
 | `build/netlists/SCENARIO/LIB__CORNER/LIB__CELL.sp` | aged netlist of one cell, with the aged device subcircuits of that corner inside it |
 | `build/reports/age_SCENARIO.md` | the fresh threshold, `dvth` and `u0_ratio` of every device geometry at each corner |
 | `reports/idvg.md` | the Id-Vg proof and the scenario's shifts, with plots in `reports/idvg/SCENARIO/` (committed, made by `make idvg`) |
 | `reports/findings.md` | hd against hdll and each against the kit's shipped values, with histograms in `reports/findings/` (committed, made by `make findings`) |
+| `reports/findings_SCENARIO.md` | every aged value against the fresh one, with the change in fF and in percent and whether it lies within the direct-run bound (committed, made by `make findings`) |
 | `reports/benchmark.md` | the last `make benchmark`, committed |
-| `build/reports/direct_fresh.md` | every written value against an independent direct ngspice run (`make check-direct`) |
+| `build/reports/direct_SCENARIO.md` | every written value of one scenario against a direct ngspice run (`make check-direct`) |
 | `build/cache/` | raw ngspice outputs keyed by the SHA-256 of the expanded deck, the model files it reads and the `ngspice -v` text |
 | `build/lists.mk` | libraries, corners, scenarios and cells of `config/probecap.toml` for the Makefile, written by `probecap list --make` |
-| `build/signoff-config/probecap.toml` | the sign-off configuration written fresh by `make signoff`, which the committed `signoff/probecap.toml` must equal |
-| `build/signoff/probecap/report.json` | the sign-off report |
-| `liberty/` | committed sample libraries, copied from `build/lib/fresh` by `make samples` |
+| `reports/vinv.md` | the inversion voltage of every inverter, fresh and aged, predicted and simulated (committed, made by `make vinv`) |
+| `build/signoff-config/NAME.toml` | a sign-off configuration written fresh by `make signoff`, which the committed `signoff/NAME.toml` must equal |
+| `build/signoff/NAME/report.json` | the sign-off report of `signoff/NAME.toml` (`probecap` or `aged_nmos_dominant`) |
+| `liberty/`, `liberty/SCENARIO/` | committed sample libraries, copied from `build/lib/fresh` and `build/lib/SCENARIO` by `make samples` |
 
 ## Tools
 
