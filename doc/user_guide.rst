@@ -265,7 +265,7 @@ The direct check holds every aged value to the same bound as a fresh one. There 
    * - within
      - whether the size of the change is at most the bound
 
-A paragraph above the tables states how many values moved by more than the bound and gives the largest change. The report names the run that made it: the probecap commit, the ngspice version and the digest of the cache keys of both scenarios' result files. ``make findings`` rewrites the fresh report first, so the commit is marked dirty only by changes outside ``reports/``. The aged libraries are unlike the kit by design, so the kit-median gate does not apply to them. The command fails on a missing or garbled library or result file, on a pin that one library writes and the other does not, and on an aged library that does not carry its scenario's name. Under ``aged_nmos_dominant``, hd inv_2 A at tt_025C_1v80 moves from 4.591 fF to 4.544 fF on the rise (-1.0 %), and 30 of the 192 values move by more than the bound. All of those are rising edges that fall, and the largest is hd a21oi_2 A1 at tt_025C_1v80 (-11.0 %, in ``reports/findings_aged_nmos_dominant.md``).
+A paragraph above the tables states how many values moved by more than the bound and gives the largest change. The report names the run that made it: the probecap commit, the ngspice version and the digest of the cache keys of both scenarios' result files. Like every generated report, it marks the commit dirty only for changes outside ``reports/``, because the reports of one ``make check`` rewrite each other's folder. The aged libraries are unlike the kit by design, so the kit-median gate does not apply to them. The command fails on a missing or garbled library or result file, on a pin that one library writes and the other does not, and on an aged library that does not carry its scenario's name. Under ``aged_nmos_dominant``, hd inv_2 A at tt_025C_1v80 moves from 4.591 fF to 4.544 fF on the rise (-1.0 %), and 30 of the 192 values move by more than the bound. All of those are rising edges that fall, and the largest is hd a21oi_2 A1 at tt_025C_1v80 (-11.0 %, in ``reports/findings_aged_nmos_dominant.md``).
 
 ``make samples`` copies the aged libraries to ``liberty/NAME/``.
 

@@ -12,6 +12,7 @@
 #include <toml++/toml.hpp>
 
 #include "app/ageing_run.h"
+#include "report/aged_findings.h"
 #include "report/findings.h"
 #include "util/text.h"
 
@@ -501,7 +502,7 @@ int run_idvg(const CommonOptions& options, const IdvgOptions& idvg) {
     }
     const fs::path report = idvg.output_dir / "idvg.md";
     write_file_atomic(report, idvg_markdown(context, proof, scenarios, proof_rel, keys,
-                                            report::describe_checkout(fs::current_path()), plots));
+                                            report::describe_checkout_outside(fs::current_path(), idvg.output_dir), plots));
     std::cout << "idvg: report " << report.string() << std::endl;
 
     // summary of each device and corner

@@ -15,6 +15,7 @@
 #include "ageing/vinv.h"
 #include "app/ageing.h"
 #include "app/ageing_run.h"
+#include "report/aged_findings.h"
 #include "report/findings.h"
 #include "spice/deck.h"
 #include "util/text.h"
@@ -478,7 +479,7 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
     }
     const ageing::ClassBound measured = ageing::class_bound(class_cases);
     const double measured_pct = std::ceil(std::fabs(class_cases[measured.largest].shift_error) * 10) / 10;
-    const std::string commit = report::describe_checkout(fs::current_path());
+    const std::string commit = report::describe_checkout_outside(fs::current_path(), options_vinv.output_dir);
     const std::string run = "probecap " + commit + " with " + spice::ngspice_version_token(context.version_text) +
                             ", " + std::to_string(measured.used) + " of " + std::to_string(class_cases.size()) +
                             " class cases inside the relation's range";

@@ -750,19 +750,6 @@ std::string findings_markdown(const RunInfo& run, const std::vector<CornerSectio
     return out.str();
 }
 
-std::string describe_checkout(const fs::path& folder) {
-    spice::ProgramOutput run;
-    try {
-        run = spice::run_program({"git", "-C", folder.string(), "describe", "--always", "--dirty"});
-    } catch (const std::exception&) {
-        return "no git checkout";
-    }
-    std::string text = run.output;
-    while (!text.empty() && std::isspace(static_cast<unsigned char>(text.back()))) text.pop_back();
-    if (run.exit_status != 0 || text.empty() || text.find_first_of(" \t\n") != std::string::npos) return "no git checkout";
-    return text;
-}
-
 int run_findings(const app::CommonOptions& options, const FindingsOptions& findings) {
     if (findings.scenario != "fresh") return run_aged_findings(options, findings);
 
@@ -922,7 +909,7 @@ int run_findings(const app::CommonOptions& options, const FindingsOptions& findi
     // write the report
     RunInfo run;
     run.scenario = findings.scenario;
-    run.commit = describe_checkout(fs::current_path());
+    run.commit = describe_checkout_outside(fs::current_path(), findings.output_dir);
     run.ngspice = *versions.begin();
     run.digest = keys_digest(keys);
     run.result_files = keys.size();

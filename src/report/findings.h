@@ -235,8 +235,6 @@ std::string findings_markdown(const RunInfo& run, const std::vector<CornerSectio
                               const Limits& limits, const std::vector<Gate>& gates,
                               const std::vector<Histogram>& histograms);
 
-// "git describe --always --dirty" in the folder, or "no git checkout".
-std::string describe_checkout(const std::filesystem::path& folder);
 
 struct FindingsOptions {
     std::string scenario = "fresh";

@@ -15,6 +15,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "report/aged_findings.h"
 #include "report/findings.h"
 
 using namespace probecap::report;
@@ -389,8 +390,8 @@ TEST(FindingsDigest, SortedKeys) {
 TEST(FindingsDigest, FolderWithoutGit) {
     const fs::path folder = fs::temp_directory_path() / ("probecap_findings_nogit_" + std::to_string(getpid()));
     fs::create_directories(folder);
-    EXPECT_EQ(describe_checkout(folder), "no git checkout");
-    EXPECT_EQ(describe_checkout(folder / "absent"), "no git checkout");
+    EXPECT_EQ(probecap::report::describe_checkout_outside(folder, folder / "reports"), "no git checkout");
+    EXPECT_EQ(probecap::report::describe_checkout_outside(folder / "absent", folder / "reports"), "no git checkout");
     fs::remove_all(folder);
 }
 
