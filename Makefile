@@ -20,20 +20,23 @@ export LC_CTYPE := C
 export LC_MESSAGES := C
 LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
 
-# LIBRARIES, CORNERS, SCENARIOS and CELLS come from config/probecap.toml through
+# LIBRARIES, CORNERS, SCENARIOS, CELLS, AGEING_SCENARIOS, EXTRACTED_SCENARIO and EXTRACTED_CORNERS come from
+# config/probecap.toml through
 # build/lists.mk, which the binary writes. On a clean clone make builds the binary, writes
 # the list and reads the Makefile again. Goals that need no list skip the include, so that
 # make clean builds nothing and make check compiles in its own timed build step.
 LISTS := $(BUILD)/lists.mk
-NO_LISTS := clean check test signoff-config benchmark $(PROBECAP)
+NO_LISTS := clean check test signoff-config benchmark extract $(PROBECAP)
 ifneq ($(filter-out $(NO_LISTS),$(or $(MAKECMDGOALS),all)),)
 include $(LISTS)
 endif
 
 # pairs written by the flow
-PAIRS := $(foreach library,$(LIBRARIES),$(foreach corner,$(CORNERS),$(library)__$(corner)))
-LIBS := $(foreach scenario,$(SCENARIOS),$(foreach pair,$(PAIRS),$(BUILD)/lib/$(scenario)/$(pair).lib))
-AGED_SCENARIOS := $(filter-out fresh,$(SCENARIOS))
+# corners that a scenario writes: the extracted scenario leaves out those whose model misses
+scenario_corners = $(if $(filter $(1),$(EXTRACTED_SCENARIO)),$(EXTRACTED_CORNERS),$(CORNERS))
+LIBS := $(foreach scenario,$(SCENARIOS),$(foreach library,$(LIBRARIES),$(foreach corner,$(call scenario_corners,$(scenario)),$(BUILD)/lib/$(scenario)/$(library)__$(corner).lib)))
+EXTRACTED := $(filter $(EXTRACTED_SCENARIO),$(SCENARIOS))
+AGED_SCENARIOS := $(filter-out fresh $(EXTRACTED),$(SCENARIOS))
 
 .PHONY: all test signoff signoff-config check samples clean FORCE
 
@@ -53,13 +56,22 @@ $(BUILD)/prepare.stamp: $(PROBECAP) config/probecap.toml
 	$(PROBECAP) prepare
 	@touch $@
 
+# netlists extracted by Magic from the kit's layouts, held to the plain ones
+.PHONY: extract
+extract: $(BUILD)/netlists/extracted.stamp
+
+$(BUILD)/netlists/extracted.stamp: $(BUILD)/prepare.stamp $(PROBECAP) scripts/magic/extract.tcl config/probecap.toml
+	$(PROBECAP) extract
+	@touch $@
+
 # input-charge bench, every cell of a scenario in one job pool
 $(BUILD)/cells/%.stamp: $(BUILD)/prepare.stamp $(PROBECAP) decks/input_charge.sp.in config/probecap.toml config/cells.toml
 	$(PROBECAP) characterise --scenario $*
 	@touch $@
 
-# an aged scenario's bench runs on its aged netlists
+# an aged scenario's bench runs on its aged netlists, the extracted one's on the netlists of make extract
 $(foreach scenario,$(AGED_SCENARIOS),$(eval $(BUILD)/cells/$(scenario).stamp: $(BUILD)/netlists/$(scenario).stamp))
+$(foreach scenario,$(EXTRACTED),$(eval $(BUILD)/cells/$(scenario).stamp: $(BUILD)/netlists/extracted.stamp))
 
 # merged library: header, cell groups, closing brace
 $(BUILD)/lib/%.lib: $(foreach scenario,$(SCENARIOS),$(BUILD)/cells/$(scenario).stamp)
@@ -69,7 +81,7 @@ $(BUILD)/lib/%.lib: $(foreach scenario,$(SCENARIOS),$(BUILD)/cells/$(scenario).s
 	cat $(BUILD)/cells/$*/*.lib >> $@.tmp && echo "}" >> $@.tmp && mv $@.tmp $@
 	@echo "merged $@"
 
-# committed samples, fresh in liberty/ and each aged scenario in liberty/SCENARIO/
+# committed samples, fresh in liberty/ and every other scenario in liberty/SCENARIO/
 samples: $(LIBS)
 	@mkdir -p liberty
 	@for lib in $(filter $(BUILD)/lib/fresh/%,$(LIBS)); do cp $$lib liberty/; echo "sample liberty/$$(basename $$lib)"; done
@@ -110,8 +122,10 @@ test: $(PROBECAP)
 	@cmake --build $(CMAKE_BUILD) -j $(JOBS) --target probecap_tests
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
-# one sign-off configuration for the fresh libraries and one for each aged scenario
-SIGNOFF_CONFIGS := signoff/probecap.toml $(foreach scenario,$(filter-out fresh,$(SCENARIOS)),signoff/$(scenario).toml)
+# one sign-off configuration for the fresh libraries, one for each aged scenario and one for
+# the extracted libraries
+SIGNOFF_CONFIGS := signoff/probecap.toml $(foreach scenario,$(AGED_SCENARIOS),signoff/$(scenario).toml) \
+  $(if $(EXTRACTED),signoff/probecap_extracted.toml)
 
 # The fresh copies go outside build/signoff/, which signoff empties on each run. Every
 # configuration runs whole, even after another one has failed.
@@ -128,6 +142,7 @@ signoff-config: $(PROBECAP)
 check:
 	@scripts/timed.sh build $(MAKE) --no-print-directory $(PROBECAP)
 	@scripts/timed.sh unit-tests $(MAKE) --no-print-directory test
+	@scripts/timed.sh extract $(MAKE) --no-print-directory extract
 	@scripts/timed.sh flow $(MAKE) --no-print-directory all
 	@scripts/timed.sh age $(MAKE) --no-print-directory age
 	@scripts/timed.sh idvg $(MAKE) --no-print-directory idvg
@@ -142,7 +157,7 @@ check:
 clean:
 	rm -rf $(BUILD)
 
-# findings of every scenario, with the kit-median gate in the fresh report
+# findings of every scenario, with the kit-median gates in the fresh and extracted reports
 .PHONY: findings
 findings: $(LIBS)
 	@status=0; for scenario in $(SCENARIOS); do $(PROBECAP) findings --scenario $$scenario || status=1; done; exit $$status

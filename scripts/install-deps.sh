@@ -10,7 +10,7 @@ packages=(
 )
 
 # tools the flow calls that come with the machine
-for tool in ngspice signoff; do
+for tool in ngspice magic signoff; do
   command -v "$tool" >/dev/null || { echo "install-deps: $tool is not on PATH" >&2; exit 1; }
 done
 

@@ -9,6 +9,7 @@
 #include "app/vinv.h"
 #include "app/commands.h"
 #include "app/config.h"
+#include "app/extract.h"
 #include "app/lists.h"
 #include "app/signoff_config.h"
 #include "check/direct.h"
@@ -93,6 +94,12 @@ int main(int argc, char** argv) {
     vinv->add_option("--output-dir", vinv_options.output_dir, "report folder")->capture_default_str();
     vinv->add_option("--bound-file", vinv_options.bound_file, "class bound")->capture_default_str();
 
+    // extract
+    probecap::app::ExtractOptions extract_options;
+    auto* extract = app.add_subcommand("extract", "extract every cell with Magic and compare it with the plain netlist");
+    extract->add_option("--magic", extract_options.magic, "Magic executable")->capture_default_str();
+    extract->add_option("--script", extract_options.script, "extraction script")->capture_default_str();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -110,6 +117,7 @@ int main(int argc, char** argv) {
         if (*age) return probecap::app::run_age(options, age_scenario);
         if (*idvg) return probecap::app::run_idvg(options, idvg_options);
         if (*vinv) return probecap::app::run_vinv(options, vinv_options);
+        if (*extract) return probecap::app::run_extract(options, extract_options);
         if (*signoff_config) return probecap::app::run_signoff_config(options, signoff_output_dir);
     } catch (const std::exception& error) {
         std::cerr << "probecap: " << error.what() << "\n";

@@ -40,17 +40,6 @@ fs::path scenario_file(const CommonOptions& options, const std::string& scenario
     return options.config.parent_path().parent_path() / "scenarios" / (scenario + ".toml");
 }
 
-fs::path characterised_netlist_file(const CommonOptions& options, const std::string& scenario,
-                                   const std::string& library, const std::string& corner,
-                                   const std::string& cell_name) {
-    if (scenario == "fresh") return netlist_file(options, library, cell_name);
-    const fs::path aged = aged_netlist_file(options, scenario, library, corner, cell_name);
-    if (!fs::is_regular_file(aged))
-        throw std::runtime_error("aged netlist " + aged.string() + " is missing, run probecap age --scenario " +
-                                 scenario + " (make age) first");
-    return aged;
-}
-
 std::vector<std::string> aged_library_comment(const fs::path& scenario_toml, const fs::path& spec_toml,
                                               const std::string& corner, double temperature_c) {
     const ageing::AgeingLimits limits = ageing::read_ageing_limits(spec_toml);

@@ -24,12 +24,6 @@ std::filesystem::path aged_netlist_file(const CommonOptions& options, const std:
 // scenarios/NAME.toml next to the configuration's folder
 std::filesystem::path scenario_file(const CommonOptions& options, const std::string& scenario);
 
-// Netlist that characterise reads: the prepared netlist for fresh, the aged netlist of the
-// library and corner otherwise. Throws when the aged netlist is missing.
-std::filesystem::path characterised_netlist_file(const CommonOptions& options, const std::string& scenario,
-                                                 const std::string& library, const std::string& corner,
-                                                 const std::string& cell_name);
-
 // Comment lines of an aged library: the scenario's name and label, its shifts with their
 // sources, and every extrapolation note at the library's corner
 std::vector<std::string> aged_library_comment(const std::filesystem::path& scenario_toml,

@@ -89,7 +89,7 @@ CellJob plan_cell(const CommonOptions& options, const ProjectConfig& config, con
         entry.cases = measure::cases_for_cell(states, cell, entry.kit_cell);
         const spice::BenchTiming timing = spice::bench_timing(entry.record, config.bench, slowest);
         const fs::path netlist_path =
-            characterised_netlist_file(options, scenario, library.name, corner, entry.cell_name);
+            characterised_netlist_file(options, config, scenario, library.name, corner, entry.cell_name);
         const kit::Subcircuit netlist = kit::extract_spice_subckt(read_file(netlist_path), entry.cell_name);
         entry.deck = spice::build_input_charge_deck(template_text, netlist, entry.kit_cell, entry.record,
                                                     entry.cases, timing, config.models);
@@ -235,11 +235,12 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
     for (const auto& library : config.libraries) {
         if (!selected(selection.library, library.name, library.short_name)) continue;
         for (const auto& corner : config.corners) {
-            if (!selected(selection.corner, corner)) continue;
+            if (!selected(selection.corner, corner) || !written_in(config, scenario, corner)) continue;
             const json prepared = read_prepared(options, library.name, corner);
             pairs.insert(pair_name(library.name, corner));
             for (const auto& cell : config.cells) {
                 if (!selected(selection.cell, cell, library.cell_name(cell))) continue;
+                if (!written_in(config, scenario, corner, library.cell_name(cell))) continue;
                 cell_jobs.push_back(plan_cell(options, config, scenario, library, corner, cell, prepared, states,
                                               template_text, slowest, version_text));
             }

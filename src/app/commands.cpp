@@ -82,6 +82,36 @@ fs::path netlist_file(const CommonOptions& options, const std::string& library, 
     return options.build / "netlists" / library / (cell_name + ".sp");
 }
 
+fs::path extracted_netlist_file(const CommonOptions& options, const std::string& library,
+                                const std::string& cell_name) {
+    return options.build / "netlists" / "extracted" / library / (cell_name + ".sp");
+}
+
+fs::path characterised_netlist_file(const CommonOptions& options, const ProjectConfig& config,
+                                    const std::string& scenario, const std::string& library,
+                                    const std::string& corner, const std::string& cell_name) {
+    switch (scenario_kind(config, scenario)) {
+    case ScenarioKind::fresh:
+        return netlist_file(options, library, cell_name);
+    case ScenarioKind::aged: {
+        const fs::path aged = aged_netlist_file(options, scenario, library, corner, cell_name);
+        if (!fs::is_regular_file(aged))
+            throw std::runtime_error("aged netlist " + aged.string() + " is missing, run probecap age --scenario " +
+                                     scenario + " (make age) first");
+        return aged;
+    }
+    case ScenarioKind::extracted: {
+        // Never fall back to the plain netlist, which would write plain values under the extracted name.
+        const fs::path extracted = extracted_netlist_file(options, library, cell_name);
+        if (!fs::is_regular_file(extracted))
+            throw std::runtime_error("extracted netlist " + extracted.string() +
+                                     " is missing, run probecap extract (make extract) first");
+        return extracted;
+    }
+    }
+    throw std::logic_error("unknown scenario kind");
+}
+
 int run_prepare(const CommonOptions& options) {
     const ProjectConfig config = load_config(options.config);
 
@@ -138,10 +168,15 @@ int run_header(const CommonOptions& options, const std::string& scenario, const 
                        ", merged by the Makefile). Header values are read from the kit's " +
                        record.kit_library_name + "; every capacitance is measured by ProbeCap in " + version;
 
-    // name the scenario in an aged library
+    // name the netlists behind the values, aged for any other scenario
     std::vector<std::string> comment;
     if (scenario == "fresh") {
         note += ".";
+    } else if (config.extracted && config.extracted->scenario == scenario) {
+        note += " on netlists extracted from the kit's layouts with Magic (probecap extract).";
+        comment = {"The extracted netlists carry the wiring capacitance of each cell's layout, which the kit's",
+                   "transistor netlists leave out, so these values differ from " +
+                       liberty::library_name(record, "fresh") + "."};
     } else {
         note += " on the aged netlists of probecap age --scenario " + scenario + ".";
         comment = aged_library_comment(scenario_file(options, scenario), options.config.parent_path() / "spec.toml",

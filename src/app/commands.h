@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "app/config.h"
 #include "spice/runner.h"
 
 namespace probecap::app {
@@ -35,6 +36,16 @@ std::filesystem::path corner_file(const CommonOptions& options, const std::strin
 // build/netlists/LIB/CELL.sp, fresh netlists
 std::filesystem::path netlist_file(const CommonOptions& options, const std::string& library,
                                    const std::string& cell_name);
+// build/netlists/extracted/LIB/CELL.sp, written by probecap extract
+std::filesystem::path extracted_netlist_file(const CommonOptions& options, const std::string& library,
+                                             const std::string& cell_name);
+
+// Netlist that characterise reads: the prepared netlist for fresh, the aged netlist of the
+// library and corner for an aged scenario, the extracted netlist for the extracted one.
+// Throws when an aged or extracted netlist is missing, naming it and the command that writes it.
+std::filesystem::path characterised_netlist_file(const CommonOptions& options, const ProjectConfig& config,
+                                                 const std::string& scenario, const std::string& library,
+                                                 const std::string& corner, const std::string& cell_name);
 
 // Run jobs in a fresh pool over the result cache, with a progress line per job and a summary.
 std::vector<spice::JobResult> run_jobs(const CommonOptions& options, const std::string& command,

@@ -113,11 +113,67 @@ VinvSettings read_vinv(const toml::table& table, const std::vector<std::string>&
     return vinv;
 }
 
+ExtractedSettings read_extracted(const toml::table& table, const std::optional<AgeingSettings>& ageing) {
+    check_keys(table, {"scenario", "left_out_corners", "left_out_cells"}, "extracted");
+    ExtractedSettings extracted;
+    extracted.scenario = required_string(table, "scenario", "extracted");
+    for (const auto& [key, list] : {std::pair{"left_out_corners", &extracted.left_out_corners},
+                                    std::pair{"left_out_cells", &extracted.left_out_cells}}) {
+        const toml::node* node = table.get(key);
+        if (!node) continue;
+        const toml::array* array = node->as_array();
+        if (!array) throw std::runtime_error(std::string("config: extracted.") + key + " is not a list");
+        for (const auto& item : *array) {
+            auto text = item.value<std::string>();
+            if (!text) throw std::runtime_error(std::string("config: extracted.") + key + " holds a non-string");
+            list->push_back(*text);
+        }
+    }
+    if (extracted.scenario == "fresh")
+        throw std::runtime_error("config: extracted.scenario names fresh, whose cells come from the plain netlists");
+    const auto& aged = ageing ? ageing->scenarios : std::vector<std::string>{};
+    if (std::find(aged.begin(), aged.end(), extracted.scenario) != aged.end())
+        throw std::runtime_error("config: extracted.scenario " + extracted.scenario +
+                                 " is in ageing.scenarios too, so its netlists would be both aged and extracted");
+    return extracted;
+}
+
 }  // namespace
+
+bool written_in(const ProjectConfig& config, const std::string& scenario, const std::string& corner,
+                const std::string& cell_name) {
+    if (!config.extracted || config.extracted->scenario != scenario) return true;
+    const auto& corners = config.extracted->left_out_corners;
+    const auto& cells = config.extracted->left_out_cells;
+    if (std::find(corners.begin(), corners.end(), corner) != corners.end()) return false;
+    return cell_name.empty() || std::find(cells.begin(), cells.end(), cell_name) == cells.end();
+}
+
+std::vector<std::string> written_corners(const ProjectConfig& config, const std::string& scenario) {
+    std::vector<std::string> corners;
+    for (const auto& corner : config.corners)
+        if (written_in(config, scenario, corner)) corners.push_back(corner);
+    return corners;
+}
+
+ScenarioKind scenario_kind(const ProjectConfig& config, const std::string& scenario) {
+    if (std::find(config.scenarios.begin(), config.scenarios.end(), scenario) == config.scenarios.end())
+        throw std::runtime_error("scenario " + scenario + " is not in scenarios of the configuration");
+    if (scenario == "fresh") return ScenarioKind::fresh;
+    if (config.extracted && config.extracted->scenario == scenario) return ScenarioKind::extracted;
+    const auto& aged = config.ageing ? config.ageing->scenarios : std::vector<std::string>{};
+    if (std::find(aged.begin(), aged.end(), scenario) != aged.end()) return ScenarioKind::aged;
+    throw std::runtime_error("scenario " + scenario + " is neither fresh, aged nor extracted");
+}
 
 const VinvSettings& vinv_settings(const ProjectConfig& config) {
     if (!config.vinv) throw std::runtime_error("config: no [vinv] table");
     return *config.vinv;
+}
+
+const ExtractSettings& extract_settings(const ProjectConfig& config) {
+    if (!config.extract) throw std::runtime_error("config: no [extract] table");
+    return *config.extract;
 }
 
 const AgeingSettings& ageing_settings(const ProjectConfig& config) {
@@ -189,6 +245,14 @@ ProjectConfig load_config(const std::filesystem::path& path) {
         if (index == "driver_waveform") library.slew_index = kit::SlewIndexSource::driver_waveform;
         else if (index == "delay_table") library.slew_index = kit::SlewIndexSource::delay_table;
         else throw std::runtime_error(where + ": slew_index must be driver_waveform or delay_table");
+
+        // layout for extraction, optional
+        if (table->contains("layout") || table->contains("layout_format")) {
+            library.layout = expand_environment(required_string(*table, "layout", where));
+            library.layout_format = required_string(*table, "layout_format", where);
+            if (library.layout_format != "mag" && library.layout_format != "gds")
+                throw std::runtime_error(where + ": layout_format must be mag or gds");
+        }
         config.libraries.push_back(library);
     }
 
@@ -219,12 +283,40 @@ ProjectConfig load_config(const std::filesystem::path& path) {
             throw std::runtime_error("config: vinv.scenario " + config.vinv->scenario + " is not in ageing.scenarios");
     }
 
-    // every characterised scenario other than fresh is aged
+    if (const toml::node* extract = root.get("extract")) {
+        const toml::table* table = extract->as_table();
+        if (!table) throw std::runtime_error("config: extract is not a table");
+        check_keys(*table, {"magicrc"}, "extract");
+        config.extract = ExtractSettings{expand_environment(required_string(*table, "magicrc", "extract"))};
+    }
+
+    // extracted netlists, when the flow characterises them
+    if (const toml::node* extracted = root.get("extracted")) {
+        const toml::table* table = extracted->as_table();
+        if (!table) throw std::runtime_error("config: extracted is not a table");
+        config.extracted = read_extracted(*table, config.ageing);
+        for (const auto& corner : config.extracted->left_out_corners)
+            if (std::find(config.corners.begin(), config.corners.end(), corner) == config.corners.end())
+                throw std::runtime_error("config: extracted.left_out_corners names " + corner + ", which is not a corner");
+        for (const auto& cell_name : config.extracted->left_out_cells) {
+            bool found = false;
+            for (const auto& library : config.libraries)
+                for (const auto& cell : config.cells) found = found || library.cell_name(cell) == cell_name;
+            if (!found)
+                throw std::runtime_error("config: extracted.left_out_cells names " + cell_name + ", which is not a cell");
+        }
+        if (config.extracted->left_out_corners.size() >= config.corners.size())
+            throw std::runtime_error("config: extracted.left_out_corners leaves no corner");
+    }
+
+    // every characterised scenario other than fresh is aged or extracted
     for (const auto& scenario : config.scenarios) {
         if (scenario == "fresh") continue;
         const auto& aged = config.ageing ? config.ageing->scenarios : std::vector<std::string>{};
-        if (std::find(aged.begin(), aged.end(), scenario) == aged.end())
-            throw std::runtime_error("config: scenario " + scenario + " is characterised but not in ageing.scenarios");
+        const bool extracted = config.extracted && config.extracted->scenario == scenario;
+        if (!extracted && std::find(aged.begin(), aged.end(), scenario) == aged.end())
+            throw std::runtime_error("config: scenario " + scenario +
+                                     " is characterised but is neither in ageing.scenarios nor extracted.scenario");
     }
     return config;
 }

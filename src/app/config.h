@@ -19,6 +19,8 @@ struct LibraryConfig {
     std::string netlist;
     std::string netlist_format;  // spice or cdl
     kit::SlewIndexSource slew_index = kit::SlewIndexSource::driver_waveform;
+    std::string layout;          // .mag folder or GDS file; empty when not given
+    std::string layout_format;   // mag or gds
 
     std::string liberty_for(const std::string& corner) const;
     std::string cell_name(const std::string& cell) const { return name + "__" + cell; }
@@ -49,6 +51,20 @@ struct VinvSettings {
     double sweep_step_v = 0;
 };
 
+// Magic extraction
+struct ExtractSettings {
+    std::string magicrc;  // the kit's
+};
+
+// Characterised scenario whose cells come from the extracted netlists
+struct ExtractedSettings {
+    std::string scenario;                    // fresh_extracted
+    std::vector<std::string> left_out_corners;  // whose extracted model misses
+    std::vector<std::string> left_out_cells;    // full names
+};
+
+enum class ScenarioKind { fresh, aged, extracted };
+
 struct ProjectConfig {
     std::vector<std::string> scenarios;
     std::vector<std::string> corners;
@@ -58,6 +74,8 @@ struct ProjectConfig {
     spice::BenchSettings bench;
     std::optional<AgeingSettings> ageing;  // absent without an [ageing] table
     std::optional<VinvSettings> vinv;      // absent without a [vinv] table
+    std::optional<ExtractSettings> extract;  // absent without an [extract] table
+    std::optional<ExtractedSettings> extracted;  // absent without an [extracted] table
 
     const LibraryConfig& library(const std::string& name) const;  // by name or short name; throws
 };
@@ -67,8 +85,21 @@ std::string expand_environment(const std::string& text);
 
 ProjectConfig load_config(const std::filesystem::path& path);
 
-// The [ageing] and [vinv] tables; throw when the configuration has none.
+// Whether a scenario writes a corner, and a cell at it (an empty cell name asks for the corner
+// alone). Only the extracted scenario leaves corners or cells out.
+bool written_in(const ProjectConfig& config, const std::string& scenario, const std::string& corner,
+                const std::string& cell_name = "");
+
+// Corners that a scenario writes, in the configuration's order
+std::vector<std::string> written_corners(const ProjectConfig& config, const std::string& scenario);
+
+// Kind of a scenario listed in scenarios: fresh, one of ageing.scenarios, or extracted.scenario.
+// Throws when the scenario is not listed or is none of these.
+ScenarioKind scenario_kind(const ProjectConfig& config, const std::string& scenario);
+
+// The [ageing], [vinv] and [extract] tables; throw when the configuration has none.
 const AgeingSettings& ageing_settings(const ProjectConfig& config);
 const VinvSettings& vinv_settings(const ProjectConfig& config);
+const ExtractSettings& extract_settings(const ProjectConfig& config);
 
 }  // namespace probecap::app

@@ -23,6 +23,10 @@ std::vector<List> lists_of(const ProjectConfig& config) {
                                {"scenarios", "SCENARIOS", config.scenarios},
                                {"cells", "CELLS", config.cells}};
     if (config.ageing) lists.push_back({"ageing scenarios", "AGEING_SCENARIOS", config.ageing->scenarios});
+    if (config.extracted) {
+        lists.push_back({"extracted scenario", "EXTRACTED_SCENARIO", {config.extracted->scenario}});
+        lists.push_back({"extracted corners", "EXTRACTED_CORNERS", written_corners(config, config.extracted->scenario)});
+    }
     return lists;
 }
 

@@ -1,4 +1,4 @@
-// Sign-off configurations of the fresh and aged libraries
+// Sign-off configurations of the fresh, aged and extracted libraries
 #pragma once
 
 #include <filesystem>
@@ -29,6 +29,10 @@ struct SignoffPaths {
     std::filesystem::path committed_for(const std::string& scenario) const;
     std::filesystem::path fresh_for(const std::string& scenario) const;
     std::filesystem::path faults_for(const std::string& scenario) const;
+
+    // The extracted libraries' files take the fresh names with _extracted appended.
+    std::filesystem::path extracted_committed() const;
+    std::filesystem::path extracted_fresh() const;
 };
 
 // Corner names of a limits file's [[corner]] tables
@@ -55,6 +59,12 @@ std::string signoff_config_text(const ProjectConfig& config, const SignoffPaths&
 // when that file exists.
 std::string aged_signoff_config_text(const ProjectConfig& config, const std::string& scenario,
                                      const SignoffPaths& paths);
+
+// The configuration of the extracted libraries: their corners and cells, each cell simulated
+// from its extracted netlist (key extracted), and the rebuilt samples in liberty/SCENARIO/.
+// Throws unless the scenario is the configuration's extracted scenario and is characterised.
+std::string extracted_signoff_config_text(const ProjectConfig& config, const std::string& scenario,
+                                          const SignoffPaths& paths);
 
 // Write the fresh configuration and one for every characterised scenario other than fresh,
 // to the committed paths, or into output_dir when it is not empty.

@@ -164,10 +164,11 @@ CellNetlist cdl_netlist(const fs::path& awk_script, const fs::path& cdl_file, co
     return netlist;
 }
 
-CellNetlist aged_netlist(const fs::path& aged_file, const std::string& cell_name) {
-    if (!fs::is_regular_file(aged_file))
-        throw CheckError("aged netlist " + aged_file.string() + " is missing (probecap age writes it)");
-    std::istringstream lines(app::read_file(aged_file));
+namespace {
+
+// The cell's subcircuit of a file, from its .subckt line through the .ends that closes it
+CellNetlist inlined_subcircuit(const fs::path& file, const std::string& cell_name) {
+    std::istringstream lines(app::read_file(file));
 
     // find the cell's .subckt line, continuation lines included
     CellNetlist netlist;
@@ -179,7 +180,7 @@ CellNetlist aged_netlist(const fs::path& aged_file, const std::string& cell_name
         found = words.size() >= 2 && text::lower(words[0]) == ".subckt" && words[1] == cell_name;
         if (found) header.assign(words.begin() + 2, words.end());
     }
-    if (!found) throw CheckError(aged_file.string() + " has no subcircuit " + cell_name);
+    if (!found) throw CheckError(file.string() + " has no subcircuit " + cell_name);
     netlist.text = line + "\n";
 
     // copy through the .ends that closes it, past the nested device subcircuits
@@ -198,7 +199,7 @@ CellNetlist aged_netlist(const fs::path& aged_file, const std::string& cell_name
         if (keyword == ".subckt") ++depth;
         if (keyword == ".ends") --depth;
     }
-    if (depth > 0) throw CheckError("subcircuit " + cell_name + " in " + aged_file.string() + " has no closing .ends");
+    if (depth > 0) throw CheckError("subcircuit " + cell_name + " in " + file.string() + " has no closing .ends");
 
     for (const auto& word : header) {
         if (word.find('=') != std::string::npos) break;
@@ -206,6 +207,21 @@ CellNetlist aged_netlist(const fs::path& aged_file, const std::string& cell_name
     }
     if (netlist.ports.empty()) throw CheckError("subcircuit " + cell_name + " has no ports");
     return netlist;
+}
+
+}  // namespace
+
+CellNetlist aged_netlist(const fs::path& aged_file, const std::string& cell_name) {
+    if (!fs::is_regular_file(aged_file))
+        throw CheckError("aged netlist " + aged_file.string() + " is missing (probecap age writes it)");
+    return inlined_subcircuit(aged_file, cell_name);
+}
+
+CellNetlist extracted_netlist(const fs::path& extracted_file, const std::string& cell_name) {
+    if (!fs::is_regular_file(extracted_file))
+        throw CheckError("extracted netlist " + extracted_file.string() +
+                         " is missing (probecap extract writes it, make extract)");
+    return inlined_subcircuit(extracted_file, cell_name);
 }
 
 // Models

@@ -29,6 +29,10 @@ CellNetlist cdl_netlist(const std::filesystem::path& awk_script, const std::file
 // subcircuit of the cell.
 CellNetlist aged_netlist(const std::filesystem::path& aged_file, const std::string& cell_name);
 
+// Extracted: the cell's subcircuit from the file that probecap extract wrote, inlined with its
+// coupling capacitors. Throws when the file is missing or holds no complete subcircuit of the cell.
+CellNetlist extracted_netlist(const std::filesystem::path& extracted_file, const std::string& cell_name);
+
 struct ModelSection {
     std::filesystem::path library;  // combined model library
     std::string section;            // tt

@@ -76,9 +76,12 @@ void compare_run(const CellRun& run, const spice::JobResult& result, const Bound
 }  // namespace
 
 CellNetlist direct_netlist(const app::CommonOptions& options, const app::LibraryConfig& library,
-                           const std::string& scenario, const std::string& corner, const std::string& cell_name) {
-    if (scenario != "fresh")
+                           app::ScenarioKind kind, const std::string& scenario, const std::string& corner,
+                           const std::string& cell_name) {
+    if (kind == app::ScenarioKind::aged)
         return aged_netlist(app::aged_netlist_file(options, scenario, library.name, corner, cell_name), cell_name);
+    if (kind == app::ScenarioKind::extracted)
+        return extracted_netlist(app::extracted_netlist_file(options, library.name, cell_name), cell_name);
     if (library.netlist_format == "cdl") return cdl_netlist("check/hdll_cdl.awk", library.netlist, cell_name);
     return spice_netlist(library.netlist, cell_name);
 }
@@ -87,6 +90,7 @@ int run_check_direct(const app::CommonOptions& options, const std::string& scena
     const app::ProjectConfig config = app::load_config(options.config);
     if (std::find(config.scenarios.begin(), config.scenarios.end(), scenario) == config.scenarios.end())
         throw CheckError("scenario " + scenario + " is not in scenarios of " + options.config.string());
+    const app::ScenarioKind kind = app::scenario_kind(config, scenario);
     const auto conditions = read_conditions("check/conditions.toml");
     const Bound bound = read_bound(options.config.parent_path() / "spec.toml");
     const std::string template_text = app::read_file("check/direct_charge.sp.in");
@@ -113,6 +117,15 @@ int run_check_direct(const app::CommonOptions& options, const std::string& scena
         for (const auto& cell : cells) cell_names.insert(library.cell_name(cell));
 
         for (const auto& corner : config.corners) {
+            if (!app::written_in(config, scenario, corner)) {
+                say("left out: " + library.name + " " + corner + " is not written in " + scenario);
+                continue;
+            }
+            std::vector<std::string> written_cells;
+            for (const auto& cell : cells) {
+                if (app::written_in(config, scenario, corner, library.cell_name(cell))) written_cells.push_back(cell);
+                else say("left out: " + library.cell_name(cell) + " is not written in " + scenario);
+            }
             try {
                 // Kit header
                 const fs::path kit_path = library.liberty_for(corner);
@@ -135,7 +148,7 @@ int run_check_direct(const app::CommonOptions& options, const std::string& scena
                     results.headers.push_back({library.name, corner, mismatch});
                     say("HEADER " + describe(results.headers.back()));
                 }
-                const WrittenLibrary values = read_written_library(written, library.name, cells, conditions);
+                const WrittenLibrary values = read_written_library(written, library.name, written_cells, conditions);
                 pair.expected = values.expected;
                 pair.found = values.found;
                 results.pairs.push_back(pair);
@@ -144,14 +157,14 @@ int run_check_direct(const app::CommonOptions& options, const std::string& scena
                     say("MISSING " + describe(results.missing.back()));
                 }
 
-                for (const auto& cell : cells) {
+                for (const auto& cell : written_cells) {
                     const std::string label = library.short_name + " " + corner + " " + cell;
                     try {
                         if (!written.child("cell", library.cell_name(cell))) continue;
 
                         CellRun run{library.name, corner, cell, values.cells.at(cell), {}};
                         const CellNetlist netlist =
-                            direct_netlist(options, library, scenario, corner, library.cell_name(cell));
+                            direct_netlist(options, library, kind, scenario, corner, library.cell_name(cell));
                         run.deck = build_direct_deck(template_text, netlist, library.cell_name(cell),
                                                      conditions.at(cell), header, sections.at(header.model_section));
 
@@ -210,7 +223,7 @@ int run_check_direct(const app::CommonOptions& options, const std::string& scena
     for (const auto& failure : results.failures) std::cerr << "check-direct: FAILED " << failure << "\n";
 
     const fs::path report = options.build / "reports" / ("direct_" + scenario + ".md");
-    app::write_file_atomic(report, report_markdown(scenario, bound, results));
+    app::write_file_atomic(report, report_markdown(scenario, kind, bound, results));
     say("report " + report.string());
 
     const bool passed = results.passed();

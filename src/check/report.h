@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "app/config.h"
 #include "check/compare.h"
 #include "check/header.h"
 #include "check/measures.h"
@@ -74,6 +75,7 @@ std::string describe(const MissingRow& row);    // "sky130_fd_sc_hd tt_025C_1v80
 std::string describe(const StateRow& row);      // "sky130_fd_sc_hd tt_025C_1v80 dfrtp_1 CLK D=1 RESET_B=release fall: Q ..."
 std::string describe(const PairSummary& pair);  // kit values of one library and corner
 
-std::string report_markdown(const std::string& scenario, const Bound& bound, const CheckResults& results);
+std::string report_markdown(const std::string& scenario, app::ScenarioKind kind, const Bound& bound,
+                            const CheckResults& results);
 
 }  // namespace probecap::check

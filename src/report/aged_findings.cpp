@@ -11,7 +11,7 @@
 #include "app/ageing.h"
 #include "app/ageing_run.h"
 #include "app/config.h"
-#include "liberty/writer.h"
+#include "report/scenario_values.h"
 #include "spice/runner.h"
 #include "util/text.h"
 
@@ -21,21 +21,8 @@ namespace probecap::report {
 
 namespace {
 
-std::string signed_number(double value, int decimals) {
-    const std::string digits = text::number(value, decimals, 'f');
-    return value > 0 && digits.find_first_not_of("0.") != std::string::npos ? "+" + digits : digits;
-}
-
 std::string change_text(const AgedChange& change) {
     return signed_number(change.femtofarads, 3) + " fF (" + signed_number(change.percent, 1) + " %)";
-}
-
-// Check that a written library carries the name of its scenario.
-void check_library_name(const kit::LibertyGroup& library, const kit::CornerRecord& record, const std::string& scenario,
-                        const fs::path& path) {
-    const std::string expected = liberty::library_name(record, scenario);
-    if (library.name() != expected)
-        throw FindingsError(path.string() + " is the library " + library.name() + ", not " + expected);
 }
 
 std::string pair_title(const AgedRow& row) { return row.library + " at " + row.corner; }
@@ -247,85 +234,32 @@ int run_aged_findings(const app::CommonOptions& options, const FindingsOptions& 
     // read both written libraries of every pair
     const fs::path fresh_folder = options.build / "lib" / "fresh";
     const fs::path aged_folder = options.build / "lib" / scenario;
+    const ScenarioValues values = read_scenario_values(options, config, "fresh", scenario);
     std::vector<AgedRow> rows;
-    std::vector<std::string> keys;
-    std::set<std::string> versions;
-    std::vector<std::pair<std::string, double>> temperatures;
     std::vector<std::string> failures;
-    for (const auto& library : config.libraries) {
-        std::set<std::string> cell_names;
-        for (const auto& cell : config.cells) cell_names.insert(library.cell_name(cell));
-        for (const auto& corner : config.corners) {
-            try {
-                const fs::path corner_path = app::corner_file(options, library.name, corner);
-                const CornerKit kit = read_corner_kit(corner_path);
-                if (temperatures.size() < config.corners.size())
-                    temperatures.push_back({corner, kit.record.temperature});
-
-                const std::string pair = library.name + "__" + corner;
-                const fs::path fresh_path = fresh_folder / (pair + ".lib");
-                const fs::path aged_path = aged_folder / (pair + ".lib");
-                std::cout << "findings: reading " << fresh_path.string() << " and " << aged_path.string() << std::endl;
-                const kit::LibertyGroup fresh_library = read_written_library(fresh_path, cell_names);
-                const kit::LibertyGroup aged_library = read_written_library(aged_path, cell_names);
-                check_library_name(fresh_library, kit.record, "fresh", fresh_path);
-                check_library_name(aged_library, kit.record, scenario, aged_path);
-
-                std::size_t pair_rows = 0;
-                for (const auto& cell : config.cells) {
-                    try {
-                        const std::string cell_name = library.cell_name(cell);
-                        const auto kit_cell = kit.cells.find(cell_name);
-                        if (kit_cell == kit.cells.end())
-                            throw FindingsError(corner_path.string() + " has no cell " + cell_name);
-
-                        // name the runs behind both values
-                        for (const std::string& side : {std::string("fresh"), scenario}) {
-                            const fs::path path =
-                                options.build / "results" / side / pair / (cell_name + ".json");
-                            const CellResult result = read_cell_result(path);
-                            if (result.library != library.name || result.corner != corner || result.cell != cell_name)
-                                throw FindingsError(path.string() + " holds " + result.library + " " + result.corner +
-                                                    " " + result.cell);
-                            keys.push_back(result.key);
-                            versions.insert(result.ngspice);
-                        }
-
-                        const auto fresh = written_cell_values(fresh_library, kit_cell->second, fresh_path.string());
-                        const auto aged = written_cell_values(aged_library, kit_cell->second, aged_path.string());
-                        const auto cell_rows = aged_cell_rows(library.short_name, corner, cell, kit_cell->second,
-                                                              fresh, aged, limits.direct);
-                        rows.insert(rows.end(), cell_rows.begin(), cell_rows.end());
-                        pair_rows += cell_rows.size();
-                    } catch (const std::exception& error) {
-                        failures.push_back(error.what());
-                    }
-                }
-                std::cout << "findings: " << library.short_name << " " << corner << ": " << pair_rows << " rows"
-                          << std::endl;
-            } catch (const std::exception& error) {
-                failures.push_back(error.what());
-            }
+    for (const auto& cell : values.cells) {
+        try {
+            const auto cell_rows = aged_cell_rows(cell.library, cell.corner, cell.cell, cell.kit, cell.base,
+                                                  cell.other, limits.direct);
+            rows.insert(rows.end(), cell_rows.begin(), cell_rows.end());
+        } catch (const std::exception& error) {
+            failures.push_back(error.what());
         }
     }
-    if (versions.size() > 1) {
-        std::string joined;
-        for (const auto& version : versions) joined += " " + version;
-        failures.push_back("results come from more than one ngspice:" + joined);
-    }
-    if (rows.empty() && failures.empty()) failures.push_back("no value was read");
     if (!failures.empty()) {
         std::string message = "findings: " + std::to_string(failures.size()) + " inputs failed";
         for (const auto& failure : failures) message += "\n  " + failure;
         throw FindingsError(message);
     }
+    std::cout << "findings: " << rows.size() << " rows" << std::endl;
 
     // describe the scenario
     AgedRun aged;
     try {
         const ageing::AgeingLimits ageing_limits = ageing::read_ageing_limits(spec);
         const ageing::Scenario loaded = ageing::load_scenario(app::scenario_file(options, scenario), ageing_limits);
-        const std::vector<std::string> notes = ageing::extrapolation_notes(loaded, temperatures, ageing_limits);
+        const std::vector<std::string> notes =
+            ageing::extrapolation_notes(loaded, values.temperatures, ageing_limits);
         std::istringstream lines(app::ageing_run::scenario_lines(loaded, notes, ""));
         for (std::string line; std::getline(lines, line);) aged.scenario_lines.push_back(line);
     } catch (const std::exception& error) {
@@ -335,9 +269,9 @@ int run_aged_findings(const app::CommonOptions& options, const FindingsOptions& 
     // write the report
     aged.run.scenario = scenario;
     aged.run.commit = describe_checkout_outside(fs::current_path(), findings.output_dir);
-    aged.run.ngspice = *versions.begin();
-    aged.run.digest = keys_digest(keys);
-    aged.run.result_files = keys.size();
+    aged.run.ngspice = values.ngspice;
+    aged.run.digest = keys_digest(values.keys);
+    aged.run.result_files = values.keys.size();
     aged.run.library_folder = aged_folder.string();
     aged.fresh_folder = fresh_folder.string();
     const fs::path report = findings.output_dir / ("findings_" + scenario + ".md");

@@ -15,6 +15,7 @@
 
 #include "app/config.h"
 #include "report/aged_findings.h"
+#include "report/extracted_findings.h"
 #include "spice/key.h"
 #include "spice/runner.h"
 #include "util/text.h"
@@ -25,8 +26,6 @@ using nlohmann::json;
 namespace probecap::report {
 
 namespace {
-
-constexpr double bin_width_percent = 5.0;
 
 bool positive_finite(double value) { return std::isfinite(value) && value > 0; }
 
@@ -279,6 +278,7 @@ Limits parse_limits(const std::string& text, const std::string& source) {
     if (!positive_finite(limits.direct.percent) || !positive_finite(limits.direct.femtofarads))
         throw FindingsError(source + ": [capacitance] direct_bound_pct and direct_bound_ff must be positive numbers");
     limits.kit_median_percent = number("kit_median_pct_plain");
+    limits.kit_median_extracted_percent = number("kit_median_pct_extracted");
     return limits;
 }
 
@@ -612,6 +612,11 @@ std::string miller_range(const std::optional<MillerEdge>& miller) {
     return least == greatest ? least : least + " to " + greatest;
 }
 
+std::string signed_number(double value, int decimals) {
+    const std::string digits = text::number(value, decimals, 'f');
+    return value > 0 && digits.find_first_not_of("0.") != std::string::npos ? "+" + digits : digits;
+}
+
 std::string generator_command(const std::string& scenario) { return "probecap findings --scenario " + scenario; }
 
 std::string name_generator(const std::string& svg, const std::string& scenario, const std::string& sources) {
@@ -744,16 +749,47 @@ std::string findings_markdown(const RunInfo& run, const std::vector<CornerSectio
     // link histograms
     out << "\n## Error histograms\n\n";
     out << "Each histogram counts the signed error against the kit of one library and corner in "
-        << text::number(bin_width_percent, 6) << " % bins.\n\n";
+        << text::number(histogram_bin_percent, 6) << " % bins.\n\n";
     for (const auto& entry : histograms)
         out << "- [" << entry.library << " " << entry.corner << "](" << entry.link << ")\n";
     return out.str();
 }
 
+void plot_error_histogram(const FindingsOptions& findings, const std::vector<double>& errors, const fs::path& data,
+                          const fs::path& plot, const std::string& title, const std::string& sources) {
+    std::ostringstream text;
+    text << "# lower upper count\n";
+    for (const auto& bin : histogram(errors, histogram_bin_percent))
+        text << text::number(bin.lower, 1, 'f') << " " << text::number(bin.upper, 1, 'f') << " " << bin.count << "\n";
+    app::write_file_atomic(data, text.str());
+
+    fs::create_directories(plot.parent_path());
+    fs::remove(plot);
+    try {
+        run_checked({findings.gnuplot, "-c", findings.script.string(), data.string(), plot.string(), title});
+    } catch (const FindingsError& error) {
+        fs::remove(plot);
+        throw FindingsError("histogram " + plot.string() + " from " + data.string() + ": " + error.what());
+    }
+    if (!fs::is_regular_file(plot) || fs::file_size(plot) == 0)
+        throw FindingsError("histogram " + plot.string() + ": gnuplot wrote nothing");
+    fs::remove(data);
+
+    // name the command in the plot
+    try {
+        app::write_file_atomic(plot, name_generator(read_text(plot), findings.scenario, sources));
+    } catch (const FindingsError& error) {
+        fs::remove(plot);
+        throw FindingsError("histogram " + plot.string() + ": " + error.what());
+    }
+}
+
 int run_findings(const app::CommonOptions& options, const FindingsOptions& findings) {
+    const app::ProjectConfig config = app::load_config(options.config);
+    if (config.extracted && findings.scenario == config.extracted->scenario)
+        return run_extracted_findings(options, findings);
     if (findings.scenario != "fresh") return run_aged_findings(options, findings);
 
-    const app::ProjectConfig config = app::load_config(options.config);
     const Limits limits = read_limits(options.config.parent_path() / "spec.toml");
     const app::LibraryConfig& hd = config.library("hd");
     const app::LibraryConfig& hdll = config.library("hdll");
@@ -874,33 +910,10 @@ int run_findings(const app::CommonOptions& options, const FindingsOptions& findi
             std::vector<double> errors;
             for (const auto& row : section.rows)
                 errors.push_back(is_hdll ? row.hdll.error_percent : row.hd.error_percent);
-            std::ostringstream text;
-            text << "# lower upper count\n";
-            for (const auto& bin : histogram(errors, bin_width_percent))
-                text << text::number(bin.lower, 1, 'f') << " " << text::number(bin.upper, 1, 'f') << " " << bin.count << "\n";
-            app::write_file_atomic(data, text.str());
-
-            fs::remove(plot);
-            try {
-                run_checked({findings.gnuplot, "-c", findings.script.string(), data.string(), plot.string(),
-                             library.short_name + " " + section.corner + ": error against the kit"});
-            } catch (const FindingsError& error) {
-                fs::remove(plot);
-                throw FindingsError("histogram " + plot.string() + " from " + data.string() + ": " + error.what());
-            }
-            if (!fs::is_regular_file(plot) || fs::file_size(plot) == 0)
-                throw FindingsError("histogram " + plot.string() + ": gnuplot wrote nothing");
-            fs::remove(data);
-
-            // name the command in the plot
             const std::string sources = (library_folder / (pair + ".lib")).string() + " and " +
                                         app::corner_file(options, library.name, section.corner).string();
-            try {
-                app::write_file_atomic(plot, name_generator(read_text(plot), findings.scenario, sources));
-            } catch (const FindingsError& error) {
-                fs::remove(plot);
-                throw FindingsError("histogram " + plot.string() + ": " + error.what());
-            }
+            plot_error_histogram(findings, errors, data, plot,
+                                 library.short_name + " " + section.corner + ": error against the kit", sources);
             histograms.push_back({library.short_name, section.corner, "findings/" + plot.filename().string()});
             std::cout << "findings: histogram " << plot.string() << std::endl;
         }

@@ -26,8 +26,9 @@ struct FindingsError : std::runtime_error {
 using Bound = check::Bound;
 
 struct Limits {
-    Bound direct;                    // direct_bound_pct, direct_bound_ff
-    double kit_median_percent = 0;   // kit_median_pct_plain
+    Bound direct;                              // direct_bound_pct, direct_bound_ff
+    double kit_median_percent = 0;             // kit_median_pct_plain
+    double kit_median_extracted_percent = 0;   // kit_median_pct_extracted
 };
 
 // [capacitance] of config/spec.toml; throws FindingsError when a value is absent, garbled or not positive.
@@ -224,8 +225,14 @@ struct Histogram {
     std::string link;     // relative to the report
 };
 
+// Fixed decimals with a + on a positive value that does not print as zero
+std::string signed_number(double value, int decimals);
+
 // Command line named in the report and the histograms
 std::string generator_command(const std::string& scenario);
+
+// Bin width of the error histograms, in percent
+constexpr double histogram_bin_percent = 5.0;
 
 // SVG text with a <desc> naming the command and its sources, in place of gnuplot's own.
 // Throws FindingsError when the text has no <svg> start tag.
@@ -235,7 +242,6 @@ std::string findings_markdown(const RunInfo& run, const std::vector<CornerSectio
                               const Limits& limits, const std::vector<Gate>& gates,
                               const std::vector<Histogram>& histograms);
 
-
 struct FindingsOptions {
     std::string scenario = "fresh";
     std::filesystem::path output_dir = "reports";
@@ -243,9 +249,17 @@ struct FindingsOptions {
     std::filesystem::path script = "scripts/findings/histogram.gp";
 };
 
+// Plot signed errors against the kit as a histogram in histogram_bin_percent bins and name the
+// command and its sources in the SVG. The bins go to the data file, which is removed once
+// plotted. Throws FindingsError on a failed gnuplot run or an empty plot, which is removed.
+void plot_error_histogram(const FindingsOptions& findings, const std::vector<double>& errors,
+                          const std::filesystem::path& data, const std::filesystem::path& plot,
+                          const std::string& title, const std::string& sources);
+
 // Write OUTPUT/findings.md and OUTPUT/findings/error_LIB__CORNER.svg. Returns 1 when a
 // median error is above kit_median_pct_plain, 0 otherwise. Throws on a missing or garbled
-// input and on a failed gnuplot run. An aged scenario goes to run_aged_findings instead.
+// input and on a failed gnuplot run. An aged scenario goes to run_aged_findings and the
+// extracted one to run_extracted_findings instead.
 int run_findings(const app::CommonOptions& options, const FindingsOptions& findings);
 
 }  // namespace probecap::report

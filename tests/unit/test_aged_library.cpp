@@ -98,23 +98,29 @@ TEST(AgedLibrary, AgedScenarioReadsTheAgedNetlist) {
     options.build = fs::temp_directory_path() / ("probecap-aged-netlist-" + std::to_string(::getpid()));
     fs::remove_all(options.build);
     const std::string cell = "sky130_fd_sc_hd__inv_2";
+    app::ProjectConfig config;
+    config.scenarios = {"fresh", "aged_case"};
+    config.ageing = app::AgeingSettings{};
+    config.ageing->scenarios = {"aged_case"};
 
-    EXPECT_EQ(app::characterised_netlist_file(options, "fresh", "sky130_fd_sc_hd", "tt_025C_1v80", cell),
+    EXPECT_EQ(app::characterised_netlist_file(options, config, "fresh", "sky130_fd_sc_hd", "tt_025C_1v80", cell),
               app::netlist_file(options, "sky130_fd_sc_hd", cell));
 
     // missing, then written
     const fs::path aged = app::aged_netlist_file(options, "aged_case", "sky130_fd_sc_hd", "tt_025C_1v80", cell);
     const std::string message = thrown_message(
-        [&] { app::characterised_netlist_file(options, "aged_case", "sky130_fd_sc_hd", "tt_025C_1v80", cell); });
+        [&] { app::characterised_netlist_file(options, config, "aged_case", "sky130_fd_sc_hd", "tt_025C_1v80", cell); });
     EXPECT_TRUE(holds(message, aged.string())) << message;
     EXPECT_TRUE(holds(message, "probecap age --scenario aged_case")) << message;
     fs::create_directories(aged.parent_path());
     std::ofstream(aged) << ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n";
-    EXPECT_EQ(app::characterised_netlist_file(options, "aged_case", "sky130_fd_sc_hd", "tt_025C_1v80", cell), aged);
+    EXPECT_EQ(app::characterised_netlist_file(options, config, "aged_case", "sky130_fd_sc_hd", "tt_025C_1v80", cell),
+              aged);
 
     // each corner has its own
-    EXPECT_THROW(app::characterised_netlist_file(options, "aged_case", "sky130_fd_sc_hd", "ff_100C_1v95", cell),
-                 std::runtime_error);
+    EXPECT_THROW(
+        app::characterised_netlist_file(options, config, "aged_case", "sky130_fd_sc_hd", "ff_100C_1v95", cell),
+        std::runtime_error);
     fs::remove_all(options.build);
 }
 

@@ -56,7 +56,7 @@ TEST(Config, ProjectConfigurationLoads) {
 // The Makefile writes no list of its own and includes the one that probecap list writes.
 TEST(Config, MakefileTakesListsFromConfiguration) {
     const std::string makefile = read(source_dir / "Makefile");
-    for (const std::string name : {"LIBRARIES", "CORNERS", "SCENARIOS", "CELLS", "AGEING_SCENARIOS"})
+    for (const std::string name : {"LIBRARIES", "CORNERS", "SCENARIOS", "CELLS", "AGEING_SCENARIOS", "EXTRACTED_SCENARIO"})
         EXPECT_TRUE(make_list(makefile, name).empty()) << "the Makefile sets " << name << " by hand";
     EXPECT_NE(makefile.find("include $(LISTS)"), std::string::npos);
     EXPECT_NE(makefile.find("$(PROBECAP) list --make > $@.tmp"), std::string::npos);
@@ -71,6 +71,8 @@ TEST(Config, MakefileTakesListsFromConfiguration) {
     EXPECT_EQ(make_list(lists, "CELLS"), config.cells);
     ASSERT_TRUE(config.ageing.has_value());
     EXPECT_EQ(make_list(lists, "AGEING_SCENARIOS"), config.ageing->scenarios);
+    ASSERT_TRUE(config.extracted.has_value());
+    EXPECT_EQ(make_list(lists, "EXTRACTED_SCENARIO"), std::vector<std::string>{config.extracted->scenario});
 }
 
 TEST(Config, ListCommandPrintsMakeLists) {
@@ -157,4 +159,86 @@ TEST(Config, MissingFileFails) {
 TEST(Config, UnsetVariableFails) {
     EXPECT_THROW(app::expand_environment("$PROBECAP_UNSET_VARIABLE/x"), std::runtime_error);
     EXPECT_EQ(app::expand_environment("plain/path"), "plain/path");
+}
+
+TEST(Config, ScenarioKinds) {
+    const auto config = app::load_config(source_dir / "config/probecap.toml");
+    ASSERT_TRUE(config.extracted.has_value());
+    EXPECT_EQ(config.extracted->scenario, "fresh_extracted");
+    EXPECT_EQ(app::scenario_kind(config, "fresh"), app::ScenarioKind::fresh);
+    EXPECT_EQ(app::scenario_kind(config, "aged_nmos_dominant"), app::ScenarioKind::aged);
+    EXPECT_EQ(app::scenario_kind(config, "fresh_extracted"), app::ScenarioKind::extracted);
+    EXPECT_THROW(app::scenario_kind(config, "hot_stress"), std::runtime_error);
+
+    // listed, but neither aged nor extracted
+    auto unknown = config;
+    unknown.scenarios.push_back("hot_stress");
+    EXPECT_THROW(app::scenario_kind(unknown, "hot_stress"), std::runtime_error);
+}
+
+TEST(Config, ExtractedTableFaultsFail) {
+    const std::string base = read(source_dir / "config/probecap.toml");
+    const auto loads = [&](const std::string& from, const std::string& to) {
+        const std::size_t at = base.find(from);
+        EXPECT_NE(at, std::string::npos) << from;
+        std::string text = base;
+        text.replace(at, from.size(), to);
+        const fs::path path = fs::temp_directory_path() / ("probecap_extracted_" + std::to_string(::getpid()) + ".toml");
+        std::ofstream(path) << text;
+        std::string message;
+        try {
+            app::load_config(path);
+        } catch (const std::runtime_error& error) {
+            message = error.what();
+        }
+        fs::remove(path);
+        std::cout << "extracted table case: " << (message.empty() ? "loads" : message) << std::endl;
+        return message;
+    };
+    const std::string table =
+        "[extracted]\nscenario = \"fresh_extracted\"\n"
+        "# Left out of the extracted libraries until their models pass; each stands in signoff/pending\n"
+        "# with its measured error.\n"
+        "left_out_corners = [\"ff_100C_1v95\"]\n"
+        "left_out_cells = [\"sky130_fd_sc_hdll__a21oi_2\"]\n";
+
+    // a characterised scenario must be fresh, aged or extracted
+    EXPECT_NE(loads(table, "").find("scenario fresh_extracted is characterised but is neither"), std::string::npos);
+    EXPECT_NE(loads("\"fresh_extracted\"]", "\"fresh_extracted\", \"hot_stress\"]").find("hot_stress"),
+              std::string::npos);
+    EXPECT_TRUE(loads("\"fresh_extracted\"]", "\"fresh_extracted\"]\n").empty());
+
+    // the extracted scenario is neither fresh nor aged, and the table holds nothing else
+    EXPECT_NE(loads(table, "[extracted]\nscenario = \"fresh\"\n").find("names fresh"), std::string::npos);
+    EXPECT_NE(loads(table, "[extracted]\nscenario = \"aged_nmos_dominant\"\n").find("ageing.scenarios too"),
+              std::string::npos);
+    EXPECT_NE(loads(table, table + "netlists = \"build/netlists/extracted\"\n").find("unknown key"),
+              std::string::npos);
+    EXPECT_NE(loads(table, "[extracted]\n").find("missing string 'scenario'"), std::string::npos);
+
+    // what is left out must be configured, and at least one corner must stay
+    const std::string scenario_line = "[extracted]\nscenario = \"fresh_extracted\"\n";
+    EXPECT_NE(loads(table, scenario_line + "left_out_corners = [\"ss_n40C_1v44\"]\n").find("which is not a corner"),
+              std::string::npos);
+    EXPECT_NE(loads(table, scenario_line + "left_out_cells = [\"nokit__inv_2\"]\n").find("which is not a cell"),
+              std::string::npos);
+    EXPECT_NE(loads(table, scenario_line + "left_out_corners = [\"tt_025C_1v80\", \"ff_100C_1v95\"]\n")
+                  .find("leaves no corner"),
+              std::string::npos);
+    EXPECT_NE(loads(table, scenario_line + "left_out_cells = \"sky130_fd_sc_hdll__a21oi_2\"\n").find("not a list"),
+              std::string::npos);
+}
+
+TEST(Config, ExtractedLeavesOutCornersAndCells) {
+    const auto config = app::load_config(source_dir / "config/probecap.toml");
+    EXPECT_TRUE(app::written_in(config, "fresh_extracted", "tt_025C_1v80"));
+    EXPECT_FALSE(app::written_in(config, "fresh_extracted", "ff_100C_1v95"));
+    EXPECT_FALSE(app::written_in(config, "fresh_extracted", "tt_025C_1v80", "sky130_fd_sc_hdll__a21oi_2"));
+    EXPECT_TRUE(app::written_in(config, "fresh_extracted", "tt_025C_1v80", "sky130_fd_sc_hd__a21oi_2"));
+
+    // the other scenarios write everything
+    EXPECT_TRUE(app::written_in(config, "fresh", "ff_100C_1v95", "sky130_fd_sc_hdll__a21oi_2"));
+    EXPECT_TRUE(app::written_in(config, "aged_nmos_dominant", "ff_100C_1v95", "sky130_fd_sc_hdll__a21oi_2"));
+    EXPECT_EQ(app::written_corners(config, "fresh_extracted"), std::vector<std::string>{"tt_025C_1v80"});
+    EXPECT_EQ(app::written_corners(config, "fresh").size(), 2u);
 }

@@ -505,7 +505,7 @@ TEST(DirectReport, HeaderLineShowsBothValues) {
     results.rows.push_back({"nokit", "tt_025C_1v80", "inv_1", "A", "rise", compare_value(2.0, 2.0, spec_bound)});
     results.headers.push_back(row);
     EXPECT_FALSE(results.passed());
-    const std::string report = report_markdown("fresh", spec_bound, results);
+    const std::string report = report_markdown("fresh", probecap::app::ScenarioKind::fresh, spec_bound, results);
     EXPECT_NE(report.find("## Header mismatches"), std::string::npos);
     EXPECT_NE(report.find("The check failed."), std::string::npos);
 

@@ -22,6 +22,7 @@
 #include "spice/runner.h"
 
 using namespace probecap::check;
+using probecap::app::ScenarioKind;
 using probecap::test::source_path;
 
 namespace fs = std::filesystem;
@@ -142,18 +143,22 @@ TEST(DirectAged, AgedScenarioReadsTheAgedNetlistFile) {
 
     const fs::path aged =
         probecap::app::aged_netlist_file(options, "aged_case", "nokit", "tt_025C_1v80", "nokit__nand2_1");
-    const std::string message =
-        thrown_message([&] { direct_netlist(options, library, "aged_case", "tt_025C_1v80", "nokit__nand2_1"); });
+    const std::string message = thrown_message(
+        [&] { direct_netlist(options, library, ScenarioKind::aged, "aged_case", "tt_025C_1v80", "nokit__nand2_1"); });
     EXPECT_TRUE(holds(message, aged.string())) << message;
 
     fs::create_directories(aged.parent_path());
     fs::copy_file(source_path("tests/cases/direct/aged_nand2.sp"), aged);
-    const CellNetlist netlist = direct_netlist(options, library, "aged_case", "tt_025C_1v80", "nokit__nand2_1");
+    const CellNetlist netlist =
+        direct_netlist(options, library, ScenarioKind::aged, "aged_case", "tt_025C_1v80", "nokit__nand2_1");
     EXPECT_TRUE(holds(netlist.text, "sky130_fd_pr__nfet_01v8_aged"));
     EXPECT_EQ(netlist.ports.size(), 7u);
 
     // the other corner has no aged netlist, and fresh reads the kit file
-    EXPECT_THROW(direct_netlist(options, library, "aged_case", "ff_100C_1v95", "nokit__nand2_1"), CheckError);
-    EXPECT_THROW(direct_netlist(options, library, "fresh", "tt_025C_1v80", "nokit__nand2_1"), std::exception);
+    EXPECT_THROW(
+        direct_netlist(options, library, ScenarioKind::aged, "aged_case", "ff_100C_1v95", "nokit__nand2_1"),
+        CheckError);
+    EXPECT_THROW(direct_netlist(options, library, ScenarioKind::fresh, "fresh", "tt_025C_1v80", "nokit__nand2_1"),
+                 std::exception);
     fs::remove_all(options.build);
 }

@@ -142,7 +142,7 @@ struct CaseTree {
         fs::copy_file(case_path("probecap.toml"), root / "config/probecap.toml");
         write_text(root / "config/spec.toml",
                    "[capacitance]\ndirect_bound_pct = 5.0\ndirect_bound_ff = 0.05\nkit_median_pct_plain = " +
-                       std::to_string(median_limit) + "\n");
+                       std::to_string(median_limit) + "\nkit_median_pct_extracted = 10.0\n");
         fs::create_directories(root / "build/results");
         fs::copy(case_path("corners"), root / "build/corners", fs::copy_options::recursive);
         fs::copy(case_path("results"), root / "build/results/fresh", fs::copy_options::recursive);
@@ -318,15 +318,24 @@ TEST(FindingsLimits, ReadFromTheSpecification) {
     EXPECT_GT(limits.direct.percent, 0);
     EXPECT_GT(limits.direct.femtofarads, 0);
     EXPECT_GT(limits.kit_median_percent, 0);
+    EXPECT_DOUBLE_EQ(limits.kit_median_extracted_percent, 10.0);
 }
 
 TEST(FindingsLimits, MissingOrGarbledLimitFails) {
     const std::string complete = "[capacitance]\ndirect_bound_pct = 5.0\ndirect_bound_ff = 0.05\n";
-    EXPECT_THROW(parse_limits(complete, "spec.toml"), FindingsError);
-    const Limits limits = parse_limits(complete + "kit_median_pct_plain = 25\n", "spec.toml");
+    const std::string extracted = "kit_median_pct_extracted = 10\n";
+    EXPECT_THROW(parse_limits(complete + extracted, "spec.toml"), FindingsError);
+    const Limits limits = parse_limits(complete + "kit_median_pct_plain = 25\n" + extracted, "spec.toml");
     expect_close(limits.kit_median_percent, 25.0);
-    EXPECT_THROW(parse_limits(complete + "kit_median_pct_plain = \"25\"\n", "spec.toml"), FindingsError);
-    EXPECT_THROW(parse_limits(complete + "kit_median_pct_plain = -25.0\n", "spec.toml"), FindingsError);
+    expect_close(limits.kit_median_extracted_percent, 10.0);
+    EXPECT_THROW(parse_limits(complete + "kit_median_pct_plain = \"25\"\n" + extracted, "spec.toml"), FindingsError);
+    EXPECT_THROW(parse_limits(complete + "kit_median_pct_plain = -25.0\n" + extracted, "spec.toml"), FindingsError);
+
+    // the extracted limit is needed too, and garbled fails
+    const std::string plain = "kit_median_pct_plain = 25\n";
+    EXPECT_THROW(parse_limits(complete + plain, "spec.toml"), FindingsError);
+    EXPECT_THROW(parse_limits(complete + plain + "kit_median_pct_extracted = \"10\"\n", "spec.toml"), FindingsError);
+    EXPECT_THROW(parse_limits(complete + plain + "kit_median_pct_extracted = 0\n", "spec.toml"), FindingsError);
     EXPECT_THROW(parse_limits("kit_median_pct_plain = 25.0\n", "spec.toml"), FindingsError);
     EXPECT_THROW(read_limits(case_path("no_such_spec.toml")), FindingsError);
 }
