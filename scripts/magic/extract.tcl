@@ -68,6 +68,10 @@ proc extract_cell {} {
 crashbackups stop
 drc off
 
+# Another run that holds the same .mag would make this one open it read-only, and Magic then
+# reports no edit cell, so take no lock; the view is never written.
+locking disable
+
 # An error inside a script leaves Magic at its prompt, which exits 0 on end of input
 if {[catch extract_cell message]} {
     fail $message

@@ -171,10 +171,17 @@ AgeingLimits read_ageing_limits(const std::filesystem::path& spec_toml) {
     limits.temperature_max_c = reader.number(ageing, "temperature_max_c", "ageing.temperature_max_c");
     limits.vth_current_per_square =
         reader.number(ageing, "vth_current_per_square_na", "ageing.vth_current_per_square_na") * 1e-9;
+    limits.alpha = reader.number(ageing, "alpha", "ageing.alpha");
+    const toml::table& defaults = reader.table(ageing, "default_scenario", "ageing.default_scenario");
+    limits.default_nmos_vth_shift_rel =
+        reader.number(defaults, "nmos_vth_shift_rel", "ageing.default_scenario.nmos_vth_shift_rel");
+    limits.default_pmos_vth_shift_rel =
+        reader.number(defaults, "pmos_vth_shift_rel", "ageing.default_scenario.pmos_vth_shift_rel");
 
     // check the limits themselves
     require_above(reader, limits.time_exponent_default, 0, "ageing.time_exponent_default");
     require_above(reader, limits.vth_current_per_square, 0, "ageing.vth_current_per_square_na");
+    require_above(reader, limits.alpha, 0, "ageing.alpha");
     if (!(limits.temperature_max_c > limits.temperature_min_c))
         reader.fail("ageing.temperature_max_c must be above ageing.temperature_min_c");
     return limits;

@@ -22,6 +22,12 @@ struct AgeingLimits {
     double temperature_min_c = 0;
     double temperature_max_c = 0;
     double vth_current_per_square = 0;  // A, from vth_current_per_square_na
+    double alpha = 0;                   // exponent of the inversion-voltage relation
+    double default_nmos_vth_shift_rel = 0;  // [ageing.default_scenario]
+    double default_pmos_vth_shift_rel = 0;
+    double default_vth_shift_rel(Polarity polarity) const {
+        return polarity == Polarity::nmos ? default_nmos_vth_shift_rel : default_pmos_vth_shift_rel;
+    }
 };
 
 AgeingLimits read_ageing_limits(const std::filesystem::path& spec_toml);

@@ -70,11 +70,12 @@ Context load_context(const CommonOptions& options) {
     // corners, each shared by every library
     for (const auto& corner : context.config.corners) {
         std::vector<kit::CornerRecord> records;
+        CornerModels models;
         for (const auto& library : context.config.libraries) {
             const auto prepared = nlohmann::json::parse(read_file(corner_file(options, library.name, corner)));
             records.push_back(kit::corner_from_json(prepared.at("record")));
+            models.records[library.name] = records.back();
         }
-        CornerModels models;
         models.conditions = ageing::corner_conditions(corner, records);
         models.model_lines = spice::model_section_lines(context.config.models, models.conditions.section);
         models.files = spice::model_files_of_deck(models.model_lines, fs::current_path());

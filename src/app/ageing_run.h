@@ -15,6 +15,7 @@
 #include "ageing/variant.h"
 #include "app/commands.h"
 #include "app/config.h"
+#include "kit/corner.h"
 #include "kit/netlist.h"
 #include "spice/key.h"
 #include "spice/runner.h"
@@ -31,6 +32,7 @@ struct CellNetlist {
 
 struct CornerModels {
     ageing::CornerConditions conditions;
+    std::map<std::string, kit::CornerRecord> records;  // by library
     std::string model_lines;
     std::vector<spice::ModelFile> files;
     std::map<std::string, ageing::DeviceSubcircuit> devices;

@@ -178,7 +178,8 @@ CellExtraction extract_cell(const ExtractSource& source, const std::string& libr
             result.errors.push_back(cell_name + ": Magic wrote no netlist " + output.string() + " (log " +
                                     (place / "magic.log").string() + ")");
         } else {
-            const kit::Subcircuit extracted = kit::extract_spice_subckt(app::read_file(output), cell_name);
+            kit::Subcircuit extracted = kit::extract_spice_subckt(app::read_file(output), cell_name);
+            extracted.text = kit::canonical_capacitors(extracted.text);
             result.contents = kit::extracted_contents(extracted.text);
             for (const auto& error : kit::compare_extracted(plain, extracted)) result.errors.push_back(error);
             result.magic = magic_version(run.output);

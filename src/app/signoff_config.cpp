@@ -88,10 +88,20 @@ std::string corner_text(const ProjectConfig& config, const std::string& corner, 
 }
 
 // List every cell of every library by its full name.
-std::string library_cells_text(const ProjectConfig& config) {
+// Whether a scenario writes the cell at any of its corners
+bool written_cell(const ProjectConfig& config, const std::string& scenario, const std::string& cell_name) {
+    for (const auto& corner : written_corners(config, scenario))
+        if (written_in(config, scenario, corner, cell_name)) return true;
+    return false;
+}
+
+// Every cell that the scenario's libraries hold
+std::string library_cells_text(const ProjectConfig& config, const std::string& scenario) {
     std::string out = "[library]\ncells = [\n";
     for (const auto& library : config.libraries)
-        for (const auto& cell : config.cells) out += "  \"" + library.cell_name(cell) + "\",\n";
+        for (const auto& cell : config.cells)
+            if (written_cell(config, scenario, library.cell_name(cell)))
+                out += "  \"" + library.cell_name(cell) + "\",\n";
     return out + "]\n";
 }
 
@@ -213,7 +223,7 @@ std::string signoff_config_text(const ProjectConfig& config, const SignoffPaths&
 
     // cells
     out += "\n# Every listed cell is named, so a cell left out of a library fails by name.\n";
-    out += library_cells_text(config);
+    out += library_cells_text(config, "fresh");
 
     // converted netlists
     std::string netlists;
@@ -251,6 +261,7 @@ VinvBound read_vinv_bound(const fs::path& path) {
                                  text::number(*bound, 6));
     VinvBound out;
     out.percent = *bound;
+    out.run = root["bound"]["run"].value_or(std::string());
 
     // class cases at the scenario itself
     const toml::array* cases = root["case"].as_array();
@@ -304,7 +315,7 @@ std::string aged_signoff_config_text(const ProjectConfig& config, const std::str
 
     // cells
     out += "\n# Every listed cell is named, so a cell left out of a library fails by name.\n";
-    out += library_cells_text(config);
+    out += library_cells_text(config, scenario);
 
     // aged netlists, one per corner
     out += "\n# Every cell is simulated from the aged netlist of each corner, where signoff fills in {corner}.\n";
@@ -421,11 +432,6 @@ std::string extracted_signoff_config_text(const ProjectConfig& config, const std
 
     // what the extracted libraries leave out
     const std::vector<std::string> corners = written_corners(config, scenario);
-    const auto written_cell = [&](const std::string& name) {
-        for (const auto& corner : corners)
-            if (written_in(config, scenario, corner, name)) return true;
-        return false;
-    };
     if (!config.extracted->left_out_corners.empty() || !config.extracted->left_out_cells.empty()) {
         out += "\n# Left out of the extracted libraries until their models pass (signoff/pending):";
         for (const auto& corner : config.extracted->left_out_corners) out += " " + corner;
@@ -438,11 +444,7 @@ std::string extracted_signoff_config_text(const ProjectConfig& config, const std
 
     // cells
     out += "\n# Every listed cell is named, so a cell left out of a library fails by name.\n";
-    out += "[library]\ncells = [\n";
-    for (const auto& library : config.libraries)
-        for (const auto& cell : config.cells)
-            if (written_cell(library.cell_name(cell))) out += "  \"" + library.cell_name(cell) + "\",\n";
-    out += "]\n";
+    out += library_cells_text(config, scenario);
 
     // extracted netlists
     out += "\n# Signoff matches each extracted netlist against the schematic and simulates it, so it judges\n"
@@ -451,7 +453,7 @@ std::string extracted_signoff_config_text(const ProjectConfig& config, const std
     for (const auto& library : config.libraries) {
         for (const auto& cell : config.cells) {
             const std::string name = library.cell_name(cell);
-            if (!written_cell(name)) continue;
+            if (!written_cell(config, scenario, name)) continue;
             out += first ? "" : "\n";
             out += "[[cell]]\nname = \"" + name + "\"\n";
             out += "extracted = " + quoted(extracted_netlist_file(layout, library.name, name)) + "\n";

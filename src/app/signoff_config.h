@@ -45,6 +45,7 @@ std::string read_faults(const std::filesystem::path& path);
 // naming the file when it is missing or garbled.
 struct VinvBound {
     double percent = 0;  // largest |shift error| / |predicted shift| of the class cases in range
+    std::string run;     // the run that measured it
     std::map<std::tuple<std::string, std::string, std::string>, bool> in_range;  // library, cell, corner
 };
 VinvBound read_vinv_bound(const std::filesystem::path& path);

@@ -10,11 +10,10 @@
 #include <stdexcept>
 #include <tuple>
 
-#include <toml++/toml.hpp>
-
 #include "ageing/vinv.h"
 #include "app/ageing.h"
 #include "app/ageing_run.h"
+#include "app/signoff_config.h"
 #include "report/aged_findings.h"
 #include "report/findings.h"
 #include "spice/deck.h"
@@ -245,45 +244,9 @@ std::vector<double> crossings(const spice::Job& job, const spice::JobResult& res
     return out;
 }
 
-kit::CornerRecord corner_record(const CommonOptions& options, const std::string& library, const std::string& corner) {
-    const auto prepared = nlohmann::json::parse(read_file(corner_file(options, library, corner)));
-    return kit::corner_from_json(prepared.at("record"));
-}
-
 std::string models_block(const CornerModels& models, const std::string& library_path) {
     return "* models: section " + models.conditions.section + " of " + library_path + "\n" + models.model_lines +
            ".temp " + text::number(models.conditions.temperature, 12) + "\n";
-}
-
-double alpha_of(const fs::path& spec) {
-    toml::table root;
-    try {
-        root = toml::parse_file(spec.string());
-    } catch (const toml::parse_error& error) {
-        throw std::runtime_error(spec.string() + ": " + std::string(error.description()));
-    }
-    auto alpha = root["ageing"]["alpha"].value<double>();
-    if (!alpha || !(*alpha > 0)) throw std::runtime_error(spec.string() + ": missing or garbled ageing.alpha");
-    return *alpha;
-}
-
-struct StatedBound {
-    double percent = 0;
-    std::string run;
-};
-
-StatedBound read_bound(const fs::path& path) {
-    toml::table root;
-    try {
-        root = toml::parse_file(path.string());
-    } catch (const toml::parse_error& error) {
-        throw std::runtime_error(path.string() + ": " + std::string(error.description()) +
-                                 " (measure it with make vinv-bound)");
-    }
-    auto bound = root["bound"]["shift_error_pct"].value<double>();
-    if (!bound || !std::isfinite(*bound) || *bound < 0)
-        throw std::runtime_error(path.string() + ": missing or garbled bound.shift_error_pct");
-    return {*bound, root["bound"]["run"].value_or(std::string())};
 }
 
 // The corner, supply, header and netlist that signoff hands a bench
@@ -340,7 +303,7 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
     Context context = load_context(options);
     const VinvSettings& vinv = vinv_settings(context.config);
     const ageing::Scenario scenario = ageing::load_scenario(scenario_file(options, vinv.scenario), context.limits);
-    const double alpha = alpha_of(options.config.parent_path() / "spec.toml");
+    const double alpha = context.limits.alpha;
     const std::string template_text = read_file("decks/vinv.sp.in");
     const bool bench = !options_vinv.bench_cell.empty();
     const BenchEnvironment environment = bench ? bench_environment() : BenchEnvironment{};
@@ -363,7 +326,7 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
         for (std::size_t corner = 0; corner < context.corners.size(); ++corner) {
             CornerModels& models = context.corners[corner];
             const std::string& corner_name = models.conditions.corner;
-            const kit::CornerRecord record = corner_record(options, library.name, corner_name);
+            const kit::CornerRecord& record = models.records.at(library.name);
 
             std::vector<std::pair<std::string, bool>> cells;
             for (const auto& cell : vinv.class_cells) cells.push_back({cell, false});
@@ -388,7 +351,7 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
                         const fs::path path = bench ? fs::path(environment.netlist)
                                                     : aged_netlist_file(options, scenario.name, library.name,
                                                                         corner_name, cell_name);
-                        aged = kit::extract_spice_subckt(bench ? with_includes(path) : read_file(path), cell_name);
+                        aged = kit::extract_spice_subckt(with_includes(path), cell_name);
                     } else {
                         aged = netlist.subckt;
                         aged.text = aged_subcircuit(models, netlist, [&](const ageing::DeviceCall& call) {
@@ -508,7 +471,7 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
         std::cout << "vinv: wrote " << options_vinv.bound_file.string() << " (" << text::number(measured_pct, 1, 'f')
                   << " %)" << std::endl;
     }
-    const StatedBound stated = read_bound(options_vinv.bound_file);
+    const VinvBound stated = read_vinv_bound(options_vinv.bound_file);
 
     // held cases
     bool passed = true;

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <limits>
 #include <map>
+#include <sstream>
 #include <stdexcept>
 #include <tuple>
 
@@ -148,6 +149,36 @@ std::vector<std::string> compare_extracted(const Subcircuit& plain, const Subcir
     for (const auto& difference : compare_devices(plain.text, extracted.text, tolerance))
         errors.push_back(cell + ": " + difference_text(difference));
     return errors;
+}
+
+std::string canonical_capacitors(const std::string& subckt_text) {
+    std::vector<std::string> kept;
+    std::vector<std::tuple<std::string, std::string, std::string>> capacitors;  // nodes in order, value
+    std::istringstream lines(subckt_text);
+    for (std::string line; std::getline(lines, line);) {
+        const std::vector<std::string> words = text::words(line);
+        if (words.empty() || (words[0][0] != 'C' && words[0][0] != 'c')) {
+            kept.push_back(line);
+            continue;
+        }
+        if (words.size() != 4) throw std::runtime_error("extracted capacitor line '" + line + "' is not 'name node node value'");
+        capacitors.emplace_back(std::min(words[1], words[2]), std::max(words[1], words[2]), words[3]);
+    }
+    std::sort(capacitors.begin(), capacitors.end());
+
+    // place them ahead of the closing .ends
+    std::size_t ends = kept.size();
+    while (ends > 0 && text::trim(kept[ends - 1]).empty()) --ends;
+    if (ends == 0 || text::lower(text::words(kept[ends - 1]).front()) != ".ends")
+        throw std::runtime_error("extracted subcircuit does not end with .ends");
+    std::string out;
+    for (std::size_t index = 0; index + 1 < ends; ++index) out += kept[index] + "\n";
+    for (std::size_t index = 0; index < capacitors.size(); ++index) {
+        const auto& [first, second, value] = capacitors[index];
+        out += "C" + std::to_string(index) + " " + first + " " + second + " " + value + "\n";
+    }
+    for (std::size_t index = ends - 1; index < kept.size(); ++index) out += kept[index] + "\n";
+    return out;
 }
 
 std::string extracted_netlist_text(const std::string& comment, const Subcircuit& extracted) {

@@ -43,6 +43,11 @@ ExtractedContents extracted_contents(const std::string& subckt_text);
 std::vector<std::string> compare_extracted(const Subcircuit& plain, const Subcircuit& extracted,
                                            double tolerance = device_size_tolerance);
 
+// The subcircuit with its capacitor lines in a fixed order and numbered afresh after the devices.
+// Magic writes them in an order that changes from run to run, which would change every deck's
+// cache key on each extraction.
+std::string canonical_capacitors(const std::string& subckt_text);
+
 // Written netlist: the comment line, then the subcircuit as Magic wrote it
 std::string extracted_netlist_text(const std::string& comment, const Subcircuit& extracted);
 

@@ -238,6 +238,10 @@ constexpr double histogram_bin_percent = 5.0;
 // Throws FindingsError when the text has no <svg> start tag.
 std::string name_generator(const std::string& svg, const std::string& scenario, const std::string& sources);
 
+// SVG text whose <desc> holds the description, followed by gnuplot's own text where it had one.
+// Throws FindingsError when the text has no <svg> start tag or an unclosed <desc>.
+std::string svg_with_description(const std::string& svg, const std::string& description);
+
 std::string findings_markdown(const RunInfo& run, const std::vector<CornerSection>& sections,
                               const Limits& limits, const std::vector<Gate>& gates,
                               const std::vector<Histogram>& histograms);

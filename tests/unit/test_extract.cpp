@@ -357,3 +357,24 @@ TEST(ExtractCommand, FailingCellIsNamedAfterEveryCellIsTried) {
         << report;
     EXPECT_TRUE(fs::is_directory(options.build / "extract" / "sky130_fd_sc_hd" / "inv_2"));
 }
+
+// Magic's capacitor order changes from run to run; the written order does not
+TEST(ExtractContents, CapacitorOrderIsCanonical) {
+    const std::string head = ".subckt cell A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n";
+    const std::string first = head + "C0 Y VPWR 0.2f\nC1 VGND A 0.0686f\nC2 A Y 0.089f\n.ends\n";
+    const std::string second = head + "C0 A VGND 0.0686f\nC1 A Y 0.089f\nC2 Y VPWR 0.2f\n.ends\n";
+    const std::string canonical = kit::canonical_capacitors(first);
+    EXPECT_EQ(canonical, kit::canonical_capacitors(second));
+    EXPECT_EQ(canonical, head + "C0 A VGND 0.0686f\nC1 A Y 0.089f\nC2 VPWR Y 0.2f\n.ends\n");
+
+    // the devices and capacitors count as before
+    const auto before = kit::extracted_contents(first);
+    const auto after = kit::extracted_contents(canonical);
+    EXPECT_EQ(before.devices, after.devices);
+    EXPECT_EQ(before.capacitors, after.capacitors);
+    EXPECT_DOUBLE_EQ(before.capacitance_ff, after.capacitance_ff);
+
+    // a garbled capacitor or a missing .ends fails
+    EXPECT_THROW(kit::canonical_capacitors(head + "C0 A Y\n.ends\n"), std::runtime_error);
+    EXPECT_THROW(kit::canonical_capacitors(head + "C0 A Y 1f\n"), std::runtime_error);
+}

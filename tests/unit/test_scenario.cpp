@@ -129,12 +129,16 @@ TEST(ScenarioLimits, ReadFromSpec) {
     EXPECT_DOUBLE_EQ(limits.temperature_min_c, -40.0);
     EXPECT_DOUBLE_EQ(limits.temperature_max_c, 125.0);
     EXPECT_DOUBLE_EQ(limits.vth_current_per_square, 100e-9);
+    EXPECT_DOUBLE_EQ(limits.alpha, 2.0);
+    EXPECT_DOUBLE_EQ(limits.default_vth_shift_rel(Polarity::nmos), 0.06);
+    EXPECT_DOUBLE_EQ(limits.default_vth_shift_rel(Polarity::pmos), 0.01);
 }
 
 TEST(ScenarioLimits, MissingOrGarbledSpecFails) {
     const fs::path folder = temporary_folder("spec");
     const std::string complete = "[ageing]\ntime_exponent_default = 0.20\ntemperature_min_c = -40.0\n"
-                                 "temperature_max_c = 125.0\nvth_current_per_square_na = 100.0\n";
+                                 "temperature_max_c = 125.0\nvth_current_per_square_na = 100.0\nalpha = 2.0\n"
+                                 "[ageing.default_scenario]\nnmos_vth_shift_rel = 0.06\npmos_vth_shift_rel = 0.01\n";
     write(folder / "spec.toml", complete);
     EXPECT_DOUBLE_EQ(read_ageing_limits(folder / "spec.toml").temperature_max_c, 125.0);
 
@@ -159,6 +163,8 @@ TEST(ScenarioLimits, MissingOrGarbledSpecFails) {
     expect_fails(with_line(complete, "vth_current_per_square_na", "vth_current_per_square_na = 0"),
                  "ageing.vth_current_per_square_na");
     expect_fails("[capacitance]\ndirect_bound_pct = 5.0\n", "ageing");
+    expect_fails(with_line(complete, "alpha", "alpha = 0"), "ageing.alpha");
+    expect_fails(with_line(complete, "pmos_vth_shift_rel", ""), "ageing.default_scenario.pmos_vth_shift_rel");
     expect_fails(with_line(complete, "temperature_min_c", "temperature_min_c = -40.0 C"), "line 3");
 
     fs::remove_all(folder);

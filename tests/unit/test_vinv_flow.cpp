@@ -79,7 +79,8 @@ TEST(VinvFlow, BoundHeldCellAndBench) {
     EXPECT_NE(held.find("| yes |"), std::string::npos) << held;
 
     // a stated bound under the held error and the class's own fails both ways
-    std::ofstream(bound) << "[bound]\nshift_error_pct = 0.5\nrun = \"test\"\n";
+    std::ofstream(bound) << "[bound]\nshift_error_pct = 0.5\nrun = \"test\"\n\n[[case]]\nlibrary = \"sky130_fd_sc_hd\"\n"
+                            "cell = \"clkinv_1\"\ncorner = \"tt_025C_1v80\"\nin_range = true\nshift_error_pct = 0.1\n";
     EXPECT_NE(run(vinv), 0);
     const std::string log = app::read_file(root / "log.txt");
     EXPECT_NE(log.find("measure it again with make vinv-bound"), std::string::npos) << log;
