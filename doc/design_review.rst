@@ -239,8 +239,8 @@ No separate review was held for the extraction release. The plan followed the ar
      - Reading the hdll CDL with ``readspice`` before the library GDS left the ports of every hdll cell in label order (``VPB VNB VPWR VGND Y A`` for inv_2), because Magic reorders only the cells already in memory.
      - ``scripts/magic/extract.tcl`` reads the GDS first, then the CDL, then loads the cell, and ``probecap extract`` fails a cell whose ports differ from the plain netlist. ``ExtractCompare.PortOrderMustMatch`` and ``ExtractMagic.Inv2OfBothLibrariesMatchesPlain``.
    * - E2
-     - At ff_100C_1v95 the extracted medians were 13.15 % (hd) and 13.38 % (hdll) against the kit, above the 10 % limit, with every extracted value above the kit.
-     - The corner is left out of the extracted libraries (``left_out_corners``) and stands in ``signoff/pending`` as ``probecap_extracted:liberty:ff_100C_1v95/present`` with its error. ``Config.ExtractedLeavesOutCornersAndCells``.
+     - At ff_100C_1v95 the extracted medians are 13.15 % (hd) and 13.62 % (hdll) against the kit, above the 10 % limit, with every extracted value above the kit (``make findings`` at e9639e3 with ``left_out_corners`` emptied).
+     - The corner is left out of the extracted libraries (``left_out_corners``) and stands in ``signoff/pending`` as ``probecap_extracted:liberty:ff_100C_1v95/present`` with its error, which is the item that signoff holds open. ``Config.ExtractedLeavesOutCornersAndCells``.
    * - E3
      - signoff's ``lvs`` found the extracted hdll a21oi_2 no extraction of the cell: the kit's layout draws separate A1 and A2 NMOS stacks where the kit's CDL shares their middle node. The device check of ``probecap extract`` (model, W, L and count) passes it.
      - The cell is left out of the extracted libraries (``left_out_cells``) and stands in ``signoff/pending`` with the figures.

@@ -186,7 +186,7 @@ A corner or cell whose extracted model misses is left out of the extracted libra
    * - left out
      - why
    * - ff_100C_1v95
-     - the extracted medians were 13.15 % (hd) and 13.38 % (hdll) against the kit, above 10 %, with every extracted value above the kit. The plain medians at ff are 7.86 % and 6.74 %, so the added wiring of about 0.5 fF a pin carries them past the kit's values.
+     - the extracted medians are 13.15 % (hd) and 13.62 % (hdll) against the kit, above 10 %, with every extracted value above the kit, in ``make findings`` at e9639e3 with ``left_out_corners`` emptied. The plain medians of the same pins at ff are 7.86 % and 7.10 %, so the added wiring of about 0.5 fF a pin carries them past the kit's values.
    * - sky130_fd_sc_hdll__a21oi_2
      - signoff's ``lvs`` finds that the extracted netlist is no extraction of the cell, because the kit's layout draws separate A1 and A2 NMOS stacks where the kit's CDL shares their middle node. ``signoff extract`` fails in the same way.
 
