@@ -1,10 +1,10 @@
 # ProbeCap
 
-ProbeCap measures the input and three-state pin capacitance of sky130 standard cells in ngspice and writes it as Liberty pin groups that OpenSTA and Yosys read. The cells are nand3_2, a21oi_2, mux2i_1, xor2_1, ebufn_4, dfrtp_1, inv_2, nand2_1 and buf_1, which exist in both sky130_fd_sc_hd and sky130_fd_sc_hdll, at the corners tt_025C_1v80 and ff_100C_1v95. Every capacitance in a ProbeCap library comes from the project's own ngspice runs. The kit's Liberty is read only for its header, pin directions, functions and states, and the kit's shipped values are used only for comparison.
+ProbeCap measures the input and three-state pin capacitance of sky130 standard cells in ngspice and writes it as Liberty pin groups that OpenSTA and Yosys read. The twelve cells of `config/probecap.toml` exist in both sky130_fd_sc_hd and sky130_fd_sc_hdll and are measured at the corners tt_025C_1v80 and ff_100C_1v95. nand3_2, a21oi_2, mux2i_1, xor2_1, ebufn_4, dfrtp_1 and inv_2 are the cells of the specification. nand2_1 and buf_1 are added because Yosys needs a 2-input NAND and a buffer to map a design, and clkinv_1, clkinv_2 and clkinvlp_2 are added because they set the class bound of the inversion voltage. Every capacitance in a ProbeCap library comes from the project's own ngspice runs. The kit's Liberty is read only for its header, pin directions, functions and states, and the kit's shipped values are used only for comparison.
 
 Each input pin is driven by an ideal ramp at the library's reference slew, with its side inputs tied to the rails, and each edge of a combinational case starts from its own DC operating point. The rise capacitance is the charge delivered between the rising slew thresholds divided by the voltage between them, and the fall capacitance is found the same way on the falling edge. The written value of a pin is the largest over its sensitising side vectors. The three-state buffer ebufn_4 and the flop dfrtp_1 are measured in the enable and storage states listed in `config/cells.toml`, and the three-state output of ebufn_4 is measured with its driver off.
 
-The ageing path shifts every transistor of a cell by a stated scenario (`scenarios/aged_nmos_dominant.toml`, NMOS |Vth| +6 % and mobility -35 %, PMOS |Vth| +1 %). `probecap age` writes self-contained aged netlists for each library and corner, in which every device calls an aged copy of its kit subcircuit with its own `dvth` and `u0_ratio`, and `probecap idvg` shows in Id-Vg sweeps that the shifts take effect. Every ageing scenario in `scenarios` of `config/probecap.toml` is characterised on these aged netlists with the same bench and written as its own libraries, named `KITNAME__SCENARIO`. The direct-run check holds the aged values to the same bound, and `reports/findings_SCENARIO.md` compares each of them with the fresh value. The inversion voltage follows in the next release.
+The ageing path shifts every transistor of a cell by a stated scenario (`scenarios/aged_nmos_dominant.toml`, NMOS |Vth| +6 % and mobility -35 %, PMOS |Vth| +1 %). `probecap age` writes self-contained aged netlists for each library and corner, in which every device calls an aged copy of its kit subcircuit with its own `dvth` and `u0_ratio`, and `probecap idvg` shows in Id-Vg sweeps that the shifts take effect. Every ageing scenario in `scenarios` of `config/probecap.toml` is characterised on these aged netlists with the same bench and written as its own libraries, named `KITNAME__SCENARIO`. The direct-run check holds the aged values to the same bound, and `reports/findings_SCENARIO.md` compares each of them with the fresh value. `probecap vinv` predicts the inversion voltage of every inverter fresh and aged from its devices' Id-Vg figures, simulates it, and holds inv_2 to the bound that the clock inverters set (`reports/vinv.md`).
 
 The kit's transistor netlists carry no wiring, and the kit's shipped values do, so the plain libraries read low on pins with long wires of their own. `probecap extract` runs Magic in batch mode with the kit's `sky130A.magicrc` on every configured cell, from the hd `.mag` views and from the hdll GDS with the CDL read for the port order, and writes `build/netlists/extracted/LIB/LIB__CELL.sp` with every coupling capacitance and the drain and source areas of each device. The scenario `fresh_extracted`, named in `[extracted]` of `config/probecap.toml`, runs these netlists through the same bench and writes its own libraries, named `KITNAME__fresh_extracted`. The direct-run check holds them to the same bound. `reports/findings_fresh_extracted.md` gives the plain and the extracted value of every pin and edge against the kit, and the median error of each extracted library and corner must be at most 10 %.
 
@@ -15,7 +15,6 @@ On a fresh machine, from the project's root:
 | command | what it does |
 | --- | --- |
 | `make` | builds `probecap`, reads the kit, writes the aged and extracted netlists, runs the input-charge benches in ngspice and writes the fresh, aged and extracted libraries |
-| `make extract` | extracts every configured cell of both libraries from the kit's layouts with Magic into `build/netlists/extracted/` |
 | `make age` | writes the aged netlists of every scenario in `[ageing]` of `config/probecap.toml` |
 | `make idvg` | sweeps the devices fresh and aged, writes `reports/idvg.md` with its plots, and fails when the ageing proof misses |
 | `make vinv` | predicts and simulates the inversion voltage of the inverters fresh and aged, writes `reports/vinv.md`, and fails when inv_2 misses the sign, the class bound or the overdrive limit |
@@ -40,7 +39,6 @@ On a fresh machine, from the project's root:
 | `build/netlists/extracted/LIB/LIB__CELL.sp` | the cell's subcircuit as Magic extracted it, with every coupling capacitance |
 | `build/reports/extract.md` | devices, capacitors, total extracted capacitance and seconds of every extracted cell |
 | `build/netlists/SCENARIO/LIB__CORNER/LIB__CELL.sp` | aged netlist of one cell, with the aged device subcircuits of that corner inside it |
-| `build/netlists/extracted/LIB/LIB__CELL.sp` | netlist that Magic extracted from the kit's layout of one cell |
 | `build/reports/age_SCENARIO.md` | the fresh threshold, `dvth` and `u0_ratio` of every device geometry at each corner |
 | `reports/idvg.md` | the Id-Vg proof and the scenario's shifts, with plots in `reports/idvg/SCENARIO/` (committed, made by `make idvg`) |
 | `reports/findings.md` | hd against hdll and each against the kit's shipped values, with histograms in `reports/findings/` (committed, made by `make findings`) |
@@ -58,6 +56,5 @@ On a fresh machine, from the project's root:
 ## Tools
 
 The project needs ngspice 45, a C++17 compiler with CMake, Magic 8.3 for `make extract`, and the `signoff` command, which judges the written libraries with OpenSTA, Yosys and its own ngspice runs. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of items not built or not met yet, which CI prints.
-The project needs ngspice 45, Magic, a C++17 compiler with CMake, and the `signoff` command, which judges the written libraries with OpenSTA, Yosys and its own ngspice runs. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of items not built or not met yet, which CI prints.
 
 To add a cell or a corner, you edit `config/probecap.toml` and run `make`, `make signoff-config` and `make samples`. The user guide explains the other files that a new cell needs and what fails when a step is left out. The user guide is `doc/user_guide.rst`, and the design review table is `doc/design_review.rst`.
