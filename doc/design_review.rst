@@ -51,7 +51,7 @@ Every finding of the plan's design review came with a concrete failing case. Thi
      - Fault copies would build the unpatched sources from the copied CMake tree.
      - serious
      - Each fault configures a fresh tree inside the copy with ccache.
-     - The ``[[fault]]`` entries ``charge_in_pc``, ``nand3_2_length_doubled`` and ``slew_derate_half`` of ``signoff/faults.toml``, each built in ``build/fault`` of signoff's copy and caught by ``make check-direct`` in ``signoff run``.
+     - The ``[[fault]]`` entries ``charge_in_pc``, ``nand3_2_length_doubled`` (twice the length on the first device of nand3_2 gated by A, one of the two A NMOS fingers in hd and the ``m=2`` A PMOS in hdll) and ``slew_derate_half`` of ``signoff/faults.toml``, each built in ``build/fault`` of signoff's copy and caught by ``make check-direct`` in ``signoff run``.
    * - R9
      - ebufn_4 Z has only ``capacitance`` in the kit, so per-edge findings would fail or drop it.
      - serious
@@ -63,10 +63,10 @@ Every finding of the plan's design review came with a concrete failing case. Thi
      - The converter drops them, as the hd netlists never pass them, and lists the rewrite.
      - ``Netlist.ConvertsFixtureInverter`` and ``Netlist.KeepsParameterOrderAndListsOnlyPresentDrops`` on copied CDL lines.
    * - R11
-     - The swapped TE_B fault is caught with a thin margin (5.8 % and 6.2 % against 5 %).
+     - The swapped TE_B fault is caught with a thin margin against 5 %.
      - minor
      - The fault's check prints its margin.
-     - The ``[[fault]]`` entry ``ebufn_4_te_b_rise_fall_swapped``, whose ``make check-direct`` log prints each miss with its error and margin.
+     - The ``[[fault]]`` entry ``ebufn_4_te_b_rise_fall_swapped``, whose ``make check-direct`` log prints each miss with its error and margin. With each edge from its own DC point, ``make check-direct SCENARIOS=fresh`` on a copy of 2a9fca0 with the patch applied missed hd tt at -5.6 % (rise) and +5.9 % (fall), hdll tt at -8.1 % and +8.8 % and hdll ff at -5.1 % and +5.4 %, and passed hd ff at -3.9 % and +4.0 %. The fault names the hd tt miss.
    * - R12
      - The Miller part of ebufn_4 A would be negative, because TE_B = 1 floats the output.
      - minor
@@ -213,7 +213,7 @@ The plan for the inversion voltage, the class bound, the aged libraries, their s
      - The planted fault swaps the shifts in the device transform, so the PMOS takes the NMOS shift and the NMOS the PMOS shift. Its ``[[fault]]`` in ``signoff/faults_aged_nmos_dominant.toml`` names the sign row of hd inv_2.
    * - B2
      - A class bound in millivolts mixes the scales. It came to 23.57 mV, set by hd clkinv_2 at ff at double shifts, twice any error at the scenario itself, and a wrong transform that gave the PMOS the NMOS's 6 % rise still passed every inv_2 row (errors of 15 to 20 mV).
-     - The bound is the largest |shift error| / |predicted shift| of the class cases inside the range, which barely moves with the scale (0.220, 0.203 and 0.155 at 0.5, 1 and 2 in the review). ``config/vinv_bound.toml`` states it in percent, ``probecap vinv`` and the bench print ``shift_error_pct``, and the inv_2 rows hold it.
+     - The bound is the largest \|shift error\| / \|predicted shift\| of the class cases inside the range, which barely moves with the scale (0.220, 0.203 and 0.155 at 0.5, 1 and 2 in the review). ``config/vinv_bound.toml`` states it in percent, ``probecap vinv`` and the bench print ``shift_error_pct``, and the inv_2 rows hold it.
    * - B3
      - Twelve of the 36 class cases lie outside the 0.1 V range, all at tt: clkinvlp_2 at every scale (PMOS 0.074 V fresh), clkinv_1 and clkinv_2 at double shifts, and hdll clkinv_1 and clkinv_2 at the scenario itself. hd and hdll clkinvlp_2 are the same circuit.
      - The cases outside the range are reported with their overdrives and set nothing. ``reports/vinv.md`` lists every case with its range.

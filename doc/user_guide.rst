@@ -29,7 +29,7 @@ The first seven cells are the specification's. nand2_1 and buf_1 were added beca
 Method
 ------
 
-One testbench deck is written for each library, corner and cell. Each driven pin has its own ideal PWL source, side inputs are tied to VPWR or VGND, and outputs are left open. A combinational case has two instances of the cell, one for each edge, and each edge starts from its own DC operating point: the rising source starts at 0 V and the falling one at VDD, and both leave their rail 0.1 ns after time zero (``lead_ns``). An edge measured after the opposite edge in the same transient would start from another state wherever an internal node floats. In hd xor2_1 B with A = 1 at tt, the node between the two off PMOS devices keeps the charge of the rise. The design review measured the fall after a rise at 3.149 fF, and the fall from the DC point is written as 3.244 fF in ``liberty/sky130_fd_sc_hd__tt_025C_1v80.lib``.
+One testbench deck is written for each library, corner and cell. Each driven pin has its own ideal PWL source, side inputs are tied to VPWR or VGND, and outputs are left open. A combinational case has two instances of the cell, one for each edge, and each edge starts from its own DC operating point: the rising source starts at 0 V and the falling one at VDD, and both leave their rail 0.1 ns after time zero (``lead_ns``). An edge measured after the opposite edge in the same transient would start from another state wherever an internal node floats. In hd xor2_1 B with A = 1 at tt, the node between the two off PMOS devices keeps the charge of the rise. The design review measured the fall after a rise at 3.149 fF (R19 of ``doc/design_review.rst``), and the fall from the DC point is written as 3.244 fF in ``liberty/sky130_fd_sc_hd__tt_025C_1v80.lib``.
 
 A cell that stores state (dfrtp_1) and a case whose side pin follows a waveform run as a sequence in one instance instead: a reset release, the measured rise, an optional clock pulse and the measured fall. Its slots are laid out with the slowest full-swing ramp of all configured libraries and corners, with ``settle_ns`` (1.5 ns) after each ramp, so a slower corner stretches the sequence and never makes two events overlap. ``release_ns`` and ``pulse_width_ns`` set the start of the release and the high time of the pulse. A value of ``[bench]`` that is not positive stops ``probecap characterise`` with a message that names the library, corner, cell and key.
 
@@ -84,7 +84,7 @@ The Q = 1 case of RESET_B can only be measured on the falling edge, because the 
 Miller part
 ~~~~~~~~~~~
 
-The Miller part of a pin is its written value minus its value with the output held by a side input, for each edge. The held references of the written switching vector are the holding vectors nearest to it, those that differ from it in the fewest side inputs, and the results and the findings give the least and the greatest part over them with both vectors and the distance. The part depends on the reference, because a stack's internal nodes charge differently. In ``reports/findings.md`` the rise part of hd nand3_2 B at tt is 0.389 fF against A = 0, C = 1 and 1.234 fF against A = 1, C = 0. The nearest holding vector is not always one input away: hd a21oi_2 B1 writes its fall from A1 = A2 = 0, and its only holding vector, A1 = A2 = 1, is two inputs away (0.989 fF in the same report). A negative part is reported as measured. Pins with no holding vector report "none" (inv_2, xor2_1, buf_1 and every pin of ebufn_4 and dfrtp_1, whose cases are states). The part is measured with the output open and is never written into the Liberty.
+The Miller part of a pin is its written value minus its value with the output held by a side input, for each edge. The held references of the written switching vector are the holding vectors nearest to it, those that differ from it in the fewest side inputs, and the results and the findings give the least and the greatest part over them with both vectors and the distance. The part depends on the reference, because a stack's internal nodes charge differently. In ``reports/findings.md``, made by ``make findings`` at c616da8, the rise part of hd nand3_2 B at tt is 0.389 fF against A = 0, C = 1 and 1.234 fF against A = 1, C = 0. The nearest holding vector is not always one input away: hd a21oi_2 B1 writes its fall from A1 = A2 = 0, and its only holding vector, A1 = A2 = 1, is two inputs away (0.989 fF in the same report). A negative part is reported as measured. Pins with no holding vector report "none" (inv_2, xor2_1, buf_1 and every pin of ebufn_4 and dfrtp_1, whose cases are states). The part is measured with the output open and is never written into the Liberty.
 
 Netlists
 --------
@@ -105,7 +105,7 @@ The hd netlists are the kit's SPICE subcircuits, taken as they are. The hdll net
    * - ``nfet_01v8`` narrower than 0.42 um becomes ``special_nfet_01v8``
      - the combined models have no nfet_01v8 bin below 0.42 um, and the kit's hd netlist uses special_nfet_01v8 for the same 0.36 um pass gates of dfrtp_1 (four devices: MI42, MI4, MI655 and MI649)
 
-Each deck inlines the cell's netlist and writes out the lines of its model section instead of reading it through ``.lib``. ngspice took 12 s to load the combined models through ``.lib`` and 1.3 s through the section's own lines, and the written values of the first four cells (inv_2 and nand3_2 of both libraries at tt) agreed to four decimals in fF both ways.
+Each deck inlines the cell's netlist and writes out the ``.include`` lines of its model section instead of reading the section through ``.lib``, which takes ngspice far longer to load. The hd inv_2 bench deck at tt, written by ``probecap characterise`` at 2a9fca0, took 0.3 s in ``ngspice -b -n`` as written and 5.4 s with its model lines replaced by the ``.lib`` line of section tt, and both runs wrote the same waveform file byte for byte. In ``reports/benchmark.md`` (``make benchmark`` at 140fa4f), the bench and one ``.lib`` run per case and edge wrote the same 24 values of nand3_2 and dfrtp_1 within 4e-05 fF.
 
 Extracted netlists
 ------------------
@@ -114,7 +114,7 @@ The kit's transistor netlists hold no wiring, while the kit's shipped values inc
 
 ``make extract`` runs ``probecap extract``, which extracts every configured cell of both libraries from the kit's layouts with Magic and writes ``build/netlists/extracted/LIB/LIB__CELL.sp``. Each cell is one batch run of ``scripts/magic/extract.tcl`` with the kit's ``sky130A.magicrc``, in its own folder ``build/extract/LIB/CELL``. The hd cells are loaded from their ``.mag`` views. The hdll cells are read from the library GDS, and the CDL is then read with ``readspice`` so that their ports follow the CDL order. ``readspice`` only reorders cells that are already in memory, so it must come after the GDS. The command needs ``magic`` on PATH and ``PDK_ROOT`` set, which it passes on to every run.
 
-Magic's default extract options are kept, because switching options off and back on gave capacitances 30 to 300 times too large. ``ext2spice lvs`` sets the capacitance threshold to infinity, so ``ext2spice cthresh 0`` follows it and every coupling capacitance is written. ``extract do local`` keeps the ``.ext`` files in the run folder. Without it Magic writes them next to the ``.mag`` it loaded, which is inside the PDK. A run that writes any file into the kit's layout folder fails.
+Magic's default extract options are kept, because switching options off and back on gave capacitances far larger than the default extraction. ``ext2spice lvs`` sets the capacitance threshold to infinity, so ``ext2spice cthresh 0`` follows it and every coupling capacitance is written. ``extract do local`` keeps the ``.ext`` files in the run folder. Without it Magic writes them next to the ``.mag`` it loaded, which is inside the PDK. A run that writes any file into the kit's layout folder fails.
 
 Each extracted subcircuit is compared with the plain netlist of the same cell (``build/netlists/LIB/LIB__CELL.sp``):
 
@@ -134,7 +134,12 @@ Each extracted subcircuit is compared with the plain netlist of the same cell (`
 
 The plain hdll netlist already calls the four 0.36 um pass devices of dfrtp_1 ``special_nfet_01v8``, as Magic extracts them, so they compare equal. A difference names the cell and the device with its count on each side, for example ``sky130_fd_sc_hd__inv_2: sky130_fd_pr__nfet_01v8 W/L 0.65/0.15 um: 2 in the plain netlist, 1 extracted``. A missing ``.mag``, a cell absent from the GDS and a run that writes no netlist fail with Magic's exit status and the script's message. ``probecap extract`` tries every cell, prints one line a cell and the total time, removes the extracted netlist of a cell that failed and exits non-zero with each failure listed.
 
-The written netlist starts with a comment line that names Magic's version and the layout it came from, followed by the subcircuit as Magic wrote it, with ``ad``, ``as``, ``pd``, ``ps`` and every ``C`` line in fF. ``build/reports/extract.md`` gives the devices, capacitors, total extracted capacitance and seconds of every cell. An hd cell takes about 0.5 s and an hdll cell about 3 s, most of it reading the library GDS.
+The written netlist starts with a comment line that names Magic's version and the layout it came from, followed by the subcircuit as Magic wrote it, with ``ad``, ``as``, ``pd``, ``ps`` and every ``C`` line in fF. ``build/reports/extract.md`` gives the devices, capacitors, total extracted capacitance and seconds of every cell. In the report of ``make extract`` at 2a9fca0, with two Magic runs at a time, every hd cell took 0.8 s and the hdll cells 3.2 to 5.2 s, most of it reading the library GDS, and the 24 cells 31.6 s.
+
+The extracted netlist differs from the plain one in these items:
+
+.. list-table::
+   :header-rows: 1
 
    * - item
      - plain netlist
@@ -190,12 +195,12 @@ A corner or cell whose extracted model misses is left out of the extracted libra
    * - sky130_fd_sc_hdll__a21oi_2
      - signoff's ``lvs`` finds that the extracted netlist is no extraction of the cell, because the kit's layout draws separate A1 and A2 NMOS stacks where the kit's CDL shares their middle node. ``signoff extract`` fails in the same way.
 
-At tt the extracted medians are 4.16 % (hd) and 5.77 % (hdll) against 11.09 % and 10.24 % for the plain values of the same pins (``reports/findings_fresh_extracted.md``). The plain and extracted values differ most on the three-state output Z of ebufn_4, by +2.9 to +3.5 fF, where the drain areas of the output drivers switch on their junction capacitance, and on dfrtp_1 RESET_B fall, by +1.88 fF (from 45.8 % below the kit to 6.9 % above it). An hd cell takes about 0.5 s to extract and an hdll cell about 3 s, most of it reading the library GDS (``build/reports/extract.md``).
+At tt the extracted medians are 4.16 % (hd) and 5.77 % (hdll) against 11.09 % and 10.24 % for the plain values of the same pins (``reports/findings_fresh_extracted.md``, made by ``make findings`` at c616da8). The plain and extracted values differ most on the three-state output Z of ebufn_4, by +2.9 to +3.5 fF, where the drain areas of the output drivers switch on their junction capacitance, and on dfrtp_1 RESET_B fall, by +1.88 fF (from 45.8 % below the kit to 6.9 % above it).
 
 Running
 -------
 
-You need ``PDK_ROOT`` pointing at the folder that holds ``sky130A`` and ``sky130_fd_sc_hdll``, ngspice 45, Magic, Yosys, OpenSTA (``sta``) and the ``signoff`` command on PATH. ``scripts/install-deps.sh`` installs the Debian packages of the build.
+You need ``PDK_ROOT`` pointing at the folder that holds ``sky130A`` and ``sky130_fd_sc_hdll``, ngspice 45, Magic 8.3, Yosys, OpenSTA (``sta``) and the ``signoff`` command on PATH. ``scripts/install-deps.sh`` installs the Debian packages of the build.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +209,6 @@ You need ``PDK_ROOT`` pointing at the folder that holds ``sky130A`` and ``sky130
      - what it does
    * - ``make``
      - builds ``probecap``, runs ``probecap prepare``, ``probecap age`` for every aged scenario, ``probecap extract`` and ``probecap characterise --scenario NAME`` for every scenario, and merges ``build/lib/NAME/LIB__CORNER.lib``
-   * - ``make extract``
-     - extracts every configured cell of both libraries from the kit's layouts with Magic and writes ``build/netlists/extracted/``
    * - ``make check-direct``
      - compares every written value of every scenario with the independent direct run
    * - ``make findings``
@@ -218,6 +221,10 @@ You need ``PDK_ROOT`` pointing at the folder that holds ``sky130A`` and ``sky130
      - runs ``probecap age --scenario NAME`` for every scenario in ``[ageing] scenarios`` and writes the aged netlists
    * - ``make idvg``
      - runs ``probecap idvg``, writes ``reports/idvg.md`` and its plots, and fails when the ageing proof misses
+   * - ``make vinv``
+     - runs ``probecap vinv``, writes ``reports/vinv.md``, and fails when inv_2 misses the sign, the class bound or the overdrive limit
+   * - ``make vinv-bound``
+     - measures the class bound again and writes ``config/vinv_bound.toml``
    * - ``make samples``
      - copies the fresh libraries to ``liberty/`` and the libraries of every other scenario to ``liberty/NAME/``
    * - ``make signoff-config``
@@ -227,7 +234,7 @@ You need ``PDK_ROOT`` pointing at the folder that holds ``sky130A`` and ``sky130
    * - ``make extract``
      - extracts every cell of both libraries with Magic, compares it with the plain netlist and writes ``build/netlists/extracted/`` and ``build/reports/extract.md``
    * - ``make check``
-     - all of the above but ``make extract``, ``make samples``, ``make signoff-config`` and ``make benchmark``, and the unit tests, each step timed
+     - builds ``probecap`` and runs the unit tests, ``make extract``, ``make``, ``make age``, ``make idvg``, ``make vinv``, ``make check-direct``, ``make findings``, ``make map``, ``make readback``, ``make signoff`` and ``scripts/check-pending.sh``, each step timed. It leaves out ``make samples``, ``make signoff-config``, ``make vinv-bound`` and ``make benchmark``
    * - ``make benchmark``
      - times ProbeCap's bench on nand3_2 and dfrtp_1 of both libraries at tt, from an empty cache, against one ngspice run per case and edge that loads the models through ``.lib``, checks that both write the same values and writes ``reports/benchmark.md``
 
@@ -263,8 +270,6 @@ Outputs
      - every plain and extracted value against the kit, committed with its generator
    * - ``liberty/``, ``liberty/NAME/``
      - committed sample libraries, fresh, aged and extracted
-   * - ``build/netlists/extracted/LIB/LIB__CELL.sp``
-     - the subcircuit that Magic extracted from the kit's layout
    * - ``build/reports/extract.md``
      - devices, capacitors, total extracted capacitance and time of every extracted cell
 
@@ -335,7 +340,7 @@ Id-Vg extraction
    * - shift
      - aged minus fresh signed threshold, so a PMOS whose \|Vth\| rises shows a negative shift
 
-The proof ages every device geometry by ``dvth`` alone, at the default scenario's shift (6 % of an NMOS's and 1 % of a PMOS's own fresh \|Vth\|), and by ``u0_ratio = 0.65`` alone on both polarities. ``make idvg`` fails when a device aged by ``dvth`` alone reads its shift more than 2 mV away from ``dvth`` at either bias, or when K of a device aged by ``u0_ratio`` alone does not fall. These proof shifts are fixed, so a scenario with large shifts does not fail the proof, and the PMOS copies' ``mulu0`` is exercised although the default scenario leaves PMOS mobility alone. A ``delvto`` shift reads back at 100 to 103 % on NMOS and 85 to 94 % on PMOS in ``reports/idvg.md``, so the proof's margin shrinks as the shift grows. A mobility change moves the constant-current threshold as well, because the current at a given overdrive scales with mobility, so each scenario's combined shift is reported and not held to its ``dvth``. In the same report, K at u0_ratio = 0.65 falls to between 0.74 and 0.86 of its fresh value, and not to 0.65, because velocity saturation and series resistance limit the current too.
+The proof ages every device geometry by ``dvth`` alone, at the default scenario's shift (6 % of an NMOS's and 1 % of a PMOS's own fresh \|Vth\|), and by ``u0_ratio = 0.65`` alone on both polarities. ``make idvg`` fails when a device aged by ``dvth`` alone reads its shift more than 2 mV away from ``dvth`` at either bias, or when K of a device aged by ``u0_ratio`` alone does not fall. These proof shifts are fixed, so a scenario with large shifts does not fail the proof, and the PMOS copies' ``mulu0`` is exercised although the default scenario leaves PMOS mobility alone. A ``delvto`` shift reads back at 100 to 103 % on NMOS and 85 to 94 % on PMOS in ``reports/idvg.md`` (``make idvg`` at c616da8), so the proof's margin shrinks as the shift grows. A mobility change moves the constant-current threshold as well, because the current at a given overdrive scales with mobility, so each scenario's combined shift is reported and not held to its ``dvth``. In the same report, K at u0_ratio = 0.65 falls to between 0.74 and 0.86 of its fresh value, and not to 0.65, because velocity saturation and series resistance limit the current too.
 
 ``reports/idvg.md`` gives the proof for every device, geometry and corner, and each scenario's shift and K ratio. One plot per scenario, device and corner in ``reports/idvg/SCENARIO/`` shows the fresh and aged curves at both biases at the device's most used geometry.
 
@@ -364,7 +369,7 @@ The direct check holds every aged value to the same bound as a fresh one. There 
    * - within
      - whether the size of the change is at most the bound
 
-A paragraph above the tables states how many values moved by more than the bound and gives the largest change. The report names the run that made it: the probecap commit, the ngspice version and the digest of the cache keys of both scenarios' result files. Like every generated report, it marks the commit dirty only for changes outside ``reports/``, because the reports of one ``make check`` rewrite each other's folder. The aged libraries are unlike the kit by design, so the kit-median gate does not apply to them. The command fails on a missing or garbled library or result file, on a pin that one library writes and the other does not, and on an aged library that does not carry its scenario's name. Under ``aged_nmos_dominant``, hd inv_2 A at tt_025C_1v80 moves from 4.591 fF to 4.544 fF on the rise (-1.0 %), and 30 of the 192 values move by more than the bound. All of those are rising edges that fall, and the largest is hd a21oi_2 A1 at tt_025C_1v80 (-11.0 %, in ``reports/findings_aged_nmos_dominant.md``).
+A paragraph above the tables states how many values moved by more than the bound and gives the largest change. The report names the run that made it: the probecap commit, the ngspice version and the digest of the cache keys of both scenarios' result files. Like every generated report, it marks the commit dirty only for changes outside ``reports/``, because the reports of one ``make check`` rewrite each other's folder. The aged libraries are unlike the kit by design, so the kit-median gate does not apply to them. The command fails on a missing or garbled library or result file, on a pin that one library writes and the other does not, and on an aged library that does not carry its scenario's name. Under ``aged_nmos_dominant``, hd inv_2 A at tt_025C_1v80 moves from 4.591 fF to 4.544 fF on the rise (-1.0 %), and 30 of the 192 values move by more than the bound. All of those are rising edges that fall, and the largest is hd a21oi_2 A1 at tt_025C_1v80 (-11.0 %, in ``reports/findings_aged_nmos_dominant.md``, made by ``make findings`` at c616da8).
 
 ``make samples`` copies the aged libraries to ``liberty/NAME/``.
 
@@ -463,12 +468,12 @@ The planted faults and what catches them:
    * - charge integrated in pC and read as fF
      - measurement code
      - direct check, a factor of 1000
-   * - one input transistor of nand3_2 with twice its length
+   * - the first device of nand3_2 gated by A with twice its length, which is one of the two A NMOS fingers (0.65/0.15 um) in hd and the A PMOS in hdll, a single ``m=2`` line that stands for both of its fingers (1.0/0.18 um)
      - netlist preparation
-     - direct check
+     - direct check, on A in both libraries at both corners (+10.2 % rise and +16.9 % fall at hd tt, +33.3 % rise at hdll tt)
    * - rise and fall swapped on ebufn_4 TE_B
      - Liberty writer
-     - direct check, a thin catch of about 6 % against 5 % (-6.2 % and +5.9 % at hd tt)
+     - direct check, a thin catch against 5 % (-5.6 % rise and +5.9 % fall at hd tt, -5.1 % and +5.4 % at hdll ff, -8.1 % and +8.8 % at hdll tt). At hd ff the swap stays within the bound (-3.9 % and +4.0 %)
    * - ebufn_4 Z measured with the driver on
      - ``config/cells.toml``
      - direct check
@@ -477,10 +482,12 @@ The planted faults and what catches them:
      - direct check, a ``HEADER`` line (0.5 written against 1 in the hd kit and 0.75 in hdll)
    * - ``dvth`` dropped from the kit's ``delvto`` expression
      - device transform of ``probecap age``
-     - Id-Vg proof, a shift of 0 read against about +38 mV on nfet_01v8 at tt
+     - Id-Vg proof, a shift of 0.00 mV read against 37.55 to 38.07 mV applied on nfet_01v8 at tt
    * - NMOS shift applied to the PMOS, and the PMOS shift to the NMOS
      - device transform of ``probecap age``
      - the ``hd_inv_2_sign`` row of ``signoff/aged_nmos_dominant.toml``, whose ``[[fault]]`` entry is kept in ``signoff/faults_aged_nmos_dominant.toml``: the simulated shift of hd inv_2 turns negative against a positive prediction
+
+The errors and shifts in this table were printed by the fault's own command, ``make check-direct SCENARIOS=fresh`` or ``make idvg``, on a copy of 2a9fca0 with the patch applied and a build of its own, as signoff runs it. Note that the TE_B swap is caught at three of the four library and corner pairs only, because the rise and fall values of TE_B differ by only 4.0 to 8.8 %, close to the 5 % bound.
 
 Adding a cell or a corner
 -------------------------
@@ -530,4 +537,4 @@ You commit ``config/probecap.toml``, the edited ``check/conditions.toml`` or ``c
 What is not judged
 ------------------
 
-The libraries have no timing arcs, so signoff notes every arc as missing, and its reference check against the kit's tables has nothing to compare. ProbeCap writes no timed paths, SPEF or SDF, so the path, SPEF and SDF checks have nothing to judge. Outputs are unloaded in the bench, and output pin capacitance is not written, except on the three-state output Z of ebufn_4. The kit netlists that ProbeCap simulates for the fresh libraries hold transistors only, with no wiring capacitance, so a cell with long internal wiring can read lower than the kit's shipped value. ``reports/findings.md`` gives every error against the kit, and the dfrtp_1 pins lie 28 % to 46 % below the kit's values at tt in the report made by ``make findings``. The extracted libraries carry that wiring (see Extracted netlists). Signoff refuses ``unlike_kit`` on a corner that the locked limits file defines, so ``signoff/aged_nmos_dominant.toml`` can't set it, and the row ``own:ageing/unlike-kit`` of ``signoff/pending`` stays open. The aged libraries carry no delay or slew tables, so the reference check that it would relax has nothing to compare.
+The libraries have no timing arcs, so signoff notes every arc as missing, and its reference check against the kit's tables has nothing to compare. ProbeCap writes no timed paths, SPEF or SDF, so the path, SPEF and SDF checks have nothing to judge. Outputs are unloaded in the bench, and output pin capacitance is not written, except on the three-state output Z of ebufn_4. The kit netlists that ProbeCap simulates for the fresh libraries hold transistors only, with no wiring capacitance, so a cell with long internal wiring can read lower than the kit's shipped value. ``reports/findings.md`` gives every error against the kit, and at tt the dfrtp_1 pins lie 25.2 % (hdll CLK rise) to 46.1 % (hd D fall) below the kit's values in the report that ``make findings`` made at c616da8. The extracted libraries carry that wiring (see Extracted netlists). Signoff refuses ``unlike_kit`` on a corner that the locked limits file defines, so ``signoff/aged_nmos_dominant.toml`` can't set it, and the row ``own:ageing/unlike-kit`` of ``signoff/pending`` stays open. The aged libraries carry no delay or slew tables, so the reference check that it would relax has nothing to compare.
