@@ -84,7 +84,7 @@ The Q = 1 case of RESET_B can only be measured on the falling edge, because the 
 Miller part
 ~~~~~~~~~~~
 
-The Miller part of a pin is its written value minus its value with the output held by a side input, for each edge. The held references of the written switching vector are the holding vectors nearest to it, those that differ from it in the fewest side inputs, and the results and the findings give the least and the greatest part over them with both vectors and the distance. The part depends on the reference, because a stack's internal nodes charge differently. In ``reports/findings.md``, made by ``make findings`` at c616da8, the rise part of hd nand3_2 B at tt is 0.389 fF against A = 0, C = 1 and 1.234 fF against A = 1, C = 0. The nearest holding vector is not always one input away: hd a21oi_2 B1 writes its fall from A1 = A2 = 0, and its only holding vector, A1 = A2 = 1, is two inputs away (0.989 fF in the same report). A negative part is reported as measured. Pins with no holding vector report "none" (inv_2, xor2_1, buf_1 and every pin of ebufn_4 and dfrtp_1, whose cases are states). The part is measured with the output open and is never written into the Liberty.
+The Miller part of a pin is its written value minus its value with the output held by a side input, for each edge. The held references of the written switching vector are the holding vectors nearest to it, those that differ from it in the fewest side inputs, and the results and the findings give the least and the greatest part over them with both vectors and the distance. The part depends on the reference, because a stack's internal nodes charge differently. In ``reports/findings.md``, made by ``make findings`` at 726aa6f, the rise part of hd nand3_2 B at tt is 0.389 fF against A = 0, C = 1 and 1.234 fF against A = 1, C = 0. The nearest holding vector is not always one input away: hd a21oi_2 B1 writes its fall from A1 = A2 = 0, and its only holding vector, A1 = A2 = 1, is two inputs away (0.989 fF in the same report). A negative part is reported as measured. Pins with no holding vector report "none" (inv_2, xor2_1, buf_1 and every pin of ebufn_4 and dfrtp_1, whose cases are states). The part is measured with the output open and is never written into the Liberty.
 
 Netlists
 --------
@@ -195,7 +195,7 @@ A corner or cell whose extracted model misses is left out of the extracted libra
    * - sky130_fd_sc_hdll__a21oi_2
      - signoff's ``lvs`` finds that the extracted netlist is no extraction of the cell, because the kit's layout draws separate A1 and A2 NMOS stacks where the kit's CDL shares their middle node. ``signoff extract`` fails in the same way.
 
-At tt the extracted medians are 4.16 % (hd) and 5.77 % (hdll) against 11.09 % and 10.24 % for the plain values of the same pins (``reports/findings_fresh_extracted.md``, made by ``make findings`` at c616da8). The plain and extracted values differ most on the three-state output Z of ebufn_4, by +2.9 to +3.5 fF, where the drain areas of the output drivers switch on their junction capacitance, and on dfrtp_1 RESET_B fall, by +1.88 fF (from 45.8 % below the kit to 6.9 % above it).
+At tt the extracted medians are 4.16 % (hd) and 5.77 % (hdll) against 11.09 % and 10.24 % for the plain values of the same pins (``reports/findings_fresh_extracted.md``, made by ``make findings`` at 726aa6f). The plain and extracted values differ most on the three-state output Z of ebufn_4, by +2.9 to +3.5 fF, where the drain areas of the output drivers switch on their junction capacitance, and on dfrtp_1 RESET_B fall, by +1.88 fF (from 45.8 % below the kit to 6.9 % above it).
 
 Running
 -------
@@ -340,7 +340,7 @@ Id-Vg extraction
    * - shift
      - aged minus fresh signed threshold, so a PMOS whose \|Vth\| rises shows a negative shift
 
-The proof ages every device geometry by ``dvth`` alone, at the default scenario's shift (6 % of an NMOS's and 1 % of a PMOS's own fresh \|Vth\|), and by ``u0_ratio = 0.65`` alone on both polarities. ``make idvg`` fails when a device aged by ``dvth`` alone reads its shift more than 2 mV away from ``dvth`` at either bias, or when K of a device aged by ``u0_ratio`` alone does not fall. These proof shifts are fixed, so a scenario with large shifts does not fail the proof, and the PMOS copies' ``mulu0`` is exercised although the default scenario leaves PMOS mobility alone. A ``delvto`` shift reads back at 100 to 103 % on NMOS and 85 to 94 % on PMOS in ``reports/idvg.md`` (``make idvg`` at c616da8), so the proof's margin shrinks as the shift grows. A mobility change moves the constant-current threshold as well, because the current at a given overdrive scales with mobility, so each scenario's combined shift is reported and not held to its ``dvth``. In the same report, K at u0_ratio = 0.65 falls to between 0.74 and 0.86 of its fresh value, and not to 0.65, because velocity saturation and series resistance limit the current too.
+The proof ages every device geometry by ``dvth`` alone, at the default scenario's shift (6 % of an NMOS's and 1 % of a PMOS's own fresh \|Vth\|), and by ``u0_ratio = 0.65`` alone on both polarities. ``make idvg`` fails when a device aged by ``dvth`` alone reads its shift more than 2 mV away from ``dvth`` at either bias, or when K of a device aged by ``u0_ratio`` alone does not fall. These proof shifts are fixed, so a scenario with large shifts does not fail the proof, and the PMOS copies' ``mulu0`` is exercised although the default scenario leaves PMOS mobility alone. A ``delvto`` shift reads back at 100 to 103 % on NMOS and 85 to 94 % on PMOS in ``reports/idvg.md`` (``make idvg`` at 726aa6f), so the proof's margin shrinks as the shift grows. A mobility change moves the constant-current threshold as well, because the current at a given overdrive scales with mobility, so each scenario's combined shift is reported and not held to its ``dvth``. In the same report, K at u0_ratio = 0.65 falls to between 0.74 and 0.86 of its fresh value, and not to 0.65, because velocity saturation and series resistance limit the current too.
 
 ``reports/idvg.md`` gives the proof for every device, geometry and corner, and each scenario's shift and K ratio. One plot per scenario, device and corner in ``reports/idvg/SCENARIO/`` shows the fresh and aged curves at both biases at the device's most used geometry.
 
@@ -369,7 +369,7 @@ The direct check holds every aged value to the same bound as a fresh one. There 
    * - within
      - whether the size of the change is at most the bound
 
-A paragraph above the tables states how many values moved by more than the bound and gives the largest change. The report names the run that made it: the probecap commit, the ngspice version and the digest of the cache keys of both scenarios' result files. Like every generated report, it marks the commit dirty only for changes outside ``reports/``, because the reports of one ``make check`` rewrite each other's folder. The aged libraries are unlike the kit by design, so the kit-median gate does not apply to them. The command fails on a missing or garbled library or result file, on a pin that one library writes and the other does not, and on an aged library that does not carry its scenario's name. Under ``aged_nmos_dominant``, hd inv_2 A at tt_025C_1v80 moves from 4.591 fF to 4.544 fF on the rise (-1.0 %), and 30 of the 192 values move by more than the bound. All of those are rising edges that fall, and the largest is hd a21oi_2 A1 at tt_025C_1v80 (-11.0 %, in ``reports/findings_aged_nmos_dominant.md``, made by ``make findings`` at c616da8).
+A paragraph above the tables states how many values moved by more than the bound and gives the largest change. The report names the run that made it: the probecap commit, the ngspice version and the digest of the cache keys of both scenarios' result files. Like every generated report, it marks the commit dirty only for changes outside ``reports/``, because the reports of one ``make check`` rewrite each other's folder. The aged libraries are unlike the kit by design, so the kit-median gate does not apply to them. The command fails on a missing or garbled library or result file, on a pin that one library writes and the other does not, and on an aged library that does not carry its scenario's name. Under ``aged_nmos_dominant``, hd inv_2 A at tt_025C_1v80 moves from 4.591 fF to 4.544 fF on the rise (-1.0 %), and 30 of the 192 values move by more than the bound. All of those are rising edges that fall, and the largest is hd a21oi_2 A1 at tt_025C_1v80 (-11.0 %, in ``reports/findings_aged_nmos_dominant.md``, made by ``make findings`` at 726aa6f).
 
 ``make samples`` copies the aged libraries to ``liberty/NAME/``.
 
@@ -537,4 +537,4 @@ You commit ``config/probecap.toml``, the edited ``check/conditions.toml`` or ``c
 What is not judged
 ------------------
 
-The libraries have no timing arcs, so signoff notes every arc as missing, and its reference check against the kit's tables has nothing to compare. ProbeCap writes no timed paths, SPEF or SDF, so the path, SPEF and SDF checks have nothing to judge. Outputs are unloaded in the bench, and output pin capacitance is not written, except on the three-state output Z of ebufn_4. The kit netlists that ProbeCap simulates for the fresh libraries hold transistors only, with no wiring capacitance, so a cell with long internal wiring can read lower than the kit's shipped value. ``reports/findings.md`` gives every error against the kit, and at tt the dfrtp_1 pins lie 25.2 % (hdll CLK rise) to 46.1 % (hd D fall) below the kit's values in the report that ``make findings`` made at c616da8. The extracted libraries carry that wiring (see Extracted netlists). Signoff refuses ``unlike_kit`` on a corner that the locked limits file defines, so ``signoff/aged_nmos_dominant.toml`` can't set it, and the row ``own:ageing/unlike-kit`` of ``signoff/pending`` stays open. The aged libraries carry no delay or slew tables, so the reference check that it would relax has nothing to compare.
+The libraries have no timing arcs, so signoff notes every arc as missing, and its reference check against the kit's tables has nothing to compare. ProbeCap writes no timed paths, SPEF or SDF, so the path, SPEF and SDF checks have nothing to judge. Outputs are unloaded in the bench, and output pin capacitance is not written, except on the three-state output Z of ebufn_4. The kit netlists that ProbeCap simulates for the fresh libraries hold transistors only, with no wiring capacitance, so a cell with long internal wiring can read lower than the kit's shipped value. ``reports/findings.md`` gives every error against the kit, and at tt the dfrtp_1 pins lie 25.2 % (hdll CLK rise) to 46.1 % (hd D fall) below the kit's values in the report that ``make findings`` made at 726aa6f. The extracted libraries carry that wiring (see Extracted netlists). Signoff refuses ``unlike_kit`` on a corner that the locked limits file defines, so ``signoff/aged_nmos_dominant.toml`` can't set it, and the row ``own:ageing/unlike-kit`` of ``signoff/pending`` stays open. The aged libraries carry no delay or slew tables, so the reference check that it would relax has nothing to compare.
