@@ -55,8 +55,8 @@ kit::Subcircuit case_subckt(const std::string& name) {
     return kit::extract_spice_subckt(read(source_path("tests/cases/extract/" + name + ".sp")), "case_cell");
 }
 
-std::vector<std::string> compare_case(const std::string& name) {
-    return kit::compare_extracted(case_subckt("plain"), case_subckt(name));
+std::vector<std::string> compare_case(const std::string& name, const std::string& plain = "plain") {
+    return kit::compare_extracted(case_subckt(plain), case_subckt(name));
 }
 
 std::string joined(const std::vector<std::string>& errors) {
@@ -157,6 +157,27 @@ TEST(ExtractCompare, WidthJustPastToleranceFails) {
     EXPECT_TRUE(has(errors, "pfet_01v8_hvt W/L 1.006/0.18 um: 0 in the plain netlist, 1 extracted")) << joined(errors);
 }
 
+TEST(ExtractCompare, LengthAtToleranceIsTheSameDevice) {
+    EXPECT_TRUE(compare_case("l_within").empty()) << joined(compare_case("l_within"));
+}
+
+TEST(ExtractCompare, LengthJustPastToleranceFails) {
+    const auto errors = compare_case("l_past");
+    ASSERT_EQ(errors.size(), 2u) << joined(errors);
+    EXPECT_TRUE(has(errors, "pfet_01v8_hvt W/L 1/0.18 um: 2 in the plain netlist, 1 extracted")) << joined(errors);
+    EXPECT_TRUE(has(errors, "pfet_01v8_hvt W/L 1/0.18108 um: 0 in the plain netlist, 1 extracted")) << joined(errors);
+}
+
+// plain widths 1 and 1.008 um, both within the tolerance of a finger between them
+TEST(ExtractCompare, SizeGoesToTheNearestPlainSizeInEitherOrder) {
+    std::cout << "[ extract ] finger nearer the first plain width" << std::endl;
+    EXPECT_TRUE(compare_case("nearest_first", "nearest_plain").empty())
+        << joined(compare_case("nearest_first", "nearest_plain"));
+    std::cout << "[ extract ] finger nearer the second plain width" << std::endl;
+    EXPECT_TRUE(compare_case("nearest_second", "nearest_plain").empty())
+        << joined(compare_case("nearest_second", "nearest_plain"));
+}
+
 TEST(ExtractCompare, PortOrderMustMatch) {
     const auto errors = compare_case("ports_swapped");
     ASSERT_EQ(errors.size(), 1u) << joined(errors);
@@ -185,6 +206,19 @@ TEST(ExtractContents, OtherElementsFail) {
         kit::extracted_contents(case_subckt("resistor").text);
     } catch (const std::runtime_error& error) {
         EXPECT_NE(std::string(error.what()).find("R0 is neither"), std::string::npos) << error.what();
+    }
+}
+
+TEST(ExtractContents, CapacitorBelowZeroFails) {
+    const auto zero = kit::extracted_contents(case_subckt("zero_capacitor").text);
+    EXPECT_EQ(zero.capacitors, 3);
+    EXPECT_NEAR(zero.capacitance_ff, 0.08244 + 0.20591, 1e-9);
+
+    try {
+        kit::extracted_contents(case_subckt("negative_capacitor").text);
+        ADD_FAILURE() << "a capacitor of -0.001 fF was taken";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("C1 is not"), std::string::npos) << error.what();
     }
 }
 
