@@ -216,6 +216,30 @@ TEST(DirectHeader, GarbledOrIncompleteKitFails) {
                  CheckError);
 }
 
+TEST(DirectHeader, LowerThresholdMustBeAboveZero) {
+    std::cout << "direct: lower slew thresholds at and just above 0 %" << std::endl;
+    const std::string lower_rise = "slew_lower_threshold_pct_rise : 20.000000000;";
+    const std::string lower_fall = "slew_lower_threshold_pct_fall : 20.000000000;";
+    for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
+             {lower_rise, "slew_lower_threshold_pct_rise : 0;"},
+             {lower_fall, "slew_lower_threshold_pct_fall : 0;"},
+             {lower_rise, "slew_lower_threshold_pct_rise : -0.5;"}}) {
+        try {
+            kit_header(changed(from, to));
+            ADD_FAILURE() << to << " was taken";
+        } catch (const CheckError& error) {
+            EXPECT_NE(std::string(error.what()).find("do not form a range inside the rails"), std::string::npos)
+                << error.what();
+        }
+    }
+
+    // 0.1224745 ns x 1.0 / 0.795 and / 0.6
+    const KitHeader header = kit_header(changed(lower_rise, "slew_lower_threshold_pct_rise : 0.5;"));
+    EXPECT_DOUBLE_EQ(header.lower_rise, 0.5);
+    EXPECT_NEAR(header.ramp(true), 0.1224745e-9 / 0.795, 1e-19);
+    EXPECT_NEAR(header.ramp(false), 0.1224745e-9 / 0.6, 1e-19);
+}
+
 TEST(DirectHeader, ModelSectionFromTheCornerName) {
     std::cout << "direct: model section table" << std::endl;
     EXPECT_EQ(model_section("ff_100C_1v95"), "ff");
