@@ -2,9 +2,12 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
+#include "ageing/idvg.h"
+#include "ageing/idvg_fit.h"
 #include "app/commands.h"
 
 namespace probecap::app {
@@ -37,6 +40,10 @@ std::string nest_variants(const std::string& subckt_text, const std::string& var
 
 // Write the aged netlists of every library, corner and cell, and build/reports/age_SCENARIO.md.
 int run_age(const CommonOptions& options, const std::string& scenario);
+
+// Worst-miss column of the proof table: the larger dvth-alone miss of a geometry at VDD/2 and at
+// the linear bias, V. Throws when either bias is missing or its miss is not a finite number.
+double worst_bias_miss(const std::map<ageing::Bias, ageing::ShiftCheck>& checks);
 
 // Sweep every device fresh and aged, write OUTPUT/idvg.md and OUTPUT/idvg/SCENARIO/*.svg.
 // Returns 1 when a device aged by dvth alone misses dvth by more than the tolerance, or one

@@ -158,7 +158,7 @@ std::string proof_table(const DeviceFigures& device) {
                             4, 'f')
             << " | " << text::number(fresh.k * 1e6, 2, 'f') << " | " << text::number(fresh.r_squared, 3, 'f') << " | "
             << millivolts(figures.proof_dvth) << " | " << millivolts(half.extracted) << " | "
-            << millivolts(linear.extracted) << " | " << millivolts(std::max(half.miss, linear.miss)) << " | "
+            << millivolts(linear.extracted) << " | " << millivolts(worst_bias_miss(figures.shift_checks)) << " | "
             << text::number(k_ratio(figures, ageing::AgeState::mobility_only), 4, 'f') << " | "
             << (passed ? "pass" : "FAIL") << " |\n";
     }
@@ -302,6 +302,16 @@ std::map<std::string, std::map<Geometry, double>> idvg_devices(Context& context)
 }
 
 }  // namespace
+
+double worst_bias_miss(const std::map<Bias, ageing::ShiftCheck>& checks) {
+    const auto half = checks.find(Bias::half_supply);
+    const auto linear = checks.find(Bias::linear);
+    if (half == checks.end() || linear == checks.end())
+        throw std::runtime_error("Id-Vg proof: a geometry lacks its dvth check at VDD/2 or at the linear bias");
+    if (!std::isfinite(half->second.miss) || !std::isfinite(linear->second.miss))
+        throw std::runtime_error("Id-Vg proof: a dvth miss is not a finite number");
+    return std::max(half->second.miss, linear->second.miss);
+}
 
 int run_idvg(const CommonOptions& options, const IdvgOptions& idvg) {
     Context context = load_context(options);

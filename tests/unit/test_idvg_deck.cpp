@@ -1,6 +1,8 @@
 // Id-Vg decks, geometries and corner conditions
 #include <gtest/gtest.h>
 
+#include <cmath>
+#include <iostream>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -189,6 +191,23 @@ TEST(IdvgSign, SignedThresholdAndAgedParameters) {
     EXPECT_NEAR(twice.dvth, -0.016, 1e-12);
     EXPECT_NEAR(twice.u0_ratio, 0.8, 1e-12);
     EXPECT_THROW(ageing::aged_parameters(scenario, Polarity::nmos, 0.6, 0), std::invalid_argument);
+}
+
+TEST(IdvgReport, WorstMissOfTheTwoBiasesInEitherOrder) {
+    std::cout << "[ idvg ] worst-miss column, larger miss at each bias in turn" << std::endl;
+    const auto checks = [](double half, double linear) {
+        return std::map<Bias, ageing::ShiftCheck>{{Bias::half_supply, {0.030, 0.030 + half, half, true}},
+                                                  {Bias::linear, {0.030, 0.030 - linear, linear, true}}};
+    };
+    EXPECT_DOUBLE_EQ(app::worst_bias_miss(checks(0.0012, 0.0031)), 0.0031);
+    EXPECT_DOUBLE_EQ(app::worst_bias_miss(checks(0.0031, 0.0012)), 0.0031);
+
+    // a missing bias or a miss that is not a number
+    auto half_only = checks(0.0012, 0.0031);
+    half_only.erase(Bias::linear);
+    EXPECT_THROW(app::worst_bias_miss(half_only), std::runtime_error);
+    EXPECT_THROW(app::worst_bias_miss(checks(std::nan(""), 0.0012)), std::runtime_error);
+    EXPECT_THROW(app::worst_bias_miss(checks(0.0012, std::nan(""))), std::runtime_error);
 }
 
 TEST(AgedNetlistFile, VariantsNestInsideTheCell) {
