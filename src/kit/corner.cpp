@@ -4,7 +4,6 @@
 
 #include <algorithm>
 #include <cctype>
-#include <charconv>
 #include <cmath>
 #include <optional>
 #include <stdexcept>
@@ -17,26 +16,16 @@ namespace {
 
 const char* const supply_nets[] = {"VPWR", "VGND", "VPB", "VNB"};
 
-std::optional<double> parse_number(std::string_view text)
-{
-    if (!text.empty() && text.front() == '+')
-        text.remove_prefix(1);
-    if (text.empty())
-        return std::nullopt;
-    double value = 0;
-    const auto [end, error] = std::from_chars(text.data(), text.data() + text.size(), value);
-    if (error != std::errc() || end != text.data() + text.size() || !std::isfinite(value))
-        return std::nullopt;
-    return value;
-}
-
 // Split a leading number from its unit suffix, as in "10ps".
 std::pair<std::optional<double>, std::string_view> split_unit(std::string_view text)
 {
     std::size_t split = 0;
     while (split < text.size() && (std::isdigit(static_cast<unsigned char>(text[split])) || text[split] == '.'))
         ++split;
-    return {parse_number(text.substr(0, split)), text.substr(split)};
+    double value = 0;
+    if (!text::parse_finite(std::string(text.substr(0, split)), value))
+        return {std::nullopt, text.substr(split)};
+    return {value, text.substr(split)};
 }
 
 bool all_digits(std::string_view text)
@@ -79,11 +68,11 @@ std::vector<double> parse_index(const LibertyAttribute& attribute, const std::st
                 item.remove_prefix(1);
             while (!item.empty() && std::isspace(static_cast<unsigned char>(item.back())))
                 item.remove_suffix(1);
-            const auto number = parse_number(item);
-            if (!number)
+            double number = 0;
+            if (!text::parse_finite(std::string(item), number))
                 throw LibertyError(owner + ": " + attribute.name + " at line " + std::to_string(attribute.line) +
                                    " has a garbled entry '" + std::string(item) + "'");
-            index.push_back(*number);
+            index.push_back(number);
             if (comma == std::string_view::npos)
                 break;
             rest.remove_prefix(comma + 1);
@@ -323,11 +312,11 @@ CornerRecord read_corner_record(const LibertyGroup& library, const std::string& 
     const LibertyAttribute* load_unit = library.attribute("capacitive_load_unit");
     if (!load_unit)
         throw LibertyError(owner + " has no capacitive_load_unit");
-    const auto load_scale = load_unit->values.size() == 2 ? parse_number(load_unit->values[0]) : std::nullopt;
-    if (!load_unit->is_complex || !load_scale)
+    double load_scale = 0;
+    if (!load_unit->is_complex || load_unit->values.size() != 2 || !text::parse_finite(load_unit->values[0], load_scale))
         throw LibertyError(owner + ": capacitive_load_unit at line " + std::to_string(load_unit->line) +
                            " is not of the form (scale, unit)");
-    record.capacitive_load_scale = *load_scale;
+    record.capacitive_load_scale = load_scale;
     record.capacitive_load_name = load_unit->values[1];
     try {
         record.capacitive_load_farads();
@@ -356,11 +345,11 @@ CornerRecord read_corner_record(const LibertyGroup& library, const std::string& 
         for (const auto& attribute : library.attributes) {
             if (attribute.name != "voltage_map" || attribute.values.empty() || attribute.values[0] != net)
                 continue;
-            const auto value = attribute.values.size() == 2 ? parse_number(attribute.values[1]) : std::nullopt;
-            if (!attribute.is_complex || !value)
+            double value = 0;
+            if (!attribute.is_complex || attribute.values.size() != 2 || !text::parse_finite(attribute.values[1], value))
                 throw LibertyError(owner + ": voltage_map at line " + std::to_string(attribute.line) +
                                    " is not of the form (net, voltage)");
-            if (voltage && *voltage != *value)
+            if (voltage && *voltage != value)
                 throw LibertyError(owner + ": voltage_map gives two voltages for " + net);
             voltage = value;
         }

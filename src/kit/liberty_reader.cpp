@@ -3,12 +3,12 @@
 
 #include <zlib.h>
 
-#include <charconv>
-#include <cmath>
 #include <fstream>
 #include <iterator>
 #include <sstream>
 #include <utility>
+
+#include "util/text.h"
 
 namespace probecap::kit {
 
@@ -342,19 +342,6 @@ private:
     Token current_;
 };
 
-std::optional<double> parse_number(std::string_view text)
-{
-    if (!text.empty() && text.front() == '+')
-        text.remove_prefix(1);
-    if (text.empty())
-        return std::nullopt;
-    double value = 0;
-    const auto [end, error] = std::from_chars(text.data(), text.data() + text.size(), value);
-    if (error != std::errc() || end != text.data() + text.size() || !std::isfinite(value))
-        return std::nullopt;
-    return value;
-}
-
 }  // namespace
 
 const LibertyAttribute* LibertyGroup::attribute(std::string_view attribute_name) const
@@ -378,8 +365,8 @@ std::optional<double> LibertyGroup::number(std::string_view attribute_name) cons
     for (const auto& attribute : attributes) {
         if (attribute.is_complex || attribute.name != attribute_name || attribute.values.empty())
             continue;
-        const auto value = parse_number(attribute.values.front());
-        if (!value)
+        double value = 0;
+        if (!text::parse_finite(attribute.values.front(), value))
             throw LibertyError("attribute '" + attribute.name + "' at line " + std::to_string(attribute.line) +
                                ": garbled number '" + attribute.values.front() + "'");
         return value;

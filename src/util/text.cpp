@@ -14,7 +14,11 @@ namespace probecap::text {
 bool parse_finite(const std::string& field, double& value) {
     const char* begin = field.data();
     const char* end = begin + field.size();
-    if (begin != end && *begin == '+') ++begin;
+    // take one leading '+', but not before a sign of its own
+    if (begin != end && *begin == '+') {
+        ++begin;
+        if (begin != end && *begin == '-') return false;
+    }
     auto [stop, error] = std::from_chars(begin, end, value);
     return error == std::errc() && stop == end && std::isfinite(value);
 }

@@ -253,6 +253,9 @@ TEST(KitCorner, RejectsGarbledHeaderValues)
     expect_record_error(replace_line(text, "capacitive_load_unit", "capacitive_load_unit : 1.0;"),
                         "capacitive_load_unit");
     expect_record_error(replace_line(text, "voltage_map(\"VPB\"", "voltage_map(\"VPB\", high);"), "voltage_map");
+    expect_record_error(replace_line(text, "voltage_map(\"VPB\"", "voltage_map(\"VPB\", inf);"), "voltage_map");
+    expect_record_error(replace_line(text, "capacitive_load_unit", "capacitive_load_unit(nan, \"pf\");"),
+                        "capacitive_load_unit");
     expect_record_error(replace_line(text, "voltage_map(\"VDDIO\"", "voltage_map(\"VPB\", 1.7);"), "VPB");
     expect_record_error(replace_line(text, "0.0200000000, 0.0500000000", "index_1(\"0.02, 0.05.1, \\"),
                         "0.05.1");

@@ -141,14 +141,15 @@ TEST(KitLiberty, NumberParsesOrRejects)
 {
     const LibertyGroup library = parse_liberty(
         "library (x) {\n  good : 1.25;\n  quoted : \"0.5\";\n  dots : 1.2.3;\n  word : abc;\n  empty : \"\";\n"
-        "  tail : 1.0x;\n  huge : 1e999;\n}\n",
+        "  tail : 1.0x;\n  huge : 1e999;\n  nan : nan;\n  inf : -inf;\n  hex : 0x10;\n  signs : +-1;\n}\n",
         "x.lib");
     EXPECT_DOUBLE_EQ(*library.number("good"), 1.25);
     EXPECT_DOUBLE_EQ(*library.number("quoted"), 0.5);
     EXPECT_EQ(library.number("absent"), std::nullopt);
 
     for (const auto& [name, line] : std::vector<std::pair<std::string, int>>{
-             {"dots", 4}, {"word", 5}, {"empty", 6}, {"tail", 7}, {"huge", 8}}) {
+             {"dots", 4}, {"word", 5}, {"empty", 6}, {"tail", 7}, {"huge", 8}, {"nan", 9}, {"inf", 10},
+             {"hex", 11}, {"signs", 12}}) {
         try {
             library.number(name);
             ADD_FAILURE() << name << " was accepted";

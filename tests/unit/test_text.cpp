@@ -49,6 +49,7 @@ TEST(Text, ParseFiniteTakesWholeFieldsOnly) {
     EXPECT_DOUBLE_EQ(value, 2.0);
     EXPECT_TRUE(probecap::text::parse_finite("-0.25", value));
     EXPECT_DOUBLE_EQ(value, -0.25);
-    for (const std::string garbled : {"", "+", "1.5x", " 1", "1 ", "nan", "inf", "1e999", "0x10"})
+    for (const std::string garbled : {"", "+", "++1", "+-1", "-+1", "1.5x", " 1", "1 ", "nan", "-inf", "+inf", "inf",
+                                      "1e999", "0x10", "1,5"})
         EXPECT_FALSE(probecap::text::parse_finite(garbled, value)) << garbled;
 }
