@@ -17,9 +17,11 @@
 #include "measure/waveform.h"
 #include "spice/bench.h"
 #include "spice/runner.h"
+#include "fixtures.h"
 
 namespace fs = std::filesystem;
 using namespace probecap;
+using test::hd_tt_record;
 
 namespace {
 
@@ -28,31 +30,6 @@ std::string read(const fs::path& path) {
     std::ostringstream text;
     text << in.rdbuf();
     return text.str();
-}
-
-// header values of the hd tt file, written out by hand
-kit::CornerRecord hd_tt_record() {
-    kit::CornerRecord record;
-    record.library = "sky130_fd_sc_hd";
-    record.corner = "tt_025C_1v80";
-    record.kit_library_name = "sky130_fd_sc_hd__tt_025C_1v80";
-    record.model_section = "tt";
-    record.operating_conditions = "tt_025C_1v80";
-    record.voltage = 1.8;
-    record.temperature = 25;
-    record.nom_voltage = 1.8;
-    record.nom_temperature = 25;
-    record.nom_process = 1;
-    record.time_unit = "1ns";
-    record.voltage_unit = "1V";
-    record.capacitive_load_scale = 1.0;
-    record.capacitive_load_name = "pf";
-    record.slew = {20, 80, 20, 80};
-    record.slew_derate = 1.0;
-    record.slew_index = {0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1.5};
-    record.reference_slew = 0.1224745;
-    record.voltage_map = {{"VPWR", 1.8}, {"VGND", 0.0}, {"VPB", 1.8}, {"VNB", 0.0}};
-    return record;
 }
 
 kit::KitCell shaped_cell(const std::string& name, const std::vector<std::string>& inputs,

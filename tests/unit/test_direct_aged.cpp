@@ -18,33 +18,18 @@
 #include "check/direct.h"
 #include "check/header.h"
 #include "check/measures.h"
+#include "fixtures.h"
 #include "paths.h"
 #include "spice/runner.h"
 
 using namespace probecap::check;
 using probecap::app::ScenarioKind;
 using probecap::test::source_path;
+using probecap::test::nokit_header;
 
 namespace fs = std::filesystem;
 
 namespace {
-
-KitHeader nokit_header() {
-    KitHeader header;
-    header.library = "nokit";
-    header.corner = "tt_025C_1v80";
-    header.model_section = "tt";
-    header.lower_rise = 20;
-    header.upper_rise = 80;
-    header.lower_fall = 30;
-    header.upper_fall = 70;
-    header.slew_derate = 0.75;
-    header.time_unit = 1e-9;
-    header.temperature = 25;
-    header.supplies = {{"VPWR", 1.8}, {"VGND", 0}, {"VPB", 1.8}, {"VNB", 0}};
-    header.reference_slew = 0.12;
-    return header;
-}
 
 CellConditions nand2_conditions() {
     return parse_conditions("[nand2_1]\nA = [{ B = 1 }]\nB = [{ A = 1 }]\n", "nand2.toml").at("nand2_1");

@@ -16,33 +16,17 @@
 #include "check/deck.h"
 #include "check/header.h"
 #include "check/measures.h"
+#include "fixtures.h"
 #include "spice/runner.h"
 
 using namespace probecap::check;
 using probecap::test::source_path;
 using probecap::test::kit_path;
+using probecap::test::nokit_header;
 
 namespace fs = std::filesystem;
 
 namespace {
-
-// Rise window 20 % to 80 %, fall window 70 % to 30 %, ramps of 0.15 ns and 0.225 ns
-KitHeader nokit_header() {
-    KitHeader header;
-    header.library = "nokit";
-    header.corner = "tt_025C_1v80";
-    header.model_section = "tt";
-    header.lower_rise = 20;
-    header.upper_rise = 80;
-    header.lower_fall = 30;
-    header.upper_fall = 70;
-    header.slew_derate = 0.75;
-    header.time_unit = 1e-9;
-    header.temperature = 25;
-    header.supplies = {{"VPWR", 1.8}, {"VGND", 0}, {"VPB", 1.8}, {"VNB", 0}};
-    header.reference_slew = 0.12;
-    return header;
-}
 
 std::string template_text() {
     return probecap::app::read_file(source_path("check/direct_charge.sp.in"));

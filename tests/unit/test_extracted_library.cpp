@@ -22,11 +22,13 @@
 #include "check/deck.h"
 #include "check/direct.h"
 #include "check/header.h"
+#include "fixtures.h"
 #include "paths.h"
 #include "util/text.h"
 
 using namespace probecap;
 using test::source_path;
+using test::nokit_header;
 
 namespace fs = std::filesystem;
 
@@ -98,23 +100,6 @@ std::map<std::set<std::string>, double> capacitors(const fs::path& path) {
         found[{words[1], words[2]}] += std::stod(value);
     }
     return found;
-}
-
-check::KitHeader nokit_header() {
-    check::KitHeader header;
-    header.library = "nokit";
-    header.corner = "tt_025C_1v80";
-    header.model_section = "tt";
-    header.lower_rise = 20;
-    header.upper_rise = 80;
-    header.lower_fall = 20;
-    header.upper_fall = 80;
-    header.slew_derate = 1.0;
-    header.time_unit = 1e-9;
-    header.temperature = 25;
-    header.supplies = {{"VPWR", 1.8}, {"VGND", 0}, {"VPB", 1.8}, {"VNB", 0}};
-    header.reference_slew = 0.12;
-    return header;
 }
 
 }  // namespace

@@ -8,31 +8,17 @@
 #include "kit/liberty_reader.h"
 #include "liberty/writer.h"
 
+#include "fixtures.h"
+
 using namespace probecap;
 
 namespace {
 
+// thresholds that differ between the edges, so that a swapped pair shows
 kit::CornerRecord record_pf() {
-    kit::CornerRecord record;
-    record.library = "sky130_fd_sc_hd";
-    record.corner = "tt_025C_1v80";
-    record.kit_library_name = "sky130_fd_sc_hd__tt_025C_1v80";
-    record.model_section = "tt";
-    record.operating_conditions = "tt_025C_1v80";
-    record.voltage = 1.8;
-    record.temperature = 25;
-    record.nom_voltage = 1.8;
-    record.nom_temperature = 25;
-    record.nom_process = 1;
-    record.time_unit = "1ns";
-    record.voltage_unit = "1V";
-    record.capacitive_load_scale = 1.0;
-    record.capacitive_load_name = "pf";
+    kit::CornerRecord record = test::hd_tt_record();
     record.slew = {20, 80, 30, 70};
     record.slew_derate = 0.75;
-    record.slew_index = {0.01, 0.1224745, 1.5};
-    record.reference_slew = 0.1224745;
-    record.voltage_map = {{"VPWR", 1.8}, {"VGND", 0.0}, {"VPB", 1.8}, {"VNB", 0.0}};
     return record;
 }
 
