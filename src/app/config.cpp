@@ -2,6 +2,7 @@
 #include "app/config.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <regex>
 #include <set>
@@ -176,6 +177,11 @@ const ExtractSettings& extract_settings(const ProjectConfig& config) {
     return *config.extract;
 }
 
+const BenchmarkSettings& benchmark_settings(const ProjectConfig& config) {
+    if (!config.benchmark) throw std::runtime_error("config: no [benchmark] table");
+    return *config.benchmark;
+}
+
 const AgeingSettings& ageing_settings(const ProjectConfig& config) {
     if (!config.ageing) throw std::runtime_error("config: no [ageing] table");
     return *config.ageing;
@@ -307,6 +313,17 @@ ProjectConfig load_config(const std::filesystem::path& path) {
         }
         if (config.extracted->left_out_corners.size() >= config.corners.size())
             throw std::runtime_error("config: extracted.left_out_corners leaves no corner");
+    }
+
+    // agreement of the benchmark's two methods
+    if (const toml::node* benchmark = root.get("benchmark")) {
+        const toml::table* table = benchmark->as_table();
+        if (!table) throw std::runtime_error("config: benchmark is not a table");
+        check_keys(*table, {"max_difference_ff"}, "benchmark");
+        const double tolerance = required_number(*table, "max_difference_ff", "benchmark");
+        if (!(tolerance > 0) || !std::isfinite(tolerance))
+            throw std::runtime_error("config: benchmark.max_difference_ff must be a positive number");
+        config.benchmark = BenchmarkSettings{tolerance};
     }
 
     // every characterised scenario other than fresh is aged or extracted

@@ -63,6 +63,11 @@ struct ExtractedSettings {
     std::vector<std::string> left_out_cells;    // full names
 };
 
+// Agreement of the two methods of probecap benchmark
+struct BenchmarkSettings {
+    double max_difference_ff = 0;  // largest difference of a written pin and edge value
+};
+
 enum class ScenarioKind { fresh, aged, extracted };
 
 struct ProjectConfig {
@@ -76,6 +81,7 @@ struct ProjectConfig {
     std::optional<VinvSettings> vinv;      // absent without a [vinv] table
     std::optional<ExtractSettings> extract;  // absent without an [extract] table
     std::optional<ExtractedSettings> extracted;  // absent without an [extracted] table
+    std::optional<BenchmarkSettings> benchmark;  // absent without a [benchmark] table
 
     const LibraryConfig& library(const std::string& name) const;  // by name or short name; throws
 };
@@ -97,9 +103,10 @@ std::vector<std::string> written_corners(const ProjectConfig& config, const std:
 // Throws when the scenario is not listed or is none of these.
 ScenarioKind scenario_kind(const ProjectConfig& config, const std::string& scenario);
 
-// The [ageing], [vinv] and [extract] tables; throw when the configuration has none.
+// The [ageing], [vinv], [extract] and [benchmark] tables; throw when the configuration has none.
 const AgeingSettings& ageing_settings(const ProjectConfig& config);
 const VinvSettings& vinv_settings(const ProjectConfig& config);
 const ExtractSettings& extract_settings(const ProjectConfig& config);
+const BenchmarkSettings& benchmark_settings(const ProjectConfig& config);
 
 }  // namespace probecap::app

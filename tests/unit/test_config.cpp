@@ -152,6 +152,35 @@ TEST(Config, MissingBenchTableFails) {
     EXPECT_THROW(app::load_config(source_dir / "tests/cases/config_no_bench.toml"), std::runtime_error);
 }
 
+TEST(Config, BenchmarkTableLoadsOrFails) {
+    const std::string base = read(source_dir / "tests/cases/config_no_bench.toml") +
+                             "\n[bench]\nlead_ns = 0.1\nsettle_ns = 1.5\ntail_ns = 1.0\nmax_step_per_ramp = 0.01\n"
+                             "release_ns = 0.3\npulse_width_ns = 0.5\n";
+    const auto load = [&](const std::string& table) {
+        const fs::path path = fs::temp_directory_path() / ("probecap_benchmark_" + std::to_string(::getpid()) + ".toml");
+        std::ofstream(path) << base << table;
+        std::cout << "benchmark table case: " << (table.empty() ? "none" : table.substr(12)) << std::endl;
+        try {
+            const auto config = app::load_config(path);
+            fs::remove(path);
+            return config;
+        } catch (...) {
+            fs::remove(path);
+            throw;
+        }
+    };
+    EXPECT_DOUBLE_EQ(app::benchmark_settings(load("\n[benchmark]\nmax_difference_ff = 0.001\n")).max_difference_ff,
+                     0.001);
+    EXPECT_THROW(app::benchmark_settings(load("")), std::runtime_error);
+    for (const std::string table : {"max_difference_ff = 0", "max_difference_ff = -0.001", "max_difference_ff = nan",
+                                    "max_difference_ff = inf", "max_difference_ff = \"0.001\"",
+                                    "max_difference = 0.001", "max_difference_ff = 0.001\nrelative = true"})
+        EXPECT_THROW(load("\n[benchmark]\n" + table + "\n"), std::runtime_error) << table;
+
+    // the project's own configuration states it
+    EXPECT_GT(app::benchmark_settings(app::load_config(source_dir / "config/probecap.toml")).max_difference_ff, 0);
+}
+
 TEST(Config, MissingFileFails) {
     EXPECT_THROW(app::load_config(source_dir / "tests/cases/no_such_config.toml"), std::runtime_error);
 }
