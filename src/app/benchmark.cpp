@@ -71,20 +71,6 @@ struct ReferenceRun {
     WrittenValues written;
 };
 
-// Write the sample's configuration: the project's, cut to the sample cells and corner.
-void write_sample_config(const fs::path& config, const fs::path& folder, const BenchmarkOptions& benchmark) {
-    toml::table root = toml::parse_file(config.string());
-    toml::array cells;
-    for (const auto& cell : benchmark.cells) cells.push_back(cell);
-    root.insert_or_assign("cells", cells);
-    root.insert_or_assign("corners", toml::array{benchmark.corner});
-    fs::create_directories(folder);
-    std::ostringstream text;
-    text << root << "\n";
-    write_file_atomic(folder / "probecap.toml", text.str());
-    fs::copy_file(config.parent_path() / "cells.toml", folder / "cells.toml", fs::copy_options::overwrite_existing);
-}
-
 spice::ProgramOutput run_probecap(const std::vector<std::string>& arguments) {
     std::vector<std::string> command = {fs::read_symlink("/proc/self/exe").string()};
     command.insert(command.end(), arguments.begin(), arguments.end());
@@ -266,6 +252,24 @@ std::string report_markdown(const ProbecapRun& probecap, const ReferenceRun& ref
 
 }  // namespace
 
+void write_sample_config(const fs::path& config, const fs::path& folder, const BenchmarkOptions& benchmark) {
+    toml::table root = toml::parse_file(config.string());
+    toml::array cells;
+    for (const auto& cell : benchmark.cells) cells.push_back(cell);
+    root.insert_or_assign("cells", cells);
+    root.insert_or_assign("corners", toml::array{benchmark.corner});
+
+    // Drop the tables of other scenarios, because they name cells and corners left out here.
+    root.insert_or_assign("scenarios", toml::array{"fresh"});
+    for (const char* table : {"ageing", "vinv", "extract", "extracted"}) root.erase(table);
+
+    fs::create_directories(folder);
+    std::ostringstream text;
+    text << root << "\n";
+    write_file_atomic(folder / "probecap.toml", text.str());
+    fs::copy_file(config.parent_path() / "cells.toml", folder / "cells.toml", fs::copy_options::overwrite_existing);
+}
+
 ValueComparison compare_values(const WrittenValues& probecap, const WrittenValues& reference, double tolerance_ff) {
     if (!(tolerance_ff > 0) || !std::isfinite(tolerance_ff))
         throw std::invalid_argument("benchmark: the tolerance must be a positive number");
@@ -273,7 +277,7 @@ ValueComparison compare_values(const WrittenValues& probecap, const WrittenValue
         for (const auto& [key, value] : *values)
             if (!std::isfinite(value))
                 throw std::runtime_error("benchmark: " + std::string(values == &probecap ? "ProbeCap" : "the reference") +
-                                         " value of " + key + " is not a number");
+                                         " value of " + key + " is not a finite number");
     for (const auto& [key, value] : reference)
         if (!probecap.count(key)) throw std::runtime_error("benchmark: ProbeCap wrote no value for " + key);
 

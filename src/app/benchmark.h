@@ -17,6 +17,11 @@ struct BenchmarkOptions {
     std::filesystem::path output = "reports/benchmark.md";
 };
 
+// Write FOLDER/probecap.toml, the configuration cut to the sample's cells and corner and to the
+// fresh scenario, and copy the cells.toml beside the configuration into FOLDER.
+void write_sample_config(const std::filesystem::path& config, const std::filesystem::path& folder,
+                         const BenchmarkOptions& benchmark);
+
 // Written value of each pin and edge in fF, keyed "LIB CELL PIN EDGE"
 using WrittenValues = std::map<std::string, double>;
 

@@ -1,7 +1,10 @@
 // Benchmark comparison
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <cmath>
+#include <filesystem>
 #include <iostream>
 #include <limits>
 #include <stdexcept>
@@ -9,9 +12,12 @@
 #include <vector>
 
 #include "app/benchmark.h"
+#include "app/config.h"
+#include "paths.h"
 
 using namespace probecap;
 using app::WrittenValues;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -90,4 +96,22 @@ TEST(Benchmark, NonFiniteOrMissingValueFails) {
     EXPECT_THROW(app::compare_values({}, {}, tolerance), std::runtime_error);
     EXPECT_THROW(app::compare_values(probecap, probecap, 0), std::invalid_argument);
     EXPECT_THROW(app::compare_values(probecap, probecap, nan), std::invalid_argument);
+}
+
+TEST(Benchmark, SampleConfigurationLoads) {
+    std::cout << "[ benchmark ] sample of a configuration with every optional table" << std::endl;
+    const fs::path folder = fs::temp_directory_path() / ("probecap-benchmark-" + std::to_string(::getpid()));
+    fs::remove_all(folder);
+    app::BenchmarkOptions options;
+    options.cells = {"nand3_2"};
+    app::write_sample_config(test::source_path("tests/cases/benchmark/probecap.toml"), folder, options);
+
+    const app::ProjectConfig sample = app::load_config(folder / "probecap.toml");
+    EXPECT_EQ(sample.scenarios, std::vector<std::string>{"fresh"});
+    EXPECT_EQ(sample.corners, std::vector<std::string>{"tt_025C_1v80"});
+    EXPECT_EQ(sample.cells, std::vector<std::string>{"nand3_2"});
+    EXPECT_FALSE(sample.ageing || sample.vinv || sample.extract || sample.extracted);
+    EXPECT_DOUBLE_EQ(app::benchmark_settings(sample).max_difference_ff, 0.001);
+    EXPECT_TRUE(fs::is_regular_file(folder / "cells.toml"));
+    fs::remove_all(folder);
 }
