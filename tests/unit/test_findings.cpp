@@ -348,7 +348,29 @@ TEST(FindingsRamp, RampBetweenThresholds) {
     expect_close(threshold_ramp(1.5e-10, 30, 70), 0.6e-10);
     EXPECT_THROW(threshold_ramp(1.5e-10, 80, 20), FindingsError);
     EXPECT_THROW(threshold_ramp(0.0, 20, 80), FindingsError);
+}
 
+TEST(FindingsRamp, ThresholdRangeAtAndJustPastEachLimit) {
+    // lower threshold at 0 % and just below it, on a full swing of 100 units
+    expect_close(threshold_ramp(100, 0, 80), 80);
+    EXPECT_THROW(threshold_ramp(100, -0.001, 80), FindingsError);
+
+    // upper threshold at 100 % and just above it
+    expect_close(threshold_ramp(100, 20, 100), 80);
+    EXPECT_THROW(threshold_ramp(100, 20, 100.001), FindingsError);
+
+    // upper just above the lower, and equal to it
+    expect_close(threshold_ramp(100, 50, 50.001), 0.001);
+    EXPECT_THROW(threshold_ramp(100, 50, 50), FindingsError);
+
+    // garbled thresholds and ramps
+    EXPECT_THROW(threshold_ramp(100, nan_value, 80), FindingsError);
+    EXPECT_THROW(threshold_ramp(100, 20, nan_value), FindingsError);
+    EXPECT_THROW(threshold_ramp(-100, 20, 80), FindingsError);
+    EXPECT_THROW(threshold_ramp(nan_value, 20, 80), FindingsError);
+}
+
+TEST(FindingsRamp, RampSentence) {
     CornerSection section;
     section.corner = "tt_025C_1v80";
     section.hd_slew = {20, 80, 20, 80};
