@@ -170,6 +170,12 @@ map: $(LIBS)
 readback: $(LIBS)
 	scripts/sta/check_readback.sh $(LIBS)
 
+# ratios of the corner pair on the configured and the study models, reports/model_study.md;
+# not part of make check
+.PHONY: model-study
+model-study: $(BUILD)/prepare.stamp
+	$(PROBECAP) model-study
+
 # ProbeCap's bench against one ngspice run per case and edge; not part of make check
 .PHONY: benchmark
 benchmark: $(PROBECAP)

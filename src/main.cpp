@@ -14,6 +14,7 @@
 #include "app/signoff_config.h"
 #include "check/direct.h"
 #include "report/findings.h"
+#include "report/model_study.h"
 
 int main(int argc, char** argv) {
     CLI::App app{"ProbeCap: pin capacitance of sky130 cells in ngspice"};
@@ -59,6 +60,12 @@ int main(int argc, char** argv) {
     probecap::app::BenchmarkOptions benchmark_options;
     auto* benchmark = app.add_subcommand("benchmark", "time the bench against one ngspice run per case and edge");
     benchmark->add_option("--output", benchmark_options.output, "report file")->capture_default_str();
+
+    // model-study
+    probecap::report::ModelStudyOptions model_study_options;
+    auto* model_study =
+        app.add_subcommand("model-study", "run the fresh bench on the study models, write the corner-ratio report");
+    model_study->add_option("--output", model_study_options.output, "report file")->capture_default_str();
 
     // list
     bool make_form = false;
@@ -109,6 +116,7 @@ int main(int argc, char** argv) {
         if (*check_direct) return probecap::check::run_check_direct(options, scenario);
         if (*findings) return probecap::report::run_findings(options, findings_options);
         if (*benchmark) return probecap::app::run_benchmark(options, benchmark_options);
+        if (*model_study) return probecap::report::run_model_study(options, model_study_options);
         if (*list) {
             const auto config = probecap::app::load_config(options.config);
             std::cout << probecap::app::list_text(config, options.config.generic_string(), make_form);

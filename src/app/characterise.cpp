@@ -77,7 +77,7 @@ double slowest_ramp_of_run(const CommonOptions& options, const ProjectConfig& co
 CellJob plan_cell(const CommonOptions& options, const ProjectConfig& config, const std::string& scenario,
                   const LibraryConfig& library, const std::string& corner, const std::string& cell, const json& prepared,
                   const measure::StateTable& states, const std::string& template_text, double slowest,
-                  const std::string& version_text) {
+                  const std::string& version_text, const std::string& models) {
     CellJob entry;
     entry.library = &library;
     entry.corner = corner;
@@ -92,7 +92,7 @@ CellJob plan_cell(const CommonOptions& options, const ProjectConfig& config, con
             characterised_netlist_file(options, config, scenario, library.name, corner, entry.cell_name);
         const kit::Subcircuit netlist = kit::extract_spice_subckt(read_file(netlist_path), entry.cell_name);
         entry.deck = spice::build_input_charge_deck(template_text, netlist, entry.kit_cell, entry.record,
-                                                    entry.cases, timing, config.models);
+                                                    entry.cases, timing, models);
     } catch (const std::exception& error) {
         throw std::runtime_error(entry.where() + ": " + error.what());
     }
@@ -164,7 +164,7 @@ json edge_miller_json(const measure::EdgeMiller& part) {
             {"greatest_ff", part.greatest * 1e15}, {"greatest_held", part.greatest_held}};
 }
 
-// Measure one finished bench, then write its results JSON and its cell group.
+// Measure one finished bench, then write its results JSON and, unless the path is empty, its cell group.
 void write_cell(const CellJob& entry, const spice::JobResult& result, const std::string& version,
                 const fs::path& cell_json, const fs::path& cell_lib, const std::string& scenario) {
     if (!result.ok) {
@@ -213,21 +213,21 @@ void write_cell(const CellJob& entry, const spice::JobResult& result, const std:
                       {"written", written_json},
                       {"miller", miller_json}};
     write_file_atomic(cell_json, out.dump(1) + "\n");
-    write_file_atomic(cell_lib, group);
+    if (!cell_lib.empty()) write_file_atomic(cell_lib, group);
 }
 
 }  // namespace
 
-int run_characterise(const CommonOptions& options, const std::string& scenario, const Selection& selection) {
-    const ProjectConfig config = load_config(options.config);
-    if (std::find(config.scenarios.begin(), config.scenarios.end(), scenario) == config.scenarios.end())
-        throw std::runtime_error("scenario " + scenario + " is not in scenarios of " + options.config.string());
-
+std::size_t characterise_cells(const CommonOptions& options, const ProjectConfig& config, const std::string& scenario,
+                               const Selection& selection, const BenchTarget& target) {
     const std::string template_text = read_file("decks/input_charge.sp.in");
     const measure::StateTable states = measure::read_state_table(options.config.parent_path() / "cells.toml");
     const std::string version_text = spice::ngspice_version_text(options.ngspice);
     const std::string version = spice::ngspice_version_token(version_text);
     const double slowest = slowest_ramp_of_run(options, config);
+    for (const auto& corner : target.corners)
+        if (std::find(config.corners.begin(), config.corners.end(), corner) == config.corners.end())
+            throw std::runtime_error(target.command + ": " + corner + " is not a corner of " + options.config.string());
 
     // decks
     std::vector<CellJob> cell_jobs;
@@ -236,29 +236,32 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
         if (!selected(selection.library, library.name, library.short_name)) continue;
         for (const auto& corner : config.corners) {
             if (!selected(selection.corner, corner) || !written_in(config, scenario, corner)) continue;
+            if (!target.corners.empty() &&
+                std::find(target.corners.begin(), target.corners.end(), corner) == target.corners.end())
+                continue;
             const json prepared = read_prepared(options, library.name, corner);
             pairs.insert(pair_name(library.name, corner));
             for (const auto& cell : config.cells) {
                 if (!selected(selection.cell, cell, library.cell_name(cell))) continue;
                 if (!written_in(config, scenario, corner, library.cell_name(cell))) continue;
                 cell_jobs.push_back(plan_cell(options, config, scenario, library, corner, cell, prepared, states,
-                                              template_text, slowest, version_text));
+                                              template_text, slowest, version_text, target.models));
             }
         }
     }
-    if (cell_jobs.empty()) throw std::runtime_error("characterise: the selection matches no cell");
+    if (cell_jobs.empty()) throw std::runtime_error(target.command + ": the selection matches no cell");
 
     // runs
     std::vector<spice::Job> jobs;
     for (const auto& entry : cell_jobs) jobs.push_back(entry.job);
-    const std::vector<spice::JobResult> results = run_jobs(options, "characterise", jobs);
+    const std::vector<spice::JobResult> results = run_jobs(options, target.command, jobs);
 
     // Clear whole pairs first, so that a cell taken out of the configuration leaves no
     // group behind for the merge rule to pick up.
     if (selection.cell.empty()) {
         for (const auto& pair : pairs) {
-            fs::remove_all(options.build / "cells" / scenario / pair);
-            fs::remove_all(options.build / "results" / scenario / pair);
+            if (!target.cells.empty()) fs::remove_all(target.cells / pair);
+            fs::remove_all(target.results / pair);
         }
     }
 
@@ -267,9 +270,9 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
     for (std::size_t index = 0; index < cell_jobs.size(); ++index) {
         const CellJob& entry = cell_jobs[index];
         const std::string pair = pair_name(entry.library->name, entry.corner);
-        const fs::path cell_lib = options.build / "cells" / scenario / pair / (entry.cell_name + ".lib");
-        const fs::path cell_json = options.build / "results" / scenario / pair / (entry.cell_name + ".json");
-        fs::remove(cell_lib);
+        const fs::path cell_lib = target.cells.empty() ? fs::path() : target.cells / pair / (entry.cell_name + ".lib");
+        const fs::path cell_json = target.results / pair / (entry.cell_name + ".json");
+        if (!cell_lib.empty()) fs::remove(cell_lib);
         fs::remove(cell_json);
         try {
             write_cell(entry, results[index], version, cell_json, cell_lib, scenario);
@@ -278,13 +281,25 @@ int run_characterise(const CommonOptions& options, const std::string& scenario, 
         }
     }
 
-    std::cout << "characterise: " << jobs.size() - failures.size() << " of " << jobs.size() << " cells written\n";
+    std::cout << target.command << ": " << jobs.size() - failures.size() << " of " << jobs.size()
+              << " cells written\n";
     if (!failures.empty()) {
-        std::cerr << "characterise: " << failures.size() << " cells failed and are left out:\n";
+        std::cerr << target.command << ": " << failures.size() << " cells failed and are left out:\n";
         for (const auto& failure : failures) std::cerr << "  " << failure << "\n";
-        return 1;
     }
-    return 0;
+    return failures.size();
+}
+
+int run_characterise(const CommonOptions& options, const std::string& scenario, const Selection& selection) {
+    const ProjectConfig config = load_config(options.config);
+    if (std::find(config.scenarios.begin(), config.scenarios.end(), scenario) == config.scenarios.end())
+        throw std::runtime_error("scenario " + scenario + " is not in scenarios of " + options.config.string());
+
+    BenchTarget target;
+    target.models = config.models;
+    target.results = options.build / "results" / scenario;
+    target.cells = options.build / "cells" / scenario;
+    return characterise_cells(options, config, scenario, selection, target) == 0 ? 0 : 1;
 }
 
 }  // namespace probecap::app

@@ -24,6 +24,21 @@ struct Selection {
 
 int run_prepare(const CommonOptions& options);
 int run_characterise(const CommonOptions& options, const std::string& scenario, const Selection& selection);
+
+// Where one characterise run reads its models and writes its results
+struct BenchTarget {
+    std::string command = "characterise";  // names the run in its progress lines
+    std::vector<std::string> corners;      // of the configuration, in its order; empty for every corner
+    std::string models;                    // model library of the decks
+    std::filesystem::path results;         // RESULTS/LIB__CORNER/CELL.json
+    std::filesystem::path cells;           // CELLS/LIB__CORNER/CELL.lib; empty to write no cell group
+};
+
+// Run the input-charge bench of the selected cells of a scenario against the target's models and
+// write their results. Returns the number of cells that failed, each listed on standard error.
+// Throws when the selection matches no cell or an input of a deck is missing.
+std::size_t characterise_cells(const CommonOptions& options, const ProjectConfig& config, const std::string& scenario,
+                               const Selection& selection, const BenchTarget& target);
 int run_header(const CommonOptions& options, const std::string& scenario, const std::string& library,
                const std::string& corner, const std::filesystem::path& output);
 

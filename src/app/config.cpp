@@ -138,6 +138,21 @@ ExtractedSettings read_extracted(const toml::table& table, const std::optional<A
     return extracted;
 }
 
+CornerRatioSettings read_corner_ratio(const toml::table& table, const std::vector<std::string>& corners) {
+    check_keys(table, {"corner", "base", "study_models"}, "corner_ratio");
+    CornerRatioSettings ratio;
+    ratio.corner = required_string(table, "corner", "corner_ratio");
+    ratio.base = required_string(table, "base", "corner_ratio");
+    for (const auto* corner : {&ratio.corner, &ratio.base})
+        if (std::find(corners.begin(), corners.end(), *corner) == corners.end())
+            throw std::runtime_error("config: corner_ratio names " + *corner + ", which is not a corner");
+    if (ratio.corner == ratio.base)
+        throw std::runtime_error("config: corner_ratio.corner and corner_ratio.base are both " + ratio.base);
+    if (table.contains("study_models"))
+        ratio.study_models = expand_environment(required_string(table, "study_models", "corner_ratio"));
+    return ratio;
+}
+
 }  // namespace
 
 bool written_in(const ProjectConfig& config, const std::string& scenario, const std::string& corner,
@@ -174,6 +189,11 @@ const VinvSettings& vinv_settings(const ProjectConfig& config) {
 const ExtractSettings& extract_settings(const ProjectConfig& config) {
     if (!config.extract) throw std::runtime_error("config: no [extract] table");
     return *config.extract;
+}
+
+const CornerRatioSettings& corner_ratio_settings(const ProjectConfig& config) {
+    if (!config.corner_ratio) throw std::runtime_error("config: no [corner_ratio] table");
+    return *config.corner_ratio;
 }
 
 const AgeingSettings& ageing_settings(const ProjectConfig& config) {
@@ -307,6 +327,12 @@ ProjectConfig load_config(const std::filesystem::path& path) {
         }
         if (config.extracted->left_out_corners.size() >= config.corners.size())
             throw std::runtime_error("config: extracted.left_out_corners leaves no corner");
+    }
+
+    if (const toml::node* ratio = root.get("corner_ratio")) {
+        const toml::table* table = ratio->as_table();
+        if (!table) throw std::runtime_error("config: corner_ratio is not a table");
+        config.corner_ratio = read_corner_ratio(*table, config.corners);
     }
 
     // every characterised scenario other than fresh is aged or extracted

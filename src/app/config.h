@@ -63,6 +63,13 @@ struct ExtractedSettings {
     std::vector<std::string> left_out_cells;    // full names
 };
 
+// Ratio of each pin and edge's value at one corner to its value at another, and the model study
+struct CornerRatioSettings {
+    std::string corner;        // ff_100C_1v95
+    std::string base;          // tt_025C_1v80
+    std::string study_models;  // model library of probecap model-study; empty when not given
+};
+
 enum class ScenarioKind { fresh, aged, extracted };
 
 struct ProjectConfig {
@@ -76,6 +83,7 @@ struct ProjectConfig {
     std::optional<VinvSettings> vinv;      // absent without a [vinv] table
     std::optional<ExtractSettings> extract;  // absent without an [extract] table
     std::optional<ExtractedSettings> extracted;  // absent without an [extracted] table
+    std::optional<CornerRatioSettings> corner_ratio;  // absent without a [corner_ratio] table
 
     const LibraryConfig& library(const std::string& name) const;  // by name or short name; throws
 };
@@ -97,9 +105,10 @@ std::vector<std::string> written_corners(const ProjectConfig& config, const std:
 // Throws when the scenario is not listed or is none of these.
 ScenarioKind scenario_kind(const ProjectConfig& config, const std::string& scenario);
 
-// The [ageing], [vinv] and [extract] tables; throw when the configuration has none.
+// The [ageing], [vinv], [extract] and [corner_ratio] tables; throw when the configuration has none.
 const AgeingSettings& ageing_settings(const ProjectConfig& config);
 const VinvSettings& vinv_settings(const ProjectConfig& config);
 const ExtractSettings& extract_settings(const ProjectConfig& config);
+const CornerRatioSettings& corner_ratio_settings(const ProjectConfig& config);
 
 }  // namespace probecap::app

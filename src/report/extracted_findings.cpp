@@ -127,6 +127,29 @@ std::vector<PairFigures> pair_figures(const std::vector<ExtractedRow>& rows, dou
     return figures;
 }
 
+std::vector<CornerValues> extracted_corner_values(const std::vector<ExtractedRow>& rows) {
+    std::vector<CornerValues> values;
+    for (const auto& row : rows)
+        values.push_back({row.library, row.corner, row.cell, row.pin, row.edge,
+                          {row.plain, row.extracted, row.kit.femtofarads}});
+    return values;
+}
+
+std::string extracted_ratio_section(const CornerPair& pair, const std::vector<ExtractedRow>& rows,
+                                    const std::vector<std::string>& left_out_corners) {
+    for (const auto& corner : {pair.corner, pair.base}) {
+        if (std::find(left_out_corners.begin(), left_out_corners.end(), corner) == left_out_corners.end()) continue;
+        return "## " + pair_heading(pair) + "\n\nThe extracted libraries leave out " + corner +
+               ", so no extracted value has a ratio. `reports/findings.md` gives the plain and kit ratios of "
+               "every pin and edge, and `reports/model_study.md` gives them on the kit's other model set.\n";
+    }
+    const std::string introduction =
+        "Each ratio is the value of a pin and edge at " + pair.corner + " over its value at " + pair.base +
+        ", plain, extracted and in the kit.";
+    return ratio_markdown(pair, introduction, {"plain", "extracted", "kit"},
+                          ratio_rows(extracted_corner_values(rows), pair));
+}
+
 std::string extracted_findings_markdown(const ExtractedRun& extracted, const std::vector<ExtractedRow>& rows,
                                         const std::vector<PairFigures>& figures, double limit_percent,
                                         const std::vector<Histogram>& histograms) {
@@ -192,6 +215,8 @@ std::string extracted_findings_markdown(const ExtractedRun& extracted, const std
             << " | " << signed_number(row.change, 3) << " | " << signed_number(row.plain_error, 1) << " | "
             << signed_number(row.extracted_error, 1) << " |\n";
     }
+
+    if (!extracted.ratio_section.empty()) out << "\n" << extracted.ratio_section;
 
     // link histograms
     out << "\n## Error histograms\n\n";
@@ -279,6 +304,10 @@ int run_extracted_findings(const app::CommonOptions& options, const FindingsOpti
     extracted.left_out = config.extracted->left_out_corners;
     extracted.left_out.insert(extracted.left_out.end(), config.extracted->left_out_cells.begin(),
                               config.extracted->left_out_cells.end());
+    if (config.corner_ratio) {
+        const CornerPair pair{config.corner_ratio->corner, config.corner_ratio->base};
+        extracted.ratio_section = extracted_ratio_section(pair, rows, config.extracted->left_out_corners);
+    }
     const fs::path report = findings.output_dir / ("findings_" + scenario + ".md");
     app::write_file_atomic(report, extracted_findings_markdown(extracted, rows, figures, limit, histograms));
     std::cout << "findings: report " << report.string() << std::endl;

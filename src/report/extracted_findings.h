@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "app/commands.h"
+#include "report/corner_ratio.h"
 #include "report/findings.h"
 #include "report/scenario_values.h"
 
@@ -62,7 +63,16 @@ struct ExtractedRun {
     std::string plain_folder;    // build/lib/fresh
     std::string netlist_folder;  // build/netlists/extracted
     std::vector<std::string> left_out;  // corners and cells the extracted libraries leave out
+    std::string ratio_section;          // corner ratio, or why there is none; empty without a pair
 };
+
+// Plain, extracted and kit value of every row for the corner ratio
+std::vector<CornerValues> extracted_corner_values(const std::vector<ExtractedRow>& rows);
+
+// Ratio section of the extracted report, plain and extracted against the kit. When the extracted
+// libraries leave out a corner of the pair, the section says so and holds no table.
+std::string extracted_ratio_section(const CornerPair& pair, const std::vector<ExtractedRow>& rows,
+                                    const std::vector<std::string>& left_out_corners);
 
 std::string extracted_findings_markdown(const ExtractedRun& run, const std::vector<ExtractedRow>& rows,
                                         const std::vector<PairFigures>& figures, double limit_percent,

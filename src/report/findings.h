@@ -9,6 +9,7 @@
 #include "app/commands.h"
 #include "kit/cell_info.h"
 #include "kit/corner.h"
+#include "report/corner_ratio.h"
 #include "report/figures.h"
 #include "report/plots.h"
 #include "report/readers.h"
@@ -86,9 +87,17 @@ struct Gate {
     bool pass = false;
 };
 
+// Written value and kit value of every row, one entry per library and row for the corner ratio
+std::vector<CornerValues> fresh_corner_values(const std::vector<CornerSection>& sections, const std::string& hd,
+                                              const std::string& hdll);
+
+// Ratio section of the fresh report, ProbeCap against the kit
+std::string fresh_ratio_section(const CornerPair& pair, const std::vector<RatioRow>& rows);
+
+// The ratio section, when not empty, goes ahead of the histograms.
 std::string findings_markdown(const RunInfo& run, const std::vector<CornerSection>& sections,
                               const Limits& limits, const std::vector<Gate>& gates,
-                              const std::vector<Histogram>& histograms);
+                              const std::vector<Histogram>& histograms, const std::string& ratio_section = "");
 
 // Write OUTPUT/findings.md and OUTPUT/findings/error_LIB__CORNER.svg. Returns 1 when a
 // median error is above kit_median_pct_plain, 0 otherwise. Throws on a missing or garbled

@@ -205,6 +205,21 @@ CellResult parse_cell_result(const std::string& text, const std::string& source)
 
 CellResult read_cell_result(const fs::path& path) { return parse_cell_result(read_input_text(path), path.string()); }
 
+std::map<std::string, EdgeValues> parse_result_written(const std::string& text, const std::string& source) {
+    const json root = parse_json(text, source);
+    const json& written = field(root, "written", source);
+    if (!written.is_object() || written.empty()) throw FindingsError(source + ": 'written' holds no pin");
+    std::map<std::string, EdgeValues> values;
+    for (const auto& [pin, edges] : written.items()) {
+        const std::string where = source + " written " + pin;
+        const EdgeValues value{number_field(edges, "rise_ff", where), number_field(edges, "fall_ff", where)};
+        if (!positive_finite(value.rise) || !positive_finite(value.fall))
+            throw FindingsError(where + ": a value is not positive");
+        values[pin] = value;
+    }
+    return values;
+}
+
 namespace {
 
 // one capacitive_load_unit of a written library in fF

@@ -60,6 +60,10 @@ struct CellResult {
 CellResult parse_cell_result(const std::string& text, const std::string& source);
 CellResult read_cell_result(const std::filesystem::path& path);
 
+// "written" of a results file: rise_ff and fall_ff of every written pin. Throws FindingsError
+// naming the source, pin and field on a missing, garbled or non-positive value, or on no pin.
+std::map<std::string, EdgeValues> parse_result_written(const std::string& text, const std::string& source);
+
 // Check that a vector names side inputs of the cell in Liberty pin order; throws FindingsError.
 void check_side_inputs(const kit::KitCell& cell, const std::string& pin, const std::string& vector,
                        const std::string& where);

@@ -153,6 +153,45 @@ TEST(ExtractedFindingsRows, PinOnOneSideOrWithoutKitValueFailsByName) {
 
 // Picks
 
+TEST(ExtractedFindingsRatio, PlainExtractedAndKitRatios) {
+    std::cout << "extracted findings: nand2_1 at tt and ff, ratios of plain, extracted and kit" << std::endl;
+    // tt: kit A 2.0/2.5 fF, plain 2.0/2.4, extracted 2.3/2.45
+    // ff: kit A 2.1/2.5 fF, plain 2.2/2.4, extracted 2.53/2.94
+    probecap::kit::KitCell ff_kit = nand2_cell();
+    ff_kit.pins[0].kit_rise_capacitance = 0.0021;
+    const CellValues tt{"hd", "tt_025C_1v80", "nand2_1", nand2_cell(), 1000.0,
+                        {{"A", {2.0, 2.4}}, {"B", {1.8, 2.6}}}, {{"A", {2.3, 2.45}}, {"B", {1.7, 2.75}}}};
+    const CellValues ff{"hd", "ff_100C_1v95", "nand2_1", ff_kit, 1000.0,
+                        {{"A", {2.2, 2.4}}, {"B", {1.8, 2.6}}}, {{"A", {2.53, 2.94}}, {"B", {1.7, 2.75}}}};
+    std::vector<ExtractedRow> rows = extracted_cell_rows(ff);
+    const std::vector<ExtractedRow> tt_rows = extracted_cell_rows(tt);
+    rows.insert(rows.end(), tt_rows.begin(), tt_rows.end());
+
+    const CornerPair pair{"ff_100C_1v95", "tt_025C_1v80"};
+    const std::vector<RatioRow> ratios = ratio_rows(extracted_corner_values(rows), pair);
+    ASSERT_EQ(ratios.size(), 4u);
+    EXPECT_EQ(ratios[0].pin + " " + ratios[0].edge, "A rise");
+    EXPECT_NEAR(ratios[0].ratios[0], 1.1, 1e-12);
+    EXPECT_NEAR(ratios[0].ratios[1], 1.1, 1e-12);
+    EXPECT_NEAR(ratios[0].ratios[2], 1.05, 1e-12);
+    EXPECT_NEAR(ratios[1].ratios[1], 1.2, 1e-12);
+
+    const std::string section = extracted_ratio_section(pair, rows, {});
+    EXPECT_TRUE(holds(section, "| library | rows | median plain | median extracted | median kit |")) << section;
+    EXPECT_TRUE(holds(section, "| nand2_1 | A | rise | 1.100 | 1.100 | 1.050 |")) << section;
+    EXPECT_TRUE(holds(section, "| nand2_1 | A | fall | 1.000 | 1.200 | 1.000 |")) << section;
+
+    // the extracted libraries without the ff corner
+    const std::string left_out = extracted_ratio_section(pair, tt_rows, {"ff_100C_1v95"});
+    EXPECT_TRUE(holds(left_out, "The extracted libraries leave out ff_100C_1v95, so no extracted value has a ratio."))
+        << left_out;
+    EXPECT_FALSE(holds(left_out, "| nand2_1 |"));
+
+    // a pin without its ff value while the corner is written
+    const std::string message = thrown_message([&] { extracted_ratio_section(pair, tt_rows, {}); });
+    EXPECT_TRUE(holds(message, "hd nand2_1 A rise has no value at ff_100C_1v95")) << message;
+}
+
 TEST(ExtractedFindingsPicks, WorstErrorInBothOrders) {
     const std::vector<ExtractedRow> first = {row_of("hd", "A", -30.0, 5.0, 0.1), row_of("hd", "B", 20.0, -8.0, 0.2)};
     const std::vector<ExtractedRow> second = {first[1], first[0]};

@@ -157,6 +157,35 @@ struct CaseTree {
     ~CaseTree() { fs::remove_all(root); }
 };
 
+std::string all_replaced(std::string text, const std::string& from, const std::string& to) {
+    for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+        text.replace(at, from.size(), to);
+    return text;
+}
+
+// Add ff_100C_1v95 to the case tree with every value as at tt but hd nand3_2 A rise, whose
+// written value is 10 % higher (4.84 fF) and kit value 5 % higher (4.2 fF), and give the ratio.
+void add_ff_corner(const CaseTree& tree) {
+    const std::string tt = "tt_025C_1v80", ff = "ff_100C_1v95";
+    for (const std::string library : {"sky130_fd_sc_hd", "sky130_fd_sc_hdll"}) {
+        const bool hd = library == "sky130_fd_sc_hd";
+        std::string corner = all_replaced(read_text(case_path("corners/" + library + "__" + tt + ".json")), tt, ff);
+        if (hd) corner = replaced(corner, "\"kit_rise_capacitance\": 0.004,", "\"kit_rise_capacitance\": 0.0042,");
+        write_text(tree.options.build / "corners" / (library + "__" + ff + ".json"), corner);
+
+        std::string written = all_replaced(read_text(case_path("lib/" + library + "__" + tt + ".lib")), tt, ff);
+        if (hd) written = replaced(written, "rise_capacitance : 0.0044;", "rise_capacitance : 0.00484;");
+        write_text(tree.options.build / "lib/fresh" / (library + "__" + ff + ".lib"), written);
+
+        const std::string result = library + "__" + tt + "/" + library + "__nand3_2.json";
+        write_text(tree.options.build / "results/fresh" / (library + "__" + ff) / (library + "__nand3_2.json"),
+                   all_replaced(all_replaced(read_text(case_path("results/" + result)), tt, ff), "-tt-", "-ff-"));
+    }
+    std::string config = replaced(read_text(tree.options.config), "corners = [\"tt_025C_1v80\"]",
+                                  "corners = [\"tt_025C_1v80\", \"ff_100C_1v95\"]");
+    write_text(tree.options.config, config + "\n[corner_ratio]\ncorner = \"ff_100C_1v95\"\nbase = \"tt_025C_1v80\"\n");
+}
+
 }  // namespace
 
 // Difference and error
@@ -933,6 +962,29 @@ TEST(FindingsRun, WritesReportAndHistograms) {
                   std::string::npos) << svg.substr(0, 600);
         EXPECT_EQ(svg.find("<desc>", svg.find("</desc>")), std::string::npos);
     }
+}
+
+TEST(FindingsRun, CornerRatioOfEveryPinAndEdge) {
+    std::cout << "findings: case tree with ff_100C_1v95, hd nand3_2 A rise 10 % up against 5 % in the kit" << std::endl;
+    const CaseTree tree("ratio");
+    add_ff_corner(tree);
+    EXPECT_EQ(run_findings(tree.options, tree.findings), 0);
+
+    const std::string report = read_text(tree.findings.output_dir / "findings.md");
+    const std::size_t section = report.find("\n## ff_100C_1v95 over tt_025C_1v80\n");
+    ASSERT_NE(section, std::string::npos) << report;
+    EXPECT_LT(section, report.find("\n## Error histograms\n"));
+    EXPECT_NE(report.find("| hd | 6 | 1.000 | 1.000 |"), std::string::npos) << report.substr(section);
+    EXPECT_NE(report.find("| hdll | 6 | 1.000 | 1.000 |"), std::string::npos) << report.substr(section);
+    EXPECT_NE(report.find("| nand3_2 | A | rise | 1.100 | 1.050 |", section), std::string::npos) << report.substr(section);
+    EXPECT_NE(report.find("| nand3_2 | C | fall | 1.000 | 1.000 |", section), std::string::npos) << report.substr(section);
+    EXPECT_NE(report.find("### hdll, ff_100C_1v95 over tt_025C_1v80"), std::string::npos);
+}
+
+TEST(FindingsRun, NoCornerRatioWithoutItsTable) {
+    const CaseTree tree("noratio");
+    EXPECT_EQ(run_findings(tree.options, tree.findings), 0);
+    EXPECT_EQ(read_text(tree.findings.output_dir / "findings.md").find(" over tt_025C_1v80"), std::string::npos);
 }
 
 TEST(FindingsRun, MedianAboveTheLimitFails) {
