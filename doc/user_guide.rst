@@ -186,11 +186,31 @@ A corner or cell whose extracted model misses is left out of the extracted libra
    * - left out
      - why
    * - ff_100C_1v95
-     - the extracted medians are 13.15 % (hd) and 13.62 % (hdll) against the kit, above 10 %, with every extracted value above the kit, in ``make findings`` at e9639e3 with ``left_out_corners`` emptied. The plain medians of the same pins at ff are 7.86 % and 7.10 %, so the added wiring of about 0.5 fF a pin carries them past the kit's values.
+     - the extracted medians are 13.15 % (hd) and 13.62 % (hdll) against the kit, above 10 %, with every extracted value above the kit, in ``make findings`` at e9639e3 with ``left_out_corners`` emptied. The plain medians of the same pins at ff are 7.86 % and 7.10 %, so the added wiring of about 0.5 fF a pin carries them past the kit's values. The values rise from tt to ff far more than the kit's, as the corner ratio below shows.
    * - sky130_fd_sc_hdll__a21oi_2
      - signoff's ``lvs`` finds that the extracted netlist is no extraction of the cell, because the kit's layout draws separate A1 and A2 NMOS stacks where the kit's CDL shares their middle node. ``signoff extract`` fails in the same way.
 
 At tt the extracted medians are 4.16 % (hd) and 5.77 % (hdll) against 11.09 % and 10.24 % for the plain values of the same pins (``reports/findings_fresh_extracted.md``). The plain and extracted values differ most on the three-state output Z of ebufn_4, by +2.9 to +3.5 fF, where the drain areas of the output drivers switch on their junction capacitance, and on dfrtp_1 RESET_B fall, by +1.88 fF (from 45.8 % below the kit to 6.9 % above it). An hd cell takes about 0.5 s to extract and an hdll cell about 3 s, most of it reading the library GDS (``build/reports/extract.md``).
+
+Both findings reports give the corner ratio of every pin and edge, its value at ff_100C_1v95 over its value at tt_025C_1v80, as named by ``corner`` and ``base`` in the ``[corner_ratio]`` table of ``config/probecap.toml``. ``reports/findings.md`` has a ProbeCap and a kit column for each library, and ``reports/findings_fresh_extracted.md`` has plain, extracted and kit columns where the extracted libraries write both corners. A table of the medians of each column comes first. While the extracted libraries leave out ff_100C_1v95, the extracted report says so and gives no ratio. A pin that has a value at one corner of the pair only fails the command with its name and the missing corner. The medians are below, from ``make findings`` at 3cd33b9, and the extracted ones from ``probecap findings --scenario fresh_extracted`` at f4eb800 on a build with ``left_out_corners`` emptied (hdll without a21oi_2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - plain
+     - extracted
+     - kit
+   * - hd
+     - 1.140
+     - 1.135
+     - 1.042
+   * - hdll
+     - 1.143
+     - 1.124
+     - 1.045 (1.047 on the extracted pins)
+
+Every extracted ff value lands above the kit because the extracted wiring is added to values that already rise too much from tt. ``make model-study`` (``probecap model-study``) runs the fresh bench at both corners once more on ``study_models`` of ``[corner_ratio]``, the kit's ngspice model set (``$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice``, with the same sections tt and ff), and writes ``reports/model_study.md`` with the ratios of the combined models, the ngspice models and the kit for every pin and edge. The deck carries the lines of each section, as it does for the combined models, in place of a ``.lib`` call. The study never writes a library and is not part of ``make check``. Its results go through the pool and the cache to ``build/model_study/SET/LIB__CORNER/``, where SET is the folder of the model library (``combined``, ``ngspice``). The ngspice set defines ``special_nfet_01v8``, the 0.36 um pass devices of hdll dfrtp_1, as a plain ``nfet_01v8``, while the combined set gives it a model of its own, and every hdll cell runs on both. In ``make model-study`` at 3cd33b9 the ngspice medians are 1.085 (hd) and 1.114 (hdll), so the model set narrows the excess over the kit from 0.098 to 0.043 in hd and from 0.098 to 0.069 in hdll. hd inv_2 A reads 1.039 (rise) and 1.075 (fall) on the ngspice models, against 1.091 and 1.132 on the combined models and 1.031 and 1.050 in the kit.
 
 Running
 -------
