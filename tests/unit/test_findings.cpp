@@ -373,8 +373,8 @@ TEST(FindingsLimits, MissingOrGarbledLimitFails) {
 
 TEST(FindingsRamp, RampBetweenThresholds) {
     // 204.12 ps full swing x (80 - 20) / 100 = 122.47 ps
-    expect_close(threshold_ramp(2.0412416666666668e-10, 20, 80), 1.2247450000000001e-10);
-    expect_close(threshold_ramp(1.5e-10, 30, 70), 0.6e-10);
+    EXPECT_NEAR(threshold_ramp(2.0412416666666668e-10, 20, 80), 1.2247450000000001e-10, 1e-22);
+    EXPECT_NEAR(threshold_ramp(1.5e-10, 30, 70), 0.6e-10, 1e-22);
     EXPECT_THROW(threshold_ramp(1.5e-10, 80, 20), FindingsError);
     EXPECT_THROW(threshold_ramp(0.0, 20, 80), FindingsError);
 }
