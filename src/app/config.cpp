@@ -82,7 +82,9 @@ AgeingSettings read_ageing(const toml::table& table) {
 }
 
 VinvSettings read_vinv(const toml::table& table, const std::vector<std::string>& cells) {
-    check_keys(table, {"scenario", "class", "held", "scales", "input", "output", "min_overdrive_v", "sweep_step_v"},
+    check_keys(table,
+               {"scenario", "class", "held", "scales", "input", "output", "min_overdrive_v", "sweep_step_v",
+                "outside_range_corners"},
                "vinv");
     VinvSettings vinv;
     vinv.scenario = required_string(table, "scenario", "vinv");
@@ -110,6 +112,20 @@ VinvSettings read_vinv(const toml::table& table, const std::vector<std::string>&
     vinv.sweep_step_v = required_number(table, "sweep_step_v", "vinv");
     if (!(vinv.min_overdrive_v > 0) || !(vinv.sweep_step_v > 0))
         throw std::runtime_error("config: vinv.min_overdrive_v and vinv.sweep_step_v must be positive");
+
+    // corners where the held cells are a listed range miss
+    if (const toml::node* node = table.get("outside_range_corners")) {
+        const toml::array* array = node->as_array();
+        if (!array) throw std::runtime_error("config: vinv.outside_range_corners is not a list");
+        for (const auto& item : *array) {
+            auto text = item.value<std::string>();
+            if (!text) throw std::runtime_error("config: vinv.outside_range_corners holds a non-string");
+            if (std::find(vinv.outside_range_corners.begin(), vinv.outside_range_corners.end(), *text) !=
+                vinv.outside_range_corners.end())
+                throw std::runtime_error("config: vinv.outside_range_corners names " + *text + " twice");
+            vinv.outside_range_corners.push_back(*text);
+        }
+    }
     return vinv;
 }
 
@@ -281,6 +297,13 @@ ProjectConfig load_config(const std::filesystem::path& path) {
         const auto& aged = config.ageing ? config.ageing->scenarios : std::vector<std::string>{};
         if (std::find(aged.begin(), aged.end(), config.vinv->scenario) == aged.end())
             throw std::runtime_error("config: vinv.scenario " + config.vinv->scenario + " is not in ageing.scenarios");
+
+        // The held cells keep their checks at one corner at least, so that the sign row can catch a fault.
+        for (const auto& corner : config.vinv->outside_range_corners)
+            if (std::find(config.corners.begin(), config.corners.end(), corner) == config.corners.end())
+                throw std::runtime_error("config: vinv.outside_range_corners names " + corner + ", which is not a corner");
+        if (config.vinv->outside_range_corners.size() >= config.corners.size())
+            throw std::runtime_error("config: vinv.outside_range_corners leaves the held cells no corner");
     }
 
     if (const toml::node* extract = root.get("extract")) {

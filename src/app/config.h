@@ -49,6 +49,7 @@ struct VinvSettings {
     std::string output;
     double min_overdrive_v = 0;
     double sweep_step_v = 0;
+    std::vector<std::string> outside_range_corners;  // where every held cell is outside the range
 };
 
 // Magic extraction

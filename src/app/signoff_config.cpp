@@ -348,25 +348,57 @@ std::string aged_signoff_config_text(const ProjectConfig& config, const std::str
         }
     }
 
+    // held cells: every check at the corners inside the range, the range alone at the listed ones
+    std::vector<std::string> held_corners;
+    std::string listed;
+    for (const auto& corner : config.corners) {
+        const auto& outside = vinv.outside_range_corners;
+        if (std::find(outside.begin(), outside.end(), corner) == outside.end()) held_corners.push_back(corner);
+        else listed += (listed.empty() ? "" : " and ") + corner;
+    }
+    const auto held_row = [&](SpecRow row, const std::string& prefix) {
+        if (listed.empty()) return row;
+        row.corners = held_corners;
+        row.reason = "the held cell is outside the relation's range at " + listed +
+                     " (vinv.outside_range_corners), where " + prefix + "_range stands in signoff/pending";
+        return row;
+    };
+
     // specification rows
     std::vector<SpecRow> rows;
     for (const auto& library : config.libraries) {
         for (const auto& cell : vinv.held_cells) {
             const std::string prefix = library.short_name + "_" + cell;
             const std::string bench = "vinv_" + prefix + ".";
-            rows.push_back(spec_row(prefix + "_shift_error", bench + "shift_error_pct", -bound, bound, "%",
-                            "predicted minus simulated shift of the inversion voltage, in percent of the predicted "
-                            "shift, within the class bound"));
-            rows.push_back(spec_row(prefix + "_sign", bench + "sign_agrees", 1.0, std::nullopt, "",
-                            "the predicted and simulated shifts of the inversion voltage have the same sign"));
+            rows.push_back(held_row(spec_row(prefix + "_shift_error", bench + "shift_error_pct", -bound, bound, "%",
+                                             "predicted minus simulated shift of the inversion voltage, in percent of "
+                                             "the predicted shift, within the class bound"),
+                                    prefix));
+            rows.push_back(held_row(spec_row(prefix + "_sign", bench + "sign_agrees", 1.0, std::nullopt, "",
+                                             "the predicted and simulated shifts of the inversion voltage have the "
+                                             "same sign"),
+                                    prefix));
             for (const std::string state : {"fresh", "aged"}) {
                 for (const auto& [letter, device] : {std::pair{"n", "NMOS"}, std::pair{"p", "PMOS"}}) {
                     const std::string figure = std::string("overdrive_") + letter + "_" + state;
-                    rows.push_back(spec_row(prefix + "_" + figure, bench + figure + "_v", vinv.min_overdrive_v, std::nullopt,
-                                    "V",
-                                    state + " " + device +
-                                        " overdrive at the simulated inversion point, inside the relation's range"));
+                    rows.push_back(held_row(spec_row(prefix + "_" + figure, bench + figure + "_v", vinv.min_overdrive_v,
+                                                     std::nullopt, "V",
+                                                     state + " " + device +
+                                                         " overdrive at the simulated inversion point, inside the "
+                                                         "relation's range"),
+                                            prefix));
                 }
+            }
+
+            // The range row fails at each listed corner, so its pending row turns stale once the corner is in range.
+            if (!listed.empty()) {
+                SpecRow range = spec_row(prefix + "_range", bench + "overdrive_least_v", vinv.min_overdrive_v,
+                                         std::nullopt, "V",
+                                         "least of the four overdrives at a corner where the held cell is listed "
+                                         "outside the relation's range; a range miss, never an accuracy pass");
+                range.corners = vinv.outside_range_corners;
+                range.reason = "the corners of vinv.outside_range_corners, each a range miss in signoff/pending";
+                rows.push_back(range);
             }
         }
         for (const auto& cell : vinv.class_cells) {

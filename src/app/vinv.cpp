@@ -1,6 +1,7 @@
 // probecap vinv
 #include "app/vinv.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <iostream>
@@ -61,7 +62,11 @@ struct VinvCase {
     double simulated_fresh = 0, simulated_aged = 0;
     double overdrive_n_fresh = 0, overdrive_p_fresh = 0, overdrive_n_aged = 0, overdrive_p_aged = 0;
     bool in_range = false;
+    bool listed = false;  // a held case at a corner of outside_range_corners
 
+    double least_overdrive() const {
+        return std::min({overdrive_n_fresh, overdrive_p_fresh, overdrive_n_aged, overdrive_p_aged});
+    }
     double predicted_shift() const { return predicted_aged - predicted_fresh; }
     double simulated_shift() const { return simulated_aged - simulated_fresh; }
     double shift_error() const { return predicted_shift() - simulated_shift(); }
@@ -297,6 +302,16 @@ std::string with_includes(const fs::path& path, int depth = 0) {
 std::string mv(double volts, int decimals = 2) { return millivolts(volts, decimals); }
 std::string v4(double volts) { return text::number(volts, 4, 'f'); }
 
+std::string overdrives_text(const VinvCase& entry) {
+    return "NMOS " + v4(entry.overdrive_n_fresh) + " and " + v4(entry.overdrive_n_aged) + " V, PMOS " +
+           v4(entry.overdrive_p_fresh) + " and " + v4(entry.overdrive_p_aged) + " V fresh and aged";
+}
+
+std::string shifts_text(const VinvCase& entry) {
+    return "shift " + mv(entry.predicted_shift()) + " mV predicted, " + mv(entry.simulated_shift()) +
+           " mV simulated, error " + mv(entry.shift_error()) + " mV";
+}
+
 }  // namespace
 
 int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
@@ -335,9 +350,9 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
                 const std::string cell_name = library.cell_name(cell);
                 if (bench && (cell_name != options_vinv.bench_cell || corner_name != environment.corner)) continue;
                 if (bench && std::fabs(record.voltage - environment.vdd) > 1e-9)
-                    throw std::runtime_error("vinv --bench: SIGNOFF_VDD is " + text::number(environment.vdd, 6) +
+                    throw std::runtime_error("vinv --bench: SIGNOFF_VDD is " + text::number(environment.vdd, 12) +
                                              " V, but " + library.name + " " + corner_name + " is at " +
-                                             text::number(record.voltage, 6) + " V");
+                                             text::number(record.voltage, 12) + " V");
                 const CellNetlist& netlist = cell_netlist(context, library.name, cell_name);
                 const Networks networks = networks_of(context, corner, netlist, vinv, strengths);
 
@@ -368,6 +383,9 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
                     entry.cell = cell;
                     entry.cell_name = cell_name;
                     entry.held = held;
+                    entry.listed = held && std::find(vinv.outside_range_corners.begin(),
+                                                     vinv.outside_range_corners.end(),
+                                                     corner_name) != vinv.outside_range_corners.end();
                     entry.scale = scale;
                     entry.networks = networks;
                     if (networks.in_relation()) predict(entry, scenario, models.conditions.vdd, alpha);
@@ -425,7 +443,8 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
                   << "overdrive_n_fresh_v = " << text::number(entry.overdrive_n_fresh, 6) << "\n"
                   << "overdrive_p_fresh_v = " << text::number(entry.overdrive_p_fresh, 6) << "\n"
                   << "overdrive_n_aged_v = " << text::number(entry.overdrive_n_aged, 6) << "\n"
-                  << "overdrive_p_aged_v = " << text::number(entry.overdrive_p_aged, 6) << std::endl;
+                  << "overdrive_p_aged_v = " << text::number(entry.overdrive_p_aged, 6) << "\n"
+                  << "overdrive_least_v = " << text::number(entry.least_overdrive(), 6) << std::endl;
         return 0;
     }
 
@@ -476,6 +495,7 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
     // held cases
     bool passed = true;
     std::vector<std::string> misses;
+    std::vector<std::string> listed;
     if (std::fabs(stated.percent - measured_pct) > 0.05) {
         misses.push_back(options_vinv.bound_file.string() + " states " + text::number(stated.percent, 6) +
                          " %, but the class cases give " + text::number(measured_pct, 6) +
@@ -489,6 +509,16 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
                              entry.networks.pullup.reason);
             continue;
         }
+
+        // A listed corner drops the shift and sign checks, so it must stay outside the range.
+        if (entry.listed) {
+            if (entry.in_range)
+                misses.push_back(name + ": inside the range (" + overdrives_text(entry) +
+                                 "), but vinv.outside_range_corners lists its corner; take the corner off the list");
+            else
+                listed.push_back(name + ": outside the range (" + overdrives_text(entry) + "), " + shifts_text(entry));
+            continue;
+        }
         if (!ageing::signs_agree(entry.predicted_shift(), entry.simulated_shift()))
             misses.push_back(name + ": predicted shift " + mv(entry.predicted_shift()) + " mV against " +
                              mv(entry.simulated_shift()) + " mV simulated, signs differ");
@@ -498,14 +528,14 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
                              (relative ? text::number(*relative, 3) + " %" : std::string("no predicted shift")) +
                              ") beyond the bound of " + text::number(stated.percent, 6) + " %");
         if (!entry.in_range)
-            misses.push_back(name + ": overdrive under " + text::number(vinv.min_overdrive_v, 6) + " V (NMOS " +
-                             v4(entry.overdrive_n_fresh) + " and " + v4(entry.overdrive_n_aged) + " V, PMOS " +
-                             v4(entry.overdrive_p_fresh) + " and " + v4(entry.overdrive_p_aged) + " V fresh and aged)");
+            misses.push_back(name + ": overdrive under " + text::number(vinv.min_overdrive_v, 6) + " V (" +
+                             overdrives_text(entry) + ")");
     }
     for (const auto& miss : misses) {
         std::cerr << "vinv: MISS " << miss << "\n";
         passed = false;
     }
+    for (const auto& miss : listed) std::cout << "vinv: LISTED " << miss << std::endl;
 
     // report
     std::ostringstream out;
@@ -534,12 +564,18 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
         << "` by " << stated.run << ". The class cases of this run give " << text::number(measured_pct, 1, 'f')
         << " %, at " << class_cases[measured.largest].name << ".\n\n";
     if (misses.empty()) {
-        out << "Every held inverter passes: the signs agree, the shift error lies within the bound and every "
-               "overdrive is at least "
+        out << "Every held inverter " << (listed.empty() ? "passes" : "at the other corners passes")
+            << ": the signs agree, the shift error lies within the bound and every overdrive is at least "
             << text::number(vinv.min_overdrive_v, 6) << " V.\n\n";
     } else {
         out << "Misses:\n\n";
         for (const auto& miss : misses) out << "- " << miss << "\n";
+        out << "\n";
+    }
+    if (!listed.empty()) {
+        out << "Outside the relation's range at a corner of `vinv.outside_range_corners`, so neither held to the "
+               "bound nor to the sign. Each stands in `signoff/pending` with these figures:\n\n";
+        for (const auto& miss : listed) out << "- " << miss << "\n";
         out << "\n";
     }
     out << "| role | library | cell | corner | scale | Vinv fresh pred / sim (V) | error (mV) | Vinv aged pred / sim (V) "
@@ -561,7 +597,7 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
             << " | " << (entry.relative_error() ? text::number(*entry.relative_error(), 1, 'f') : std::string("none"))
             << " | " << v4(entry.overdrive_n_fresh) << ", " << v4(entry.overdrive_p_fresh) << " | "
             << v4(entry.overdrive_n_aged) << ", " << v4(entry.overdrive_p_aged) << " | "
-            << (entry.in_range ? "yes" : "no") << " |\n";
+            << (entry.in_range ? "yes" : entry.listed ? "no, listed" : "no") << " |\n";
     }
     const fs::path report = options_vinv.output_dir / "vinv.md";
     write_file_atomic(report, out.str());
@@ -570,7 +606,7 @@ int run_vinv(const CommonOptions& options, const VinvOptions& options_vinv) {
               << class_cases.size() << " class cases, stated " << text::number(stated.percent, 1, 'f') << " %"
               << std::endl;
     for (const auto& entry : all)
-        if (entry.held && entry.networks.in_relation())
+        if (entry.held && entry.networks.in_relation() && !entry.listed)
             std::cout << "vinv: " << entry.name(context) << " shift " << mv(entry.predicted_shift()) << " mV predicted, "
                       << mv(entry.simulated_shift()) << " mV simulated, error " << mv(entry.shift_error()) << " mV, "
                       << text::number(entry.relative_error().value_or(0), 3) << " % (bound "

@@ -429,3 +429,66 @@ TEST_F(SignoffConfig, MissingLimitsFailsForExtracted) {
     EXPECT_THROW(app::extracted_signoff_config_text(extracted_config(), "fresh_extracted", missing),
                  std::runtime_error);
 }
+
+// A corner of vinv.outside_range_corners: the held rows hold at the other corners, the range row
+// alone at the listed one, and the fault's sign row stays.
+TEST_F(SignoffConfig, ListedCornerHoldsHeldRowsElsewhere) {
+    auto listed_paths = aged_paths();
+    listed_paths.config = cases / "probecap_aged_outside.toml";
+    const app::ProjectConfig config = app::load_config(listed_paths.config);
+    const std::string text = app::aged_signoff_config_text(config, scenario, listed_paths);
+    std::cout << "writing the aged configuration of " << listed_paths.config << std::endl;
+    const toml::table root = toml::parse(text);
+
+    const auto corners_of = [](const toml::table& row) {
+        std::vector<std::string> names;
+        if (const toml::array* corners = row["corners"].as_array())
+            for (const auto& corner : *corners) names.push_back(corner.value_or(std::string()));
+        return names;
+    };
+    const std::vector<std::string> tt = {"tt_025C_1v80"};
+    const std::vector<std::string> ss = {"ss_n40C_1v44"};
+    for (const std::string library : {"a", "b"}) {
+        const std::string prefix = library + "_inv_1_";
+        EXPECT_EQ(spec_rows(root, prefix),
+                  (std::vector<std::string>{prefix + "shift_error", prefix + "sign", prefix + "overdrive_n_fresh",
+                                            prefix + "overdrive_p_fresh", prefix + "overdrive_n_aged",
+                                            prefix + "overdrive_p_aged", prefix + "range"}));
+
+        // every check of the held cell, at tt only, with a reason that names ss and the range row
+        for (const auto& name : spec_rows(root, prefix)) {
+            if (name == prefix + "range") continue;
+            const toml::table* row = spec_row(root, name);
+            ASSERT_NE(row, nullptr);
+            EXPECT_EQ(corners_of(*row), tt) << name;
+            const std::string reason = (*row)["reason"].value_or(std::string());
+            EXPECT_TRUE(contains(reason, "outside the relation's range at ss_n40C_1v44")) << name << ": " << reason;
+            EXPECT_TRUE(contains(reason, prefix + "range stands in signoff/pending")) << name << ": " << reason;
+            EXPECT_FALSE((*row)["stretch"].value_or(false)) << name;
+        }
+        const toml::table* shift = spec_row(root, prefix + "shift_error");
+        ASSERT_NE(shift, nullptr);
+        EXPECT_DOUBLE_EQ((*shift)["min"].value<double>().value_or(0), -4.5);
+        EXPECT_DOUBLE_EQ((*shift)["max"].value<double>().value_or(0), 4.5);
+
+        // the range row holds the least overdrive at ss alone, and gates
+        const toml::table* range = spec_row(root, prefix + "range");
+        ASSERT_NE(range, nullptr);
+        EXPECT_EQ((*range)["figure"].value_or(std::string()), "vinv_" + library + "_inv_1.overdrive_least_v");
+        EXPECT_DOUBLE_EQ((*range)["min"].value<double>().value_or(0), 0.1);
+        EXPECT_FALSE(range->contains("max"));
+        EXPECT_EQ(corners_of(*range), ss);
+        EXPECT_FALSE(range->contains("stretch"));
+        EXPECT_FALSE((*range)["reason"].value_or(std::string()).empty());
+    }
+
+    // the class rows follow the bound file as before, and the fault still names the sign row
+    EXPECT_EQ(corners_of(*spec_row(root, "b_clkinv_1_shift_error")), tt);
+    EXPECT_TRUE(corners_of(*spec_row(root, "a_clkinv_1_shift_error")).empty());
+    EXPECT_TRUE(contains(text, "fails = \"spec:a_inv_1_sign\"\n"));
+
+    // without the list, no range row and no corners on the held rows
+    const toml::table plain = toml::parse(app::aged_signoff_config_text(aged_config(), scenario, aged_paths()));
+    EXPECT_EQ(spec_row(plain, "a_inv_1_range"), nullptr);
+    EXPECT_TRUE(corners_of(*spec_row(plain, "a_inv_1_sign")).empty());
+}
