@@ -21,6 +21,10 @@ namespace {
 
 const fs::path source_dir = PROBECAP_SOURCE_DIR;
 
+// The tests' own copies of the project's lists, two corners and three
+const fs::path two_corners = source_dir / "tests/cases/config/probecap.toml";
+const fs::path three_corners = source_dir / "tests/cases/config/three_corners.toml";
+
 std::string read(const fs::path& path) {
     std::ifstream in(path);
     std::ostringstream text;
@@ -45,7 +49,11 @@ std::vector<std::string> make_list(const std::string& text, const std::string& n
 }  // namespace
 
 TEST(Config, ProjectConfigurationLoads) {
-    const auto config = app::load_config(source_dir / "config/probecap.toml");
+    const auto shipped = app::load_config(source_dir / "config/probecap.toml");
+    for (const auto& library : shipped.libraries)
+        EXPECT_EQ(library.liberty_for(shipped.corners.front()).find("{corner}"), std::string::npos) << library.name;
+
+    const auto config = app::load_config(two_corners);
     ASSERT_EQ(config.libraries.size(), 2u);
     EXPECT_EQ(config.library("hdll").name, "sky130_fd_sc_hdll");
     EXPECT_EQ(config.library("sky130_fd_sc_hd").netlist_format, "spice");
@@ -87,7 +95,7 @@ TEST(Config, ListCommandPrintsMakeLists) {
 }
 
 TEST(Config, ListRefusesNamesThatMakeSplits) {
-    auto config = app::load_config(source_dir / "config/probecap.toml");
+    auto config = app::load_config(two_corners);
     EXPECT_NO_THROW(app::list_text(config, "probecap.toml", false));
 
     auto spaced = config;
@@ -112,7 +120,7 @@ TEST(Config, ListRefusesNamesThatMakeSplits) {
 }
 
 TEST(Config, AgeingTableLoads) {
-    const auto config = app::load_config(source_dir / "config/probecap.toml");
+    const auto config = app::load_config(two_corners);
     const app::AgeingSettings& ageing = app::ageing_settings(config);
     EXPECT_EQ(ageing.scenarios, std::vector<std::string>{"aged_nmos_dominant"});
     EXPECT_DOUBLE_EQ(ageing.vth_shift_tolerance_mv, 2.0);
@@ -126,7 +134,7 @@ TEST(Config, AgeingTableLoads) {
 }
 
 TEST(Config, AgeingTableFaultsFail) {
-    const std::string base = read(source_dir / "config/probecap.toml");
+    const std::string base = read(two_corners);
     const auto fails = [&](const std::string& from, const std::string& to) {
         const std::size_t at = base.find(from);
         EXPECT_NE(at, std::string::npos) << from;
@@ -162,7 +170,7 @@ TEST(Config, UnsetVariableFails) {
 }
 
 TEST(Config, ScenarioKinds) {
-    const auto config = app::load_config(source_dir / "config/probecap.toml");
+    const auto config = app::load_config(two_corners);
     ASSERT_TRUE(config.extracted.has_value());
     EXPECT_EQ(config.extracted->scenario, "fresh_extracted");
     EXPECT_EQ(app::scenario_kind(config, "fresh"), app::ScenarioKind::fresh);
@@ -177,7 +185,7 @@ TEST(Config, ScenarioKinds) {
 }
 
 TEST(Config, ExtractedTableFaultsFail) {
-    const std::string base = read(source_dir / "config/probecap.toml");
+    const std::string base = read(two_corners);
     const auto loads = [&](const std::string& from, const std::string& to) {
         const std::size_t at = base.find(from);
         EXPECT_NE(at, std::string::npos) << from;
@@ -230,7 +238,7 @@ TEST(Config, ExtractedTableFaultsFail) {
 }
 
 TEST(Config, ExtractedLeavesOutCornersAndCells) {
-    const auto config = app::load_config(source_dir / "config/probecap.toml");
+    const auto config = app::load_config(two_corners);
     EXPECT_TRUE(app::written_in(config, "fresh_extracted", "tt_025C_1v80"));
     EXPECT_FALSE(app::written_in(config, "fresh_extracted", "ff_100C_1v95"));
     EXPECT_FALSE(app::written_in(config, "fresh_extracted", "tt_025C_1v80", "sky130_fd_sc_hdll__a21oi_2"));
@@ -241,4 +249,77 @@ TEST(Config, ExtractedLeavesOutCornersAndCells) {
     EXPECT_TRUE(app::written_in(config, "aged_nmos_dominant", "ff_100C_1v95", "sky130_fd_sc_hdll__a21oi_2"));
     EXPECT_EQ(app::written_corners(config, "fresh_extracted"), std::vector<std::string>{"tt_025C_1v80"});
     EXPECT_EQ(app::written_corners(config, "fresh").size(), 2u);
+}
+
+// ss_n40C_1v44 added to the corners reaches every list
+TEST(Config, ThirdCornerReachesEveryList) {
+    const auto config = app::load_config(three_corners);
+    const std::vector<std::string> corners = {"tt_025C_1v80", "ff_100C_1v95", "ss_n40C_1v44"};
+    EXPECT_EQ(config.corners, corners);
+    EXPECT_EQ(make_list(app::list_text(config, "three_corners.toml", true), "CORNERS"), corners);
+    EXPECT_EQ(app::written_corners(config, "fresh"), corners);
+    EXPECT_EQ(app::written_corners(config, "aged_nmos_dominant"), corners);
+    EXPECT_EQ(app::written_corners(config, "fresh_extracted"),
+              (std::vector<std::string>{"tt_025C_1v80", "ss_n40C_1v44"}));
+    EXPECT_EQ(app::vinv_settings(config).outside_range_corners, std::vector<std::string>{"ss_n40C_1v44"});
+}
+
+namespace {
+
+// Message of load_config on text with from replaced by to, or empty when it loads
+std::string load_edited(const fs::path& path, const std::string& from, const std::string& to) {
+    std::string text = read(path);
+    const std::size_t at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    if (at == std::string::npos) return "not found";
+    text.replace(at, from.size(), to);
+    const fs::path edited = fs::temp_directory_path() / ("probecap_edited_" + std::to_string(::getpid()) + ".toml");
+    std::ofstream(edited) << text;
+    std::string message;
+    try {
+        app::load_config(edited);
+    } catch (const std::runtime_error& error) {
+        message = error.what();
+    }
+    fs::remove(edited);
+    std::cout << to << ": " << (message.empty() ? "loads" : message) << std::endl;
+    return message;
+}
+
+bool mentions(const std::string& message, const std::string& part) { return message.find(part) != std::string::npos; }
+
+}  // namespace
+
+// At least one corner must stay written when a third one is added
+TEST(Config, ExtractedLeftOutCornersOfThree) {
+    const std::string line = "left_out_corners = [\"ff_100C_1v95\"]";
+    EXPECT_TRUE(load_edited(three_corners, line, "left_out_corners = [\"ff_100C_1v95\", \"tt_025C_1v80\"]").empty());
+    EXPECT_TRUE(mentions(
+        load_edited(three_corners, line, "left_out_corners = [\"ff_100C_1v95\", \"tt_025C_1v80\", \"ss_n40C_1v44\"]"),
+        "leaves no corner"));
+}
+
+TEST(Config, OutsideRangeCornersFaultsFail) {
+    const std::string empty = "outside_range_corners = []";
+    const auto with = [&](const fs::path& path, const std::string& list) {
+        return load_edited(path, empty, "outside_range_corners = " + list);
+    };
+
+    // listed corners must be corners, once each, and leave one corner to the held cells
+    EXPECT_TRUE(with(two_corners, "[\"ff_100C_1v95\"]").empty());
+    EXPECT_TRUE(mentions(with(two_corners, "[\"ss_n40C_1v44\"]"), "names ss_n40C_1v44, which is not a corner"));
+    EXPECT_TRUE(mentions(with(two_corners, "[\"ff_100C_1v95\", \"tt_025C_1v80\"]"), "leaves the held cells no corner"));
+    EXPECT_TRUE(mentions(with(two_corners, "[\"ff_100C_1v95\", \"ff_100C_1v95\"]"), "names ff_100C_1v95 twice"));
+    EXPECT_TRUE(mentions(with(two_corners, "\"ff_100C_1v95\""), "is not a list"));
+    EXPECT_TRUE(mentions(with(two_corners, "[1]"), "holds a non-string"));
+    EXPECT_TRUE(load_edited(two_corners, empty, "").empty());
+    EXPECT_TRUE(app::vinv_settings(app::load_config(two_corners)).outside_range_corners.empty());
+
+    // with three corners, two may be listed
+    const std::string listed = "outside_range_corners = [\"ss_n40C_1v44\"]";
+    EXPECT_TRUE(
+        load_edited(three_corners, listed, "outside_range_corners = [\"ss_n40C_1v44\", \"ff_100C_1v95\"]").empty());
+    EXPECT_TRUE(mentions(load_edited(three_corners, listed,
+                                     "outside_range_corners = [\"ss_n40C_1v44\", \"ff_100C_1v95\", \"tt_025C_1v80\"]"),
+                         "leaves the held cells no corner"));
 }

@@ -72,7 +72,7 @@ bool has(const std::vector<std::string>& errors, const std::string& part) {
 }
 
 app::ExtractSource source_of(const std::string& library) {
-    const auto config = app::load_config(source_path("config/probecap.toml"));
+    const auto config = app::load_config(source_path("tests/cases/config/probecap.toml"));
     return app::extract_source(config, config.library(library));
 }
 

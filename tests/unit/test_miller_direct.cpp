@@ -115,7 +115,7 @@ std::vector<check::EdgeValues> direct_values(const app::ProjectConfig& config) {
 // rise parts are about 0.39 and 1.23 fF and the fall parts 0.09 and 0.92 fF, so 0.02 fF
 // catches a factor of 2, a swapped edge or a swapped reference.
 TEST(MillerDirect, Nand3BAgainstTheDirectRuns) {
-    const app::ProjectConfig config = app::load_config(source_dir / "config/probecap.toml");
+    const app::ProjectConfig config = app::load_config(source_dir / "tests/cases/config/probecap.toml");
     std::cout << "miller: hd tt nand3_2 through the product bench and the direct deck" << std::endl;
     const measure::PinMiller product = product_part(config);
     const auto direct = direct_values(config);

@@ -287,7 +287,7 @@ TEST(States, WrongExpectedLevelFailsTheCell) {
     cells.replace(cells.find(right), right.size(),
                   "label = \"CLK D=1 Q=0 RESET_B=1\"\nexpect_rise = { Q = 0 }\nexpect_fall = { Q = 0 }");
 
-    const ScratchRun run = characterise_in_scratch("expect", read(source_dir / "config/probecap.toml"), cells, "dfrtp_1");
+    const ScratchRun run = characterise_in_scratch("expect", read(source_dir / "tests/cases/config/probecap.toml"), cells, "dfrtp_1");
     std::cout << run.output << std::endl;
     EXPECT_NE(run.status, 0);
     EXPECT_NE(run.output.find("Q is 1."), std::string::npos);
@@ -297,7 +297,7 @@ TEST(States, WrongExpectedLevelFailsTheCell) {
 
 // A bench timing value that can't be laid out stops the run, naming library, corner, cell and key.
 TEST(States, TimingErrorNamesLibraryCornerCellAndKey) {
-    std::string config = read(source_dir / "config/probecap.toml");
+    std::string config = read(source_dir / "tests/cases/config/probecap.toml");
     const std::string settle = "settle_ns = 1.5";
     ASSERT_NE(config.find(settle), std::string::npos);
     config.replace(config.find(settle), settle.size(), "settle_ns = 0");
