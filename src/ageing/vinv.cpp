@@ -230,7 +230,7 @@ Branch reduce_network(const std::vector<NetworkDevice>& devices, const std::stri
         require_positive(device.strength.vth, where + " |Vth|");
         require_positive(device.m, where + " m");
         if (device.m != std::floor(device.m) || device.m > 1e6)
-            throw VinvError(where + " m = " + text::number(device.m, 6) + " is not a whole number up to 1e6");
+            throw VinvError(where + " m = " + text::number(device.m, 12) + " is not a whole number up to 1e6");
 
         // A device with drain and source on one node never carries current
         if (text::lower(device.drain) == text::lower(device.source)) continue;

@@ -206,6 +206,18 @@ TEST(VinvNetwork, MultiplierCountsAsParallel) {
     EXPECT_EQ(single.form, "1");
 }
 
+TEST(VinvNetwork, MultiplierUpToOneMillion) {
+    const Branch largest = pull_down({device("X0", "Y", "A", "VGND", n065, "0.65/0.15", 1e6)});
+    ASSERT_TRUE(largest.in_relation) << largest.reason;
+    EXPECT_DOUBLE_EQ(largest.k, 1e6 * n065.k);
+    EXPECT_EQ(largest.form, "1000000 in parallel");
+
+    const std::string message =
+        error_of([&] { pull_down({device("X0", "Y", "A", "VGND", n065, "0.65/0.15", 1e6 + 1)}); });
+    std::cout << "m = 1000001: " << message << std::endl;
+    EXPECT_TRUE(mentions(message, "X0 m = 1000001 is not a whole number up to 1e6")) << message;
+}
+
 TEST(VinvNetwork, EqualPairsInSeriesGiveK) {
     const Branch branch = pull_down({device("X0", "Y", "A", "n1", n055, "0.55/0.15", 2),
                                      device("X1", "n1", "A", "VGND", n055, "0.55/0.15"),
