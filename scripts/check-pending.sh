@@ -19,6 +19,10 @@ declare -A gates=(
   [own:idvg-shift]=idvg
 )
 
+# inversion-voltage accuracy rows: the shift error and the sign of every sign-off configuration
+accuracy_rows=$(awk '/^\[\[spec\]\]/ { spec = 1; next } /^\[/ { spec = 0 }
+  spec && /^name = / { gsub(/"/, "", $3); print $3 }' signoff/*.toml 2>/dev/null | grep -E '_(shift_error|sign)$' || true)
+
 status=0
 while read -r key reason; do
   [ -n "$key" ] || continue
@@ -27,6 +31,18 @@ while read -r key reason; do
   case "$key" in
     *:arcs|*:arcs:*|*:reference|*:reference:*)
       echo "check-pending: accuracy check $key stands on the list" >&2; status=1; continue ;;
+  esac
+
+  # a spec row of the shift error or the sign can never be pending, even by a pattern
+  case "$key" in
+    *:spec:*)
+      item=${key##*:spec:}
+      # the item is a pattern, so it stays unquoted
+      for row in $accuracy_rows; do
+        if [[ $row == $item ]]; then
+          echo "check-pending: accuracy row $row stands on the list ($key)" >&2; status=1; break
+        fi
+      done ;;
   esac
 
   # an accuracy gate may stand only while it is not built

@@ -9,12 +9,13 @@ passed=0
 
 # run the guard on one pending list and Makefile; expect the given exit status
 expect() {
-  local want=$1 name=$2 pending=$3 makefile=$4
+  local want=$1 name=$2 pending=$3 makefile=$4 configuration=${5:-}
   local folder="$scratch/$name"
   mkdir -p "$folder/scripts" "$folder/signoff"
   cp "$source_dir/scripts/check-pending.sh" "$folder/scripts/"
   printf '%b' "$pending" > "$folder/signoff/pending"
   printf '%b' "$makefile" > "$folder/Makefile"
+  [ -z "$configuration" ] || printf '%b' "$configuration" > "$folder/signoff/aged.toml"
   "$folder/scripts/check-pending.sh" >"$folder/out.txt" 2>&1
   local got=$?
   local outcome=fail
@@ -39,6 +40,14 @@ expect fail signoff-arcs-row 'probecap:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80/
 expect fail signoff-reference-row 'probecap:reference  median\n' "$plain"
 expect fail idvg-gate-built 'own:idvg-shift  not built: the Id-Vg proof\n' 'idvg: prepare\n\techo\n'
 expect pass other-rows 'probecap:liberty:ff_100C_1v95/present  not built: ff\n# comment\n\nown:cache  not built: cache\n' "$plain"
+
+# the inversion-voltage shift error and sign rows never stand, by name or by pattern; the range row may
+aged='name = "aged"\n\n[[spec]]\nname = "hd_inv_2_shift_error"\nmin = -22\n\n[[spec]]\nname = "hd_inv_2_sign"\n\n[[spec]]\nname = "hd_inv_2_range"\n\n[[bench]]\nname = "hd_inv_2_sign_bench"\n'
+expect pass vinv-range-row 'aged:spec:hd_inv_2_range  miss: outside the range at ss\n' "$plain" "$aged"
+expect fail vinv-shift-row 'aged:spec:hd_inv_2_shift_error  miss: beyond the bound\n' "$plain" "$aged"
+expect fail vinv-sign-row 'aged:spec:hd_inv_2_sign  miss: signs differ\n' "$plain" "$aged"
+expect fail vinv-row-pattern 'aged:spec:hd_inv_2_*  miss: every row\n' "$plain" "$aged"
+expect pass vinv-bench-name 'aged:spec:hd_inv_2_sign_bench  miss: a bench, not a row\n' "$plain" "$aged"
 
 # a missing list fails
 mkdir -p "$scratch/missing/scripts"
