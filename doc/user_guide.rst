@@ -393,7 +393,38 @@ Vthp is negative. The devices gated by the input between the output and VGND for
 
 The relation assumes both devices in strong inversion, so a case with less than 0.1 V of overdrive on either device is outside its range. The inverter class is clkinv_1, clkinv_2 and clkinvlp_2 of both libraries, which have other N/P sizing than inv_2, at both corners, under the scenario and under half and double its shifts (the aged netlists at other scales come from the same device transform). The class bound is the largest \|shift error\| / \|predicted shift\| over the class cases inside the range. It is stated in percent because the error grows with the shift and its ratio barely moves with the scale. ``make vinv-bound`` measures it and writes ``config/vinv_bound.toml`` with the run that measured it and the class cases at the scenario itself. A class case outside the range is reported and sets nothing.
 
-inv_2 of both libraries is held to the bound under the scenario itself: the predicted and simulated shifts must have the same sign, the shift error must lie within the bound, and every overdrive must be at least 0.1 V. ``make vinv`` fails when inv_2 misses any of these, and when the bound that the class cases of the run give differs from the stated one, so a change of the method or the models can't leave a stale bound in place. ``reports/vinv.md`` gives every case.
+inv_2 of both libraries is held to the bound under the scenario itself: the predicted and simulated shifts must have the same sign, the shift error must lie within the bound, and every overdrive must be at least 0.1 V. ``make vinv`` fails when inv_2 misses any of these, and when the bound that the class cases of the run give differs from the stated one by more than 0.05 %, so a change of the method or the models can't leave a stale bound in place. ``reports/vinv.md`` gives every case.
+
+A corner where inv_2 has less than 0.1 V of overdrive is outside the relation's range. That is a range miss, and it never counts as a pass of the bound. You name such a corner once, in ``outside_range_corners`` of ``[vinv]`` in ``config/probecap.toml``. At a listed corner, ``make vinv`` prints inv_2 on a ``LISTED`` line and in a paragraph of ``reports/vinv.md`` with its four overdrives and its predicted, simulated and error shifts, and holds it to nothing else. At every other corner, inv_2 keeps all of its checks. ``make vinv`` fails when inv_2 lies inside the range at a listed corner, so a corner that comes into range can't stay on the list. At least one corner must stay off the list, because the fault ``nmos_shift_on_pmos`` is caught by the sign row at a corner inside the range.
+
+``probecap signoff-config`` follows the list. The shift-error, sign and overdrive rows of inv_2 hold at the other corners only, and a row ``SHORT_inv_2_range`` holds the least of the four overdrives (``overdrive_least_v``) to at least 0.1 V at the listed corners. The range row fails there, so each library needs a row in ``signoff/pending`` that gives the figures of ``reports/vinv.md``:
+
+.. code-block:: text
+
+   aged_nmos_dominant:spec:hd_inv_2_range  miss: hd inv_2 is outside the inversion relation's range at ss_n40C_1v44, ...
+
+Once the corner comes into range, the range row passes and signoff fails the pending row as stale. The shift-error and sign rows are accuracy checks and never stand in ``signoff/pending``, and ``scripts/check-pending.sh`` refuses a row that names them or a pattern that covers them. A trial that added ``ss_n40C_1v44`` to the corners (``make vinv`` at 2a9fca0) put inv_2 of both libraries outside the range there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - inv_2 at ss_n40C_1v44
+     - NMOS overdrive, fresh and aged (V)
+     - PMOS overdrive, fresh and aged (V)
+     - shift predicted / simulated (mV)
+     - shift error (mV)
+   * - hd
+     - -0.125, -0.139
+     - -0.210, -0.250
+     - -1.71 / 29.98
+     - -31.69
+   * - hdll
+     - -0.122, -0.136
+     - -0.196, -0.236
+     - 0.06 / 30.02
+     - -29.96
+
+Every class case at that corner was outside the range as well, so the corner set nothing of the bound, which stayed at 22.0 %.
 
 What is checked
 ---------------
@@ -506,20 +537,43 @@ You edit these files:
    * - ``config/cells.toml``
      - a new cell whose states are enable or storage conditions (such as ebufn_4 or dfrtp_1)
      - its cases, as for the cells already listed there
+   * - ``config/probecap.toml``
+     - a new corner where ``make vinv`` finds inv_2 outside the inversion relation's range
+     - the corner in ``outside_range_corners`` of ``[vinv]`` (see Inversion voltage)
+   * - ``signoff/pending``
+     - the same
+     - a row ``aged_nmos_dominant:spec:SHORT_inv_2_range`` for each library, with the overdrives and shifts of ``reports/vinv.md``
 
-Then run ``make``, which builds the new libraries, and ``make signoff-config``, which rewrites every sign-off configuration. A corner that the locked ``signoff/probecap.limits.toml`` does not define gets its ``process`` from the corner name and its ``vdd`` and ``temp`` from the kit Liberty header of that corner, read by ProbeCap's own kit reader. Every library's header must give the same values. Run ``make samples`` to copy the new libraries to ``liberty/``, and ``make check`` before you commit.
+Then run these steps in order:
 
-You commit ``config/probecap.toml``, the edited ``check/conditions.toml`` or ``config/cells.toml``, ``signoff/probecap.toml``, ``signoff/aged_nmos_dominant.toml``, ``signoff/probecap_extracted.toml``, the new and changed files in ``liberty/`` and ``liberty/NAME/``, and ``reports/findings.md`` with ``reports/findings/*.svg`` and ``reports/findings_NAME.md`` as ``make findings`` rewrote them. The planted faults are kept in ``signoff/faults.toml`` and, for an aged scenario, in ``signoff/faults_SCENARIO.toml``. Each holds only ``[[fault]]`` tables, and ``make signoff-config`` copies them into the matching configuration. Never edit a sign-off configuration by hand, because the next ``make signoff-config`` overwrites it and the rebuilt check fails until then. A corner taken out of the list leaves its libraries in ``build/lib/fresh/`` and ``liberty/``, where the rebuilt check counts them, so remove its samples with ``git rm`` and run ``make clean``.
+1. ``make``, which prepares, ages, extracts, characterises and merges the new libraries. The bench slots follow the slowest input ramp over every library and corner, so a slower corner changes every bench deck. Every deck then misses the cache once, and the values of the other corners can change in their last digits (in the seventh significant digit, in four sample files, in the trial below).
+2. ``make vinv-bound`` for a new corner, which measures the class bound of the inversion voltage again and writes ``config/vinv_bound.toml`` with the class cases of every corner. It writes the file before it judges inv_2, so it still exits non-zero when inv_2 misses at the new corner, and its ``MISS`` lines say why.
+3. ``make vinv``. Where inv_2 is outside the range at the new corner (``MISS ... overdrive under 0.1 V``), list the corner and add the pending rows as in the table above, and run ``make vinv`` again until it passes. A miss of the sign or the bound at a corner inside the range is an accuracy miss, and it can't be listed.
+4. ``make signoff-config``, which rewrites every sign-off configuration. A corner that the locked ``signoff/probecap.limits.toml`` does not define gets its ``process`` from the corner name and its ``vdd`` and ``temp`` from the kit Liberty header of that corner, read by ProbeCap's own kit reader. Every library's header must give the same values.
+5. ``make samples``, which copies the libraries to ``liberty/`` and ``liberty/NAME/``.
+6. ``make check``, which runs the unit tests and the whole flow, rewrites the reports and runs signoff on every configuration. The unit tests take their corners from their own configurations in ``tests/cases/``, so a new corner changes none of them. Two read the shipped cell list, and fail for a new cell without its entry in ``check/conditions.toml`` or whose hdll netlist can't be converted.
+
+A new corner is held to every accuracy gate: the direct check, the kit median and signoff's ``arcs`` check. None of them can stand in ``signoff/pending``, so a corner that misses one can't be added until the miss is fixed. A trial that added ``ss_n40C_1v44`` to the corners and ran these steps at 2a9fca0 missed three besides the range of inv_2. ``make findings`` read a median error of 26.0 % against the kit for hd at ss_n40C_1v44, against 25 %. Signoff's ``arcs`` check failed clkinvlp_2 A fall at ss_n40C_1v44 in both libraries, fresh and aged (2.633 fF written for hd, against 3.674 to 3.748 fF in signoff's own runs), and the extracted dfrtp_1 CLK fall (1.405 fF written, against 1.897 to 1.898 fF). The shipped configuration therefore keeps two corners.
+
+You commit ``config/probecap.toml``, the edited ``check/conditions.toml`` or ``config/cells.toml``, ``config/vinv_bound.toml`` for a new corner, ``signoff/probecap.toml``, ``signoff/aged_nmos_dominant.toml``, ``signoff/probecap_extracted.toml``, ``signoff/pending`` when a corner is listed outside the range, the new and changed files in ``liberty/`` and ``liberty/NAME/``, and the reports as ``make check`` rewrote them: ``reports/findings.md`` with ``reports/findings/*.svg`` and ``reports/findings_NAME.md``, ``reports/idvg.md`` with ``reports/idvg/``, and ``reports/vinv.md``. The planted faults are kept in ``signoff/faults.toml`` and, for an aged scenario, in ``signoff/faults_SCENARIO.toml``. Each holds only ``[[fault]]`` tables, and ``make signoff-config`` copies them into the matching configuration. Never edit a sign-off configuration by hand, because the next ``make signoff-config`` overwrites it and the rebuilt check fails until then. A corner taken out of the list leaves its libraries in ``build/lib/fresh/`` and ``liberty/``, where the rebuilt check counts them, so remove its samples with ``git rm`` and run ``make clean``. Take it out of ``outside_range_corners`` as well, and remove its pending rows.
 
 .. list-table::
    :header-rows: 1
 
    * - step left out
      - what fails
+   * - ``make vinv-bound``, or committing ``config/vinv_bound.toml``, for a new corner
+     - ``make signoff-config`` writes ``signoff/probecap.toml`` and then stops with ``config/vinv_bound.toml: no [[case]] of sky130_fd_sc_hd clkinv_1 at ss_n40C_1v44; measure the bound again``, and ``make signoff`` in ``make check`` stops the same way
+   * - the corner in ``outside_range_corners`` where inv_2 is outside the range
+     - ``make vinv``, with a ``MISS`` line for the overdrives and, at ss_n40C_1v44, for the sign and the shift error. In ``signoff run signoff/aged_nmos_dominant.toml`` the shift-error, sign and overdrive rows of inv_2 fail at that corner, and the fault ``nmos_shift_on_pmos`` can't be judged (``spec:hd_inv_2_sign fails without the fault too, so it can catch nothing``)
+   * - the ``SHORT_inv_2_range`` rows in ``signoff/pending``
+     - ``signoff run signoff/aged_nmos_dominant.toml``, whose ``spec`` check fails each range row at its listed corners
+   * - taking a corner off ``outside_range_corners`` once inv_2 is inside the range there
+     - ``make vinv``, with ``inside the range ..., but vinv.outside_range_corners lists its corner``, and signoff, which fails the range row's pending row with ``nothing fails under the pending row``
    * - ``make signoff-config``
      - the ``rebuilt`` item of ``signoff/probecap.toml``, ``signoff/aged_nmos_dominant.toml`` or ``signoff/probecap_extracted.toml`` in ``signoff run``, because the committed file differs from its copy in ``build/signoff-config/``
    * - ``make samples``
-     - the ``rebuilt`` item of ``liberty/*.lib``, because a built library has no committed sample or differs from it
+     - the ``rebuilt`` item of ``liberty/*.lib``, because a built library has no committed sample or differs from it, including a sample of another corner whose last digits changed
    * - the entry in ``check/conditions.toml``
      - ``make check-direct``, which stops with ``no conditions for CELL in check/conditions.toml``
    * - the entry in ``config/cells.toml``
