@@ -254,9 +254,11 @@ You need ``PDK_ROOT`` pointing at the folder that holds ``sky130A`` and ``sky130
    * - ``make extract``
      - extracts every cell of both libraries with Magic, compares it with the plain netlist and writes ``build/netlists/extracted/`` and ``build/reports/extract.md``
    * - ``make check``
-     - builds ``probecap`` and runs the unit tests, ``make extract``, ``make``, ``make age``, ``make idvg``, ``make vinv``, ``make check-direct``, ``make findings``, ``make map``, ``make readback``, ``make signoff`` and ``scripts/check-pending.sh``, each step timed. It leaves out ``make samples``, ``make signoff-config``, ``make vinv-bound`` and ``make benchmark``
+     - builds ``probecap`` and runs the unit tests, ``make extract``, ``make``, ``make age``, ``make idvg``, ``make vinv``, ``make check-direct``, ``make findings``, ``make map``, ``make readback``, ``make signoff`` and ``scripts/check-pending.sh``, each step timed. It leaves out ``make samples``, ``make signoff-config``, ``make vinv-bound``, ``make benchmark`` and ``make model-study``
    * - ``make benchmark``
-     - times ProbeCap's bench on nand3_2 and dfrtp_1 of both libraries at tt, from an empty cache, against one ngspice run per case and edge that loads the models through ``.lib``, checks that both write the same values and writes ``reports/benchmark.md``
+     - times ProbeCap's bench on nand3_2 and dfrtp_1 of both libraries at tt, from an empty cache, against one ngspice run per case and edge that loads the models through ``.lib``, writes ``reports/benchmark.md`` and fails when any pair of values differs by more than ``max_difference_ff`` of ``[benchmark]`` in ``config/probecap.toml``, or is not a number
+   * - ``make model-study``
+     - runs the fresh bench at tt and ff once more on the kit's ngspice model set and writes ``reports/model_study.md`` with the ff/tt ratios of both model sets and the kit (not part of ``make check``)
 
 The pool prints one line a finished job, such as ``[12/36] hd tt nand3_2 bench 4.9 s miss``, and a summary of cache hits and misses. A run that exits non-zero, prints an ngspice error, leaves a measure failed, writes no waveform or echoes another deck's key in its ``Circuit:`` line gets no value and is never cached. Its cell is left out of the written library, and ``probecap characterise`` exits non-zero with the failures listed.
 
@@ -292,6 +294,10 @@ Outputs
      - committed sample libraries, fresh, aged and extracted
    * - ``build/reports/extract.md``
      - devices, capacitors, total extracted capacitance and time of every extracted cell
+   * - ``reports/model_study.md``
+     - ff/tt ratios of every pin and edge on the combined models, the kit's ngspice models and the kit, committed with its generator
+   * - ``reports/benchmark.md``
+     - the bench against one ngspice run per case and edge, committed with its generator
 
 Ageing
 ------
@@ -477,6 +483,10 @@ What is checked
      - held
      - ``overdrive_n_fresh_v`` and the like
      - at least ``min_overdrive_v`` of ``[vinv]``, in V
+   * - ``SHORT_CELL_range``
+     - held, at the corners of ``outside_range_corners`` of ``[vinv]`` only
+     - ``overdrive_least_v``
+     - at least ``min_overdrive_v``; it fails at a listed corner and stands in ``signoff/pending`` with its figures, while the rows above hold at the other corners
 
 ``signoff run signoff/probecap_extracted.toml`` judges the extracted libraries. It sets ``extracted`` for every cell to its netlist in ``build/netlists/extracted/``, so signoff matches that netlist against the schematic, requires it to hold at least half of the capacitance of Magic's own extraction, and simulates it where it would otherwise simulate the kit's. It holds the samples in ``liberty/fresh_extracted/`` to the built libraries.
 

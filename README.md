@@ -22,7 +22,8 @@ On a fresh machine, from the project's root:
 | `make extract` | extracts every cell of both libraries from the kit's layouts with Magic (`scripts/magic/extract.tcl`), checks its ports and devices against the plain netlist and writes the extracted netlists |
 | `make signoff-config` | rewrites `signoff/probecap.toml`, `signoff/aged_nmos_dominant.toml` and `signoff/probecap_extracted.toml` from the lists of `config/probecap.toml`, the bound in `config/vinv_bound.toml` and the faults files in `signoff/` |
 | `make samples` | copies the fresh libraries to `liberty/` and those of every other scenario to `liberty/SCENARIO/` |
-| `make benchmark` | times the bench on nand3_2 and dfrtp_1 at tt against one ngspice run per case and edge through `.lib`, and writes `reports/benchmark.md` (not part of `make check`) |
+| `make benchmark` | times the bench on nand3_2 and dfrtp_1 at tt against one ngspice run per case and edge through `.lib`, writes `reports/benchmark.md` and fails when the two disagree by more than `max_difference_ff` of `[benchmark]` (not part of `make check`) |
+| `make model-study` | runs the fresh bench at tt and ff on the kit's ngspice model set and writes `reports/model_study.md` with the ff/tt ratios beside the combined models' and the kit's (not part of `make check`) |
 | `make check` | builds the project and passes every unit test, the extraction, the flow, the aged netlists, the Id-Vg proof, the inversion voltage, the direct-run check and the findings of every scenario with the kit-median gates on the fresh and extracted ones, the Yosys mapping, the OpenSTA read-back and `signoff run` on every sign-off configuration |
 
 `scripts/install-deps.sh` installs the Debian packages that the build needs (run it as root once; `.ci/run` calls it). `PDK_ROOT` must point at the kit folder that holds `sky130A` and `sky130_fd_sc_hdll`.
@@ -45,6 +46,7 @@ On a fresh machine, from the project's root:
 | `reports/findings_SCENARIO.md` | every aged value against the fresh one, with the change in fF and in percent and whether it lies within the direct-run bound (committed, made by `make findings`) |
 | `reports/findings_fresh_extracted.md` | every plain and extracted value against the kit, with the medians of both and the pins that moved most, and histograms in `reports/findings/extracted_*.svg` (committed, made by `make findings`) |
 | `reports/benchmark.md` | the last `make benchmark`, committed |
+| `reports/model_study.md` | the last `make model-study`, committed |
 | `build/reports/direct_SCENARIO.md` | every written value of one scenario against a direct ngspice run (`make check-direct`) |
 | `build/cache/` | raw ngspice outputs keyed by the SHA-256 of the expanded deck, the model files it reads and the `ngspice -v` text |
 | `build/lists.mk` | libraries, corners, scenarios and cells of `config/probecap.toml` for the Makefile, written by `probecap list --make` |
